@@ -1,0 +1,47 @@
+* Caelith error amplifier
+
+.subckt caelith_ea VDD VSS PG INP INN OUT
+
+* tail: 4 units, 10 nA
+XMT_1 TAIL PG VDD VDD sg13_lv_pmos w=4u l=10u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMT_2 TAIL PG VDD VDD sg13_lv_pmos w=4u l=10u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMT_3 TAIL PG VDD VDD sg13_lv_pmos w=4u l=10u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMT_4 TAIL PG VDD VDD sg13_lv_pmos w=4u l=10u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+
+* input pair: 80 sq a side at 5 nA, 2 decades below MP1, in its own n-well on TAIL
+XMI1_1 D1 INP TAIL TAIL sg13_lv_pmos w=10u l=0.5u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+XMI1_2 D1 INP TAIL TAIL sg13_lv_pmos w=10u l=0.5u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+XMI1_3 D1 INP TAIL TAIL sg13_lv_pmos w=10u l=0.5u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+XMI1_4 D1 INP TAIL TAIL sg13_lv_pmos w=10u l=0.5u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+XMI2_1 OUT INN TAIL TAIL sg13_lv_pmos w=10u l=0.5u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+XMI2_2 OUT INN TAIL TAIL sg13_lv_pmos w=10u l=0.5u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+XMI2_3 OUT INN TAIL TAIL sg13_lv_pmos w=10u l=0.5u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+XMI2_4 OUT INN TAIL TAIL sg13_lv_pmos w=10u l=0.5u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+
+* load mirror: four 1/10 units in series, W/L 1/40, 200 nA/sq at 5 nA
+XML1_1 D1 D1 L1 VSS sg13_lv_nmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XML1_2 L1 D1 L2 VSS sg13_lv_nmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XML1_3 L2 D1 L3 VSS sg13_lv_nmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XML1_4 L3 D1 VSS VSS sg13_lv_nmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XML2_1 OUT D1 L4 VSS sg13_lv_nmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XML2_2 L4 D1 L5 VSS sg13_lv_nmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XML2_3 L5 D1 L6 VSS sg13_lv_nmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XML2_4 L6 D1 VSS VSS sg13_lv_nmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* Miller network: Cm from OUT, triode MOS on to INN
+XCM OUT CM cap_cmim w=40u l=40u
+XMZ CM VSS INN VDD sg13_lv_pmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* wire loads
+XCTAIL TAIL VSS cparasitic c=10f
+XCD1 D1 VSS cparasitic c=5f
+XCOUT OUT VSS cparasitic c=10f
+XCCM CM VSS cparasitic c=5f
+XCL1 L1 VSS cparasitic c=1f
+XCL2 L2 VSS cparasitic c=1f
+XCL3 L3 VSS cparasitic c=1f
+XCL4 L4 VSS cparasitic c=1f
+XCL5 L5 VSS cparasitic c=1f
+XCL6 L6 VSS cparasitic c=1f
+
+.ends caelith_ea
