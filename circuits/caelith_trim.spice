@@ -26,28 +26,24 @@ XMU1_2 ITRIM G1 VDD VDD sg13_lv_pmos w=4u l=10u as=1.36p ad=1.36p ps=8.68u pd=8.
 XMU0_1 ITRIM G0 VDD VDD sg13_lv_pmos w=4u l=10u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * gate switches: pass PG when TRIMn is high, else pull the gates to VDD
-* Inverter NMOS are two long devices in series to hold leakage near 0.1 nA at ff 70 C.
+* Inverter NMOS are long, 0.015 sq, to hold leakage near 0.1 nA at ff 70 C.
 XIP3 T3B TRIM3 VDD VDD sg13_lv_pmos w=0.15u l=1u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XIN3_1 T3B TRIM3 I3 VSS sg13_lv_nmos w=0.15u l=5u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XIN3_2 I3 TRIM3 VSS VSS sg13_lv_nmos w=0.15u l=5u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XIN3 T3B TRIM3 VSS VSS sg13_lv_nmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XSP3 G3 T3B PG VDD sg13_lv_pmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XSU3 G3 TRIM3 VDD VDD sg13_lv_pmos w=0.15u l=1u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
 XIP2 T2B TRIM2 VDD VDD sg13_lv_pmos w=0.15u l=1u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XIN2_1 T2B TRIM2 I2 VSS sg13_lv_nmos w=0.15u l=5u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XIN2_2 I2 TRIM2 VSS VSS sg13_lv_nmos w=0.15u l=5u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XIN2 T2B TRIM2 VSS VSS sg13_lv_nmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XSP2 G2 T2B PG VDD sg13_lv_pmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XSU2 G2 TRIM2 VDD VDD sg13_lv_pmos w=0.15u l=1u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
 XIP1 T1B TRIM1 VDD VDD sg13_lv_pmos w=0.15u l=1u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XIN1_1 T1B TRIM1 I1 VSS sg13_lv_nmos w=0.15u l=5u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XIN1_2 I1 TRIM1 VSS VSS sg13_lv_nmos w=0.15u l=5u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XIN1 T1B TRIM1 VSS VSS sg13_lv_nmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XSP1 G1 T1B PG VDD sg13_lv_pmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XSU1 G1 TRIM1 VDD VDD sg13_lv_pmos w=0.15u l=1u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
 XIP0 T0B TRIM0 VDD VDD sg13_lv_pmos w=0.15u l=1u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XIN0_1 T0B TRIM0 I0 VSS sg13_lv_nmos w=0.15u l=5u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XIN0_2 I0 TRIM0 VSS VSS sg13_lv_nmos w=0.15u l=5u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XIN0 T0B TRIM0 VSS VSS sg13_lv_nmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XSP0 G0 T0B PG VDD sg13_lv_pmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XSU0 G0 TRIM0 VDD VDD sg13_lv_pmos w=0.15u l=1u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
@@ -60,9 +56,5 @@ XCT3 T3B VSS cparasitic c=1f
 XCT2 T2B VSS cparasitic c=1f
 XCT1 T1B VSS cparasitic c=1f
 XCT0 T0B VSS cparasitic c=1f
-XCI3 I3 VSS cparasitic c=0.5f
-XCI2 I2 VSS cparasitic c=0.5f
-XCI1 I1 VSS cparasitic c=0.5f
-XCI0 I0 VSS cparasitic c=0.5f
 
 .ends caelith_trim
