@@ -8,31 +8,29 @@
 Vsupply supply 0 PWL(0 0 {ramp_us*1u} {vdd})
 Rsupply supply vdd 10
 
-* trim pins from the code, 10 kohm, 1 ns edges
-Vtrim3 trim3s 0 PULSE(0 {vdd*(floor(code/8)-2*floor(code/16))} 0 1n 1n 1 2)
-Vtrim2 trim2s 0 PULSE(0 {vdd*(floor(code/4)-2*floor(code/8))} 0 1n 1n 1 2)
-Vtrim1 trim1s 0 PULSE(0 {vdd*(floor(code/2)-2*floor(code/4))} 0 1n 1n 1 2)
-Vtrim0 trim0s 0 PULSE(0 {vdd*(code-2*floor(code/2))} 0 1n 1n 1 2)
-Rtrim3 trim3s trim3 10k
-Rtrim2 trim2s trim2 10k
-Rtrim1 trim1s trim1 10k
-Rtrim0 trim0s trim0 10k
+* trim pins from the code
+Xpins trim3 trim2 trim1 trim0 caelith_pins code={code} vdd={vdd}
 
 Xdut vdd 0 vref trim3 trim2 trim1 trim0 caelith
 Xload vref vdd 0 caelith_load
 
-.options method=gear reltol=1e-4
-.tran 0.1u {ramp_us*1u + 6m}
+* Cap the step at 0.5 us. With 2 us the integrator stops with a time step too small at tt, code 15 and
+* the 1 ms ramp, where the core overshoots near VDD = 0.7 V and moves fast while the supply is still low.
+.tran 1u {ramp_us*1u + 6m} 0 0.5u
+
 .control
-save v(supply) v(vref) i(vsupply) @n.xdut.xbmc.xm1.nsg13_lv_nmos[ids] @n.xdut.xstartup.xms1.nsg13_lv_pmos[ids]
+* save the figures' inputs only
+save v(supply) v(vref) @n.xdut.xbmc.xm1.nsg13_lv_nmos[ids] @n.xdut.xstartup.xms.nsg13_lv_nmos[ids]
 run
+echo "startup: transient done, writing startup.dat"
+
+* write the columns for the post script
 set wr_singlescale
 set wr_vecnames
-let idd = -i(vsupply)
 let ip = @n.xdut.xbmc.xm1.nsg13_lv_nmos[ids]
-let istart = @n.xdut.xstartup.xms1.nsg13_lv_pmos[ids]
+let istart = @n.xdut.xstartup.xms.nsg13_lv_nmos[ids]
 let supply = v(supply)
 let vref = v(vref)
-wrdata startup.dat supply vref idd ip istart
+wrdata startup.dat supply vref ip istart
 .endc
 .end

@@ -77,8 +77,9 @@ XM6_1 S5 G6 N6A VSS sg13_lv_nmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XM6_2 N6A G6 N6B VSS sg13_lv_nmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XM6_3 N6B G6 ITRIM VSS sg13_lv_nmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* M7: diode at IP, W/L 0.1, drives VREF
-XM7 VREF VREF S5 VSS sg13_lv_nmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* M7: diode at IP, W/L 0.05, drives VREF
+* L = 4 um lifts its threshold 30 mV over the 10 um devices, which puts VREF near 470 mV with the flat TC at code 8
+XM7 VREF VREF S5 VSS sg13_lv_nmos w=0.2u l=4u as=0.068p ad=0.068p ps=1.08u pd=1.08u
 
 * wire loads
 XCG4 G4 VSS cparasitic c=5f

@@ -1,0 +1,32 @@
+* Caelith supply rejection
+.include circuits/caelith.spice
+.include benches/fixture.spice
+.include benches/seed.spice
+
+.param vdd=1.2 code=0
+
+* supply with AC 1 ahead of the 10 ohm, trim pins, next stage
+Vsupply supply 0 DC {vdd} AC 1
+Rsupply supply vdd 10
+Xpins trim3 trim2 trim1 trim0 caelith_pins code={code} vdd={vdd}
+Xdut vdd 0 vref trim3 trim2 trim1 trim0 caelith
+Xload vref vdd 0 caelith_load
+.nodeset v(xdut.ng)={seed_ng}
+
+.control
+set seed_ng_node = xdut.ng
+.include benches/seed.control
+
+* operating point
+op
+let vref_op_mv = v(vref)*1000
+echo "vref_op_mv = $&vref_op_mv"
+
+* rejection from the source to VREF
+ac dec 40 10 100k
+let rejection_db = db(v(supply)) - db(v(vref))
+meas ac psrr_100hz_db find rejection_db at=100
+meas ac psrr_db find rejection_db at=1k
+meas ac psrr_10khz_db find rejection_db at=10k
+.endc
+.end
