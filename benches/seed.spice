@@ -4,9 +4,9 @@
 * to its corner's temperature (benches/seed.control) and seeds these nodes with the last point.
 * Each testbench seeds NG itself and names it in the variable seed_ng_node.
 
-.param seed_ng=0.16 seed_pg={vdd-0.27} seed_b={vdd-0.27} seed_vref=0.42 seed_xbmc_s2=0.04
-.param seed_itrim=0.13 seed_xstack_g4=0.33 seed_xstack_g6=0.35 seed_xstack_s5=0.2 seed_xea_tail={vdd-0.15}
-.param seed_xea_d1=0.17 seed_xtrim_g3={vdd-0.27*(floor(code/8)-2*floor(code/16))} seed_xtrim_g2={vdd-0.27*(floor(code/4)-2*floor(code/8))} seed_xtrim_g1={vdd-0.27*(floor(code/2)-2*floor(code/4))} seed_xtrim_g0={vdd-0.27*(code-2*floor(code/2))}
+.param seed_ng=0.17 seed_pg={vdd-0.24} seed_b={vdd-0.24} seed_vref=0.46 seed_xbmc_s2=0.042
+.param seed_itrim=0.13 seed_xstack_g4=0.33 seed_xstack_g6=0.42 seed_xstack_s5=0.21 seed_xea_tail={vdd-0.13}
+.param seed_xea_d1=0.175 seed_xtrim_g3={vdd-0.27*(floor(code/8)-2*floor(code/16))} seed_xtrim_g2={vdd-0.27*(floor(code/4)-2*floor(code/8))} seed_xtrim_g1={vdd-0.27*(floor(code/2)-2*floor(code/4))} seed_xtrim_g0={vdd-0.27*(code-2*floor(code/2))}
 .param seed_xtrim_t3b={vdd*(1-(floor(code/8)-2*floor(code/16)))} seed_xtrim_t2b={vdd*(1-(floor(code/4)-2*floor(code/8)))} seed_xtrim_t1b={vdd*(1-(floor(code/2)-2*floor(code/4)))} seed_xtrim_t0b={vdd*(1-(code-2*floor(code/2)))}
 
 .nodeset v(xdut.pg)={seed_pg}

@@ -1,0 +1,177 @@
+"""Caelith trim search bench"""
+
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from caelith import measure, trim
+
+ROOT = Path(__file__).resolve().parent.parent
+CONSTANTS = ROOT / "caelith" / "trim_constants.json"
+CODES = range(16)
+BOX_TEMPS = np.arange(0.0, 70.1, 5.0)
+VREF_WINDOW_MV = (350.0, 600.0)
+# B and A differ by the amplifier's offset, a few millivolts at most; a sweep that
+# hops into the latched state shows some 200 mV
+BALANCE_LIMIT_V = 20e-3
+# Tight tolerances: with the defaults the DC solution depends on the sweep's
+# path by about 0.5 mV, which is 15 ppm/C over the box
+TOLERANCES = "reltol=1e-6 abstol=1e-15 vntol=1e-8"
+OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def environment(name):
+    value = os.environ.get(name)
+    if not value:
+        raise BenchError(f"{name} is not set")
+    return value
+
+
+def write_spiceinit(folder, pdk_root):
+    osdi_dir = Path(pdk_root) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
+    lines = ["set num_threads=1", "set ng_nomodcheck", "set numdgt=10"]
+    for name in OSDI:
+        path = osdi_dir / name
+        if not path.is_file():
+            raise BenchError(f"missing model library {path}")
+        lines.append(f"osdi {path}")
+    (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
+
+
+SEED_NODES = {"ng": "xdut.ng", "pg": "xdut.pg", "b": "xdut.b", "vref": "vref", "xbmc_s2": "xdut.xbmc.s2",
+              "itrim": "xdut.itrim", "xstack_g4": "xdut.xstack.g4", "xstack_g6": "xdut.xstack.g6",
+              "xstack_s5": "xdut.xstack.s5", "xea_tail": "xdut.xea.tail", "xea_d1": "xdut.xea.d1"}
+
+
+def seed_lines(code, vdd, index):
+    # Seed the analogue nodes from one point of the last sweep and the trim gates from the code
+    lines = []
+    for name, node in SEED_NODES.items():
+        lines.append(f"let seed_value = v({node})[{index}]")
+        lines.append(f"alterparam seed_{name} = $&seed_value")
+    lines.append(f"let seed_value = v(xdut.pg)[{index}]")
+    for bit in range(4):
+        on = (code >> bit) & 1
+        lines.append(f"alterparam seed_xtrim_g{bit} = " + ("$&seed_value" if on else f"{vdd}"))
+        lines.append(f"alterparam seed_xtrim_t{bit}b = " + ("0" if on else f"{vdd}"))
+    return lines
+
+
+def write_deck(folder, header, netlist, vdd):
+    # Walk code 0 from 27 C to 77 C, then sweep every code from 75 C down to 0 C,
+    # each seeded from the last sweep's 75 C point, because Newton fails from a
+    # fixed guess at some corners. The 75 C point is dropped, so every point of
+    # the box is a continuation point, reached downward like the others.
+    steps = ["dc temp 27 77 5"]
+    steps.extend(seed_lines(0, vdd, index="length(v(vref))-1"))
+    for code in CODES:
+        if code:
+            steps.extend(seed_lines(code, vdd, index="0"))
+        steps.extend(["destroy all", f"alterparam code = {code}", "reset", "dc temp 75 0 -5",
+                      "let balance = v(xdut.b) - v(xdut.pg)",
+                      f"wrdata sweep_{code:02d}.dat v(vref) balance"])
+    deck = f"""* Caelith trim search
+.include {header}
+.include {netlist}
+.include {ROOT}/circuits/caelith.spice
+.include {ROOT}/benches/fixture.spice
+.include {ROOT}/benches/seed.spice
+.option itl2=500 {TOLERANCES}
+
+.param code=0
+
+Vsupply supply 0 {{vdd}}
+Rsupply supply vdd 10
+Xpins trim3 trim2 trim1 trim0 caelith_pins code={{code}} vdd={{vdd}}
+Xdut vdd 0 vref trim3 trim2 trim1 trim0 caelith
+Xload vref vdd 0 caelith_load
+.nodeset v(xdut.ng)={{seed_ng}}
+
+.control
+set wr_singlescale
+set wr_vecnames
+{chr(10).join(steps)}
+.endc
+.end
+"""
+    path = folder / "trim.sp"
+    path.write_text(deck)
+    return path
+
+
+def read_sweep(folder, code):
+    sweep = measure.read_wrdata(folder / f"sweep_{code:02d}.dat", ["temp-sweep", "v(vref)", "balance"])
+    if sweep["temp-sweep"].size == 0 or abs(sweep["temp-sweep"][0] - 75.0) > 1e-6:
+        raise BenchError(f"code {code}: the sweep does not start at 75 C")
+    sweep = {name: values[1:] for name, values in sweep.items()}
+    temps = sweep["temp-sweep"][::-1]
+    if temps.size != BOX_TEMPS.size or not np.allclose(temps, BOX_TEMPS):
+        raise BenchError(f"code {code}: the sweep does not cover 0 to 70 C in 5 C steps")
+    worst = float(np.max(abs(sweep["balance"])))
+    if worst > BALANCE_LIMIT_V:
+        raise BenchError(f"code {code}: B and A differ by {worst * 1e3:.2f} mV, the sweep left the operating point")
+    return temps, sweep["v(vref)"][::-1]
+
+
+def code_tc(temps, vref, code):
+    # Take VREF at 27 C from a cubic through 20 to 35 C, which is within a few microvolts of the
+    # simulated value, rather than run a second sweep for one temperature.
+    near = (temps >= 20.0) & (temps <= 35.0)
+    vref27 = float(np.polyval(np.polyfit(temps[near], vref[near], 3), 27.0))
+    if not VREF_WINDOW_MV[0] <= vref27 * 1e3 <= VREF_WINDOW_MV[1]:
+        raise BenchError(f"code {code}: VREF at 27 C is {vref27 * 1e3:.1f} mV, not an operating point")
+    return measure.box_tc_ppm(temps, vref, vref27_v=vref27), vref27
+
+
+def main():
+    try:
+        folder = Path(environment("SIGNOFF_DIR"))
+        header = environment("SIGNOFF_HEADER")
+        netlist = environment("SIGNOFF_NETLIST")
+        pdk_root = environment("PDK_ROOT")
+        constants = trim.load_constants(CONSTANTS)
+
+        # Simulate the 16 codes in one run, so a mismatch sample stays the same
+        print("trim: simulating 16 codes from 0 to 70 C", flush=True)
+        write_spiceinit(folder, pdk_root)
+        vdd = float(environment("SIGNOFF_VDD"))
+        deck = write_deck(folder, header, netlist, vdd)
+        with open(folder / "trim.log", "w") as log:
+            result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=log,
+                                    stderr=subprocess.STDOUT, timeout=1800)
+        if result.returncode != 0:
+            raise BenchError(f"ngspice exited with {result.returncode}, see {folder / 'trim.log'}")
+
+        # Box TC of each code
+        tcs, vref27 = [], []
+        for code in CODES:
+            temps, vref = read_sweep(folder, code)
+            tc, v27 = code_tc(temps, vref, code)
+            tcs.append(tc)
+            vref27.append(v27)
+
+        # Trim procedure on the tester's reading at code 8
+        figures = trim.trim_figures(tcs, vref27[8] * 1e3, constants)
+        figures["best_code_fine"] = trim.best_code_continuous(tcs)
+    except (BenchError, ValueError, OSError, subprocess.TimeoutExpired) as error:
+        print(f"trim: error: {error}".replace("=", "-"), file=sys.stderr)
+        return 1
+
+    for name in ("tc_ppm", "tc_pass", "regret_ppm", "code", "tc_untrimmed_ppm", "vref27_mv",
+                 "largest_step_ppm", "best_code", "best_code_fine"):
+        print(f"{name} = {figures[name]:.6g}")
+    for code in CODES:
+        print(f"tc_code{code:02d}_ppm = {tcs[code]:.6g}")
+        print(f"vref27_code{code:02d}_mv = {vref27[code] * 1e3:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
