@@ -3,6 +3,7 @@
 import os
 import subprocess
 import sys
+import time
 from pathlib import Path
 
 import numpy as np
@@ -17,9 +18,19 @@ VREF_WINDOW_MV = (350.0, 600.0)
 # B and A differ by the amplifier's offset, a few millivolts at most; a sweep that
 # hops into the latched state shows some 200 mV
 BALANCE_LIMIT_V = 20e-3
-# Tight tolerances: with the defaults the DC solution depends on the sweep's
-# path by about 0.5 mV, which is 15 ppm/C over the box
-TOLERANCES = "reltol=1e-6 abstol=1e-15 vntol=1e-8"
+# Tighter tolerances than the defaults for the sweeps, with which VREF depends on
+# the sweep's path by up to 0.5 mV (15 ppm/C over the box). Down and up sweeps
+# agree within 12 uV with these. Newton often fails from the fixed seed with them,
+# so the walk to 75 C runs with the defaults. rshunt (1 Tohm on every node)
+# removes the singular matrices that floating gate nodes give at some points.
+TOLERANCES = "reltol=1e-5 abstol=1e-14 vntol=1e-7"
+# Newton fails at single points with one solver or the other, depending on the
+# sample, and ngspice's fallback through gmin and source stepping then takes minutes
+# and can land in the latched state. Each solver but the last is given up at the
+# first fallback.
+SOLVERS = ("klu", "sparse")
+FALLBACK_SIGNS = ("gmin stepping", "singular matrix", "source stepping", "Transient op")
+RUN_TIMEOUT_S = 1800
 OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
 
 
@@ -64,7 +75,7 @@ def seed_lines(code, vdd, index):
     return lines
 
 
-def write_deck(folder, header, netlist, vdd):
+def write_deck(folder, header, netlist, vdd, solver):
     # Walk code 0 from 27 C to 77 C, then sweep every code from 75 C down to 0 C,
     # each seeded from the last sweep's 75 C point, because Newton fails from a
     # fixed guess at some corners. The 75 C point is dropped, so every point of
@@ -74,8 +85,16 @@ def write_deck(folder, header, netlist, vdd):
     for code in CODES:
         if code:
             steps.extend(seed_lines(code, vdd, index="0"))
-        steps.extend(["destroy all", f"alterparam code = {code}", "reset", "dc temp 75 0 -5",
+        steps.extend(["destroy all", f"alterparam code = {code}", "reset", f"option {TOLERANCES}", "dc temp 75 0 -5",
                       "let balance = v(xdut.b) - v(xdut.pg)",
+                      # A 5 C step can fail Newton and fall back to a full operating point
+                      # that lands in the latched state; sweep again from the same seed in
+                      # 1 C steps, which follows the branch
+                      f"if vecmax(abs(balance)) > {BALANCE_LIMIT_V}",
+                      f"echo trim: code {code} left the operating point, sweeping again in 1 C steps",
+                      "dc temp 75 0 -1",
+                      "let balance = v(xdut.b) - v(xdut.pg)",
+                      "end",
                       f"wrdata sweep_{code:02d}.dat v(vref) balance"])
     deck = f"""* Caelith trim search
 .include {header}
@@ -83,7 +102,7 @@ def write_deck(folder, header, netlist, vdd):
 .include {ROOT}/circuits/caelith.spice
 .include {ROOT}/benches/fixture.spice
 .include {ROOT}/benches/seed.spice
-.option itl2=500 {TOLERANCES}
+.option itl2=500 rshunt=1e12 {solver}
 
 .param code=0
 
@@ -106,17 +125,45 @@ set wr_vecnames
     return path
 
 
+def simulate(folder, deck, give_up_on_fallback):
+    """Run the deck; False if it was given up at ngspice's first fallback."""
+    log_path = folder / "trim.log"
+    for old in folder.glob("sweep_*.dat"):
+        old.unlink()
+    with open(log_path, "w") as log:
+        process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, stdout=log,
+                                   stderr=subprocess.STDOUT)
+        start = time.monotonic()
+        while process.poll() is None:
+            time.sleep(0.5)
+            if give_up_on_fallback and any(sign in log_path.read_text(errors="replace")
+                                           for sign in FALLBACK_SIGNS):
+                process.kill()
+                process.wait()
+                return False
+            if time.monotonic() - start > RUN_TIMEOUT_S:
+                process.kill()
+                process.wait()
+                raise BenchError(f"ngspice ran past {RUN_TIMEOUT_S} s, see {log_path}")
+    if process.returncode != 0:
+        raise BenchError(f"ngspice exited with {process.returncode}, see {log_path}")
+    return True
+
+
 def read_sweep(folder, code):
     sweep = measure.read_wrdata(folder / f"sweep_{code:02d}.dat", ["temp-sweep", "v(vref)", "balance"])
     if sweep["temp-sweep"].size == 0 or abs(sweep["temp-sweep"][0] - 75.0) > 1e-6:
         raise BenchError(f"code {code}: the sweep does not start at 75 C")
-    sweep = {name: values[1:] for name, values in sweep.items()}
-    temps = sweep["temp-sweep"][::-1]
-    if temps.size != BOX_TEMPS.size or not np.allclose(temps, BOX_TEMPS):
-        raise BenchError(f"code {code}: the sweep does not cover 0 to 70 C in 5 C steps")
     worst = float(np.max(abs(sweep["balance"])))
     if worst > BALANCE_LIMIT_V:
         raise BenchError(f"code {code}: B and A differ by {worst * 1e3:.2f} mV, the sweep left the operating point")
+    # Keep the 5 C points below 75 C; a sweep taken again in 1 C steps has the others
+    temps = sweep["temp-sweep"]
+    keep = (temps < 72.5) & (abs(temps / 5.0 - np.round(temps / 5.0)) < 1e-6)
+    sweep = {name: values[keep] for name, values in sweep.items()}
+    temps = sweep["temp-sweep"][::-1]
+    if temps.size != BOX_TEMPS.size or not np.allclose(temps, BOX_TEMPS):
+        raise BenchError(f"code {code}: the sweep does not cover 0 to 70 C in 5 C steps")
     return temps, sweep["v(vref)"][::-1]
 
 
@@ -142,12 +189,11 @@ def main():
         print("trim: simulating 16 codes from 0 to 70 C", flush=True)
         write_spiceinit(folder, pdk_root)
         vdd = float(environment("SIGNOFF_VDD"))
-        deck = write_deck(folder, header, netlist, vdd)
-        with open(folder / "trim.log", "w") as log:
-            result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=log,
-                                    stderr=subprocess.STDOUT, timeout=1800)
-        if result.returncode != 0:
-            raise BenchError(f"ngspice exited with {result.returncode}, see {folder / 'trim.log'}")
+        for solver in SOLVERS:
+            deck = write_deck(folder, header, netlist, vdd, solver)
+            if simulate(folder, deck, give_up_on_fallback=solver != SOLVERS[-1]):
+                break
+            print(f"trim: Newton failed with {solver}, running again with the next solver", flush=True)
 
         # Box TC of each code
         tcs, vref27 = [], []
