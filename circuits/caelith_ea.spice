@@ -29,18 +29,16 @@ XML2_3 L5 D1 L6 VSS sg13_lv_nmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XML2_4 L6 D1 VSS VSS sg13_lv_nmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * Miller network: Cm of 7.2 pF from OUT, then a triode PMOS string on to INN
-* The string gives about 15 Mohm at VSG = VDD - B, above 1/gm of the input pair, so the zero of Cm lies in the left half-plane.
+* The string gives about 6 Mohm at tt, above 1/gm of M2, so the zero of Cm lies in the left half-plane.
+* Keep it short: at ss and 0 C its resistance rises until the pole it makes with B falls under the
+* crossing (8 units gave -109 degrees), and each unit's gate current, 30 pA at tt and 80 pA at ff 70 C,
+* is drawn from B.
 XCM_1 OUT CM cap_cmim w=40u l=40u
 XCM_2 OUT CM cap_cmim w=40u l=40u
 XCM_3 OUT CM cap_cmim w=40u l=40u
 XMZ_1 CM VSS Z1 VDD sg13_lv_pmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XMZ_2 Z1 VSS Z2 VDD sg13_lv_pmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XMZ_3 Z2 VSS Z3 VDD sg13_lv_pmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XMZ_4 Z3 VSS Z4 VDD sg13_lv_pmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XMZ_5 Z4 VSS Z5 VDD sg13_lv_pmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XMZ_6 Z5 VSS Z6 VDD sg13_lv_pmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XMZ_7 Z6 VSS Z7 VDD sg13_lv_pmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XMZ_8 Z7 VSS INN VDD sg13_lv_pmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMZ_3 Z2 VSS INN VDD sg13_lv_pmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
 * wire loads
 XCTAIL TAIL VSS cparasitic c=10f
@@ -49,11 +47,6 @@ XCOUT OUT VSS cparasitic c=10f
 XCCM CM VSS cparasitic c=5f
 XCZ1 Z1 VSS cparasitic c=1f
 XCZ2 Z2 VSS cparasitic c=1f
-XCZ3 Z3 VSS cparasitic c=1f
-XCZ4 Z4 VSS cparasitic c=1f
-XCZ5 Z5 VSS cparasitic c=1f
-XCZ6 Z6 VSS cparasitic c=1f
-XCZ7 Z7 VSS cparasitic c=1f
 XCL1 L1 VSS cparasitic c=1f
 XCL2 L2 VSS cparasitic c=1f
 XCL3 L3 VSS cparasitic c=1f
