@@ -18,3 +18,16 @@ R2 S2 TRIM2 10k
 R1 S1 TRIM1 10k
 R0 S0 TRIM0 10k
 .ends caelith_pins
+
+* trim pins for the DC and AC testbenches: the code's level at every time, because ngspice's
+* transient operating point, its last fallback, takes a source's time-zero value
+.subckt caelith_pins_dc TRIM3 TRIM2 TRIM1 TRIM0 code=0 vdd=1.2
+V3 S3 0 DC {vdd*(floor(code/8)-2*floor(code/16))}
+V2 S2 0 DC {vdd*(floor(code/4)-2*floor(code/8))}
+V1 S1 0 DC {vdd*(floor(code/2)-2*floor(code/4))}
+V0 S0 0 DC {vdd*(code-2*floor(code/2))}
+R3 S3 TRIM3 10k
+R2 S2 TRIM2 10k
+R1 S1 TRIM1 10k
+R0 S0 TRIM0 10k
+.ends caelith_pins_dc

@@ -23,7 +23,7 @@ XCVREF VREF VSS cparasitic c=20f
 * supply through 10 ohm, trim pins, next stage
 Vsupply supply 0 {vdd}
 Rsupply supply vdd 10
-Xpins trim3 trim2 trim1 trim0 caelith_pins code={code} vdd={vdd}
+Xpins trim3 trim2 trim1 trim0 caelith_pins_dc code={code} vdd={vdd}
 Xdut vdd 0 vref trim3 trim2 trim1 trim0 ng ngg caelith_cut
 Xload vref vdd 0 caelith_load
 .nodeset v(ng)={seed_ng}

@@ -8,7 +8,7 @@
 * supply with AC 1 ahead of the 10 ohm, trim pins, next stage
 Vsupply supply 0 DC {vdd} AC 1
 Rsupply supply vdd 10
-Xpins trim3 trim2 trim1 trim0 caelith_pins code={code} vdd={vdd}
+Xpins trim3 trim2 trim1 trim0 caelith_pins_dc code={code} vdd={vdd}
 Xdut vdd 0 vref trim3 trim2 trim1 trim0 caelith
 Xload vref vdd 0 caelith_load
 .nodeset v(xdut.ng)={seed_ng}

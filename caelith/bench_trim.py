@@ -108,7 +108,7 @@ def write_deck(folder, header, netlist, vdd, solver):
 
 Vsupply supply 0 {{vdd}}
 Rsupply supply vdd 10
-Xpins trim3 trim2 trim1 trim0 caelith_pins code={{code}} vdd={{vdd}}
+Xpins trim3 trim2 trim1 trim0 caelith_pins_dc code={{code}} vdd={{vdd}}
 Xdut vdd 0 vref trim3 trim2 trim1 trim0 caelith
 Xload vref vdd 0 caelith_load
 .nodeset v(xdut.ng)={{seed_ng}}
@@ -196,12 +196,26 @@ def main():
             print(f"trim: Newton failed with {solver}, running again with the next solver", flush=True)
 
         # Box TC of each code
-        tcs, vref27 = [], []
+        # A failed code fails the run, but every code that worked is reported as a note,
+        # without '=', so that a corner that fails still shows its figures.
+        tcs, vref27, failures = [], [], []
         for code in CODES:
-            temps, vref = read_sweep(folder, code)
-            tc, v27 = code_tc(temps, vref, code)
+            try:
+                temps, vref = read_sweep(folder, code)
+                tc, v27 = code_tc(temps, vref, code)
+            except BenchError as error:
+                failures.append(error)
+                tcs.append(None)
+                vref27.append(None)
+                continue
             tcs.append(tc)
             vref27.append(v27)
+        if failures:
+            for code in CODES:
+                if tcs[code] is not None:
+                    print(f"trim: code {code}: TC {tcs[code]:.1f} ppm/C, VREF at 27 C "
+                          f"{vref27[code] * 1e3:.2f} mV", flush=True)
+            raise BenchError("; ".join(str(error) for error in failures))
 
         # Trim procedure on the tester's reading at code 8
         figures = trim.trim_figures(tcs, vref27[8] * 1e3, constants)

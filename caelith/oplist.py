@@ -413,7 +413,7 @@ def op_deck(root, corner, code, cell_files, options, nodes, probes):
     lines += [
         "Vsupply supply 0 {vdd}",
         "Rsupply supply vdd 10",
-        "Xpins trim3 trim2 trim1 trim0 caelith_pins code={code} vdd={vdd}",
+        "Xpins trim3 trim2 trim1 trim0 caelith_pins_dc code={code} vdd={vdd}",
         "Xdut vdd 0 vref trim3 trim2 trim1 trim0 caelith",
         "Xload vref vdd 0 caelith_load",
         ".nodeset v(xdut.ng)={seed_ng}",
@@ -442,13 +442,13 @@ def run_ngspice(folder, deck_name, deck_text, root, strict=True):
 
     # run in the folder so that ngspice reads the local spiceinit
     try:
-        result = subprocess.run(["ngspice", "-b", deck_name], cwd=folder, capture_output=True,
-                                text=True, timeout=RUN_TIMEOUT_S)
+        result = subprocess.run(["ngspice", "-b", deck_name], cwd=folder, stdout=subprocess.PIPE,
+                                stderr=subprocess.STDOUT, text=True, timeout=RUN_TIMEOUT_S)
     except FileNotFoundError:
         raise OplistError("ngspice is not on PATH") from None
     except subprocess.TimeoutExpired:
         raise OplistError(f"{folder}: ngspice timed out after {RUN_TIMEOUT_S} s") from None
-    log = result.stdout + result.stderr
+    log = result.stdout
     (folder / "ngspice.log").write_text(log)
 
     # fail on a non-zero exit or any error line in the log
@@ -498,6 +498,18 @@ class Run:
     currents: dict
 
 
+def listed_point_fell_back(log):
+    """True if the seeded operating point, after the last reset, came from the transient op.
+
+    Its end point need not be a DC solution, and it takes the trim pins at their time-zero
+    value. The walk before the seeded point may use it.
+    """
+    if "reset re-loads circuit" not in log.lower():
+        raise OplistError("the log shows no reset before the listed operating point")
+    listed = log.lower().rsplit("reset re-loads circuit", 1)[-1]
+    return "transient op started" in listed
+
+
 def simulate(root, outdir, corner, code, cell_files, options, devices):
     nodes = sorted({n for d in devices for n in (d.drain, d.gate, d.source, d.bulk)} - {"0"}
                    | {SUPPLY_NET, VREF_NET, TAIL_NET})
@@ -506,8 +518,7 @@ def simulate(root, outdir, corner, code, cell_files, options, devices):
     folder = outdir / "runs" / f"{corner.name}_code_{code}"
     log = run_ngspice(folder, "op.sp", deck, root)
 
-    # Refuse the transient fallback: its end point need not be a DC solution.
-    if "transient op started" in log.lower():
+    if listed_point_fell_back(log):
         raise OplistError(f"{folder}: the operating point came from ngspice's transient op")
     values = parse_printed(log, [f"v({n})" for n in nodes] + probes)
     volts = {n: values[f"v({n})"] for n in nodes}

@@ -38,7 +38,9 @@ XMF3_8 VREF PG VDD VDD sg13_lv_pmos w=4u l=10u as=1.36p ad=1.36p ps=8.68u pd=8.6
 XMF3_9 VREF PG VDD VDD sg13_lv_pmos w=4u l=10u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMF3_10 VREF PG VDD VDD sg13_lv_pmos w=4u l=10u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
-* ITRIM base: 20 units, 2 IP, into the drain of M4 where the trim units join
+* ITRIM base: 24 units, 2.4 IP, into the drain of M4 where the trim units join
+* 2.4 IP rather than 2 IP puts the flattest code at 10 at tt and 11 at slow; with 2 IP it
+* was 14 and 15 once the Miller string stopped drawing leakage from B.
 XMF4_1 ITRIM PG VDD VDD sg13_lv_pmos w=4u l=10u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMF4_2 ITRIM PG VDD VDD sg13_lv_pmos w=4u l=10u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMF4_3 ITRIM PG VDD VDD sg13_lv_pmos w=4u l=10u as=1.36p ad=1.36p ps=8.68u pd=8.68u
@@ -59,12 +61,16 @@ XMF4_17 ITRIM PG VDD VDD sg13_lv_pmos w=4u l=10u as=1.36p ad=1.36p ps=8.68u pd=8
 XMF4_18 ITRIM PG VDD VDD sg13_lv_pmos w=4u l=10u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMF4_19 ITRIM PG VDD VDD sg13_lv_pmos w=4u l=10u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMF4_20 ITRIM PG VDD VDD sg13_lv_pmos w=4u l=10u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMF4_21 ITRIM PG VDD VDD sg13_lv_pmos w=4u l=10u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMF4_22 ITRIM PG VDD VDD sg13_lv_pmos w=4u l=10u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMF4_23 ITRIM PG VDD VDD sg13_lv_pmos w=4u l=10u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMF4_24 ITRIM PG VDD VDD sg13_lv_pmos w=4u l=10u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * M3: diode at IP, W/L 0.1
 XM3 G4 G4 ITRIM VSS sg13_lv_nmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* M4: three 1/10 units in series, W/L 1/30, carries 5 IP plus the trim current
-* VDS(M4) = VGS4 - VGS3, 128 mV at tt 27 C and code 8
+* M4: three 1/10 units in series, W/L 1/30, carries 5.4 IP plus the trim current
+* VDS(M4) = VGS4 - VGS3
 XM4_1 ITRIM G4 N4A VSS sg13_lv_nmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XM4_2 N4A G4 N4B VSS sg13_lv_nmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XM4_3 N4B G4 VSS VSS sg13_lv_nmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -78,7 +84,8 @@ XM6_2 N6A G6 N6B VSS sg13_lv_nmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XM6_3 N6B G6 ITRIM VSS sg13_lv_nmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * M7: diode at IP, W/L 0.05, drives VREF
-* L = 4 um lifts its threshold 30 mV over the 10 um devices, which puts VREF near 470 mV with the flat TC at code 8
+* L = 4 um sets where the flat TC falls: with a 2 IP base, 3 um moved it past code 15 and 6 um to
+* code 0 in trim sweeps at tt. VREF is near 480 mV at code 8.
 XM7 VREF VREF S5 VSS sg13_lv_nmos w=0.2u l=4u as=0.068p ad=0.068p ps=1.08u pd=1.08u
 
 * wire loads

@@ -32,23 +32,60 @@ prints vref_op_mv so that a wrong operating point is seen.
 DC temperature sweep depends on its path
 ----------------------------------------
 
-With reltol=1e-4, VREF from a temperature sweep depended on the sweep's direction by about
-0.5 mV, which is 15 ppm/C of box TC. Tightening to reltol=1e-6 and abstol=1e-15 removed the path
-dependence, but Newton then failed at single points and ngspice fell back to gmin and source
-stepping, which took minutes for each mismatch sample and sometimes landed in the latched state
-described below. The trim testbench now runs with reltol=1e-5, abstol=1e-14 and vntol=1e-7. A
-down sweep and an up sweep of one mismatch sample (tt sample 18, codes 0 to 7) agree within
-12 µV, or 0.4 ppm/C.
+With reltol=1e-4, VREF from a temperature sweep changed with the sweep's direction and history
+by up to 0.5 mV, which is 15 ppm/C of box TC (tt, code 9 gave 50 ppm/C against 37 ppm/C with
+tighter tolerances). The trim testbench sweeps with reltol=1e-5, abstol=1e-14 and vntol=1e-7,
+with which a down sweep and an up sweep of one mismatch sample (tt sample 18, codes 0 to 7)
+agree within 12 µV, or 0.4 ppm/C. Tighter still (reltol=1e-6), Newton failed at single points.
+
+With these tolerances Newton still fails at some points, with the KLU solver for some mismatch
+samples and with Sparse for others, and ngspice then falls back to gmin stepping, source
+stepping and a transient operating point. Each fallback takes minutes, and a transient operating
+point evaluates the trim pins' sources at their time-zero value, so it can land in the latched
+state below. The testbench therefore runs KLU first and gives it up at the first fallback, then
+runs Sparse to the end. The walk from 27 C to 75 C runs with the default tolerances, because
+Newton often fails from the fixed seed with the tight ones. rshunt=1e12 removes the singular
+matrices reported at the internal gate nodes of MR.
 
 DC sweep hops into the latched state
 ------------------------------------
 
 A few mismatch samples left the operating point at the last point of a sweep (0 C): B rose some
-200 mV above A and VREF went to about 820 mV. This is the fallback of a failed Newton step, which
-finds another DC solution of the circuit. The trim testbench checks B against A at every point
-(20 mV), sweeps that code again from the same seed in 1 C steps when it fails, and exits with an
-error if the second sweep fails too. Whether the latched state is a stable equilibrium of the
-circuit has not been checked by a transient from it.
+200 mV above A and VREF went to about 820 mV. The circuit has this third DC solution, which a
+failed Newton step can fall into. The trim testbench checks B against A at every point (20 mV),
+sweeps that code again from the same seed in 1 C steps when it fails, and exits with an error if
+the second sweep fails too. Whether the latched state is a stable equilibrium of the circuit has
+not been checked by a transient from it.
+
+Loop oscillates at slow
+-----------------------
+
+With eight 0.15/10 µm units in the Miller network's triode string, the loop bench gave a phase
+margin of -109 degrees at slow (ss, 1.1 V, 0 C, code 0) with the crossing at 90 kHz, and the
+start-up transient showed a limit cycle in which IP swung between 9 and 54 nA. At ss and 0 C
+the string's PMOS have little overdrive, so its resistance rises until the pole that it forms
+with the capacitance of B falls under the crossing, and the Miller capacitor no longer splits
+the poles. The string is now three units. The phase margin is then 100 and 103 degrees at slow,
+codes 0 and 15, and the start-up settles in 174 to 232 µs there (signoff sim, schematic).
+
+VREF depends on leakage drawn from B
+------------------------------------
+
+The gates of the triode string sit at VSS with their channel near B, so each unit draws about
+30 pA of gate current from B at tt and 80 pA at ff and 70 C. Cutting the string from eight
+units to three moved VREF at its operating point from 447.2 to 443.0 mV at tt and from 425.9 to
+400.1 mV at fast (code 15, loop testbench). A few hundred picoamperes at B thus move VREF by
+tens of millivolts at fast, far more than their share of IP suggests. This is not understood
+yet and is the first suspect for the TC at fast below.
+
+TC at fast far outside the limit
+--------------------------------
+
+At fast (ff, 1.32 V, 70 C) VREF rises by about 17 mV from 0 to 70 C at every code, so the box
+TC lies between 646 and 708 ppm/C and the trim barely moves it (trim testbench before the
+Miller network change, schematic). The lost saturation and the leakage of R2 and R11 in the
+design review are the candidates, and the leakage into B above is the strongest lead. This is
+not fixed in the first cut and stands in signoff/pending.
 
 Supply rejection at 1 kHz
 -------------------------

@@ -5,7 +5,7 @@ from pathlib import Path
 import pytest
 
 from caelith import oplist
-from caelith.oplist import Device, OplistError
+from caelith.oplist import Device, OplistError, listed_point_fell_back
 from caelith.zero_state import op_path, zero_seed
 
 SMALL = Path(__file__).parent / "cases" / "oplist_small.spice"
@@ -250,3 +250,18 @@ def test_zero_seed_without_nodesets_raises():
 ])
 def test_op_path_reads_the_notes(log, path):
     assert op_path(log) == path
+
+
+def test_listed_point_fallback_after_reset_is_refused():
+    log = "Note: Transient op started\nReset re-loads circuit\nNote: Transient op started\n"
+    assert listed_point_fell_back(log)
+
+
+def test_listed_point_fallback_in_walk_only_is_accepted():
+    log = "Note: Transient op started\nReset re-loads circuit * deck\nv(vref) = 0.45\n"
+    assert not listed_point_fell_back(log)
+
+
+def test_listed_point_without_reset_raises():
+    with pytest.raises(OplistError, match="no reset"):
+        listed_point_fell_back("v(vref) = 0.45\n")

@@ -1,0 +1,122 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was drawn, by hand calculation against the
+specification and the locked rows. The table keeps each finding, its severity, the fix that the
+circuits carry or the reason for none, and the test or run that covers it. Figures are from the
+schematic, in the run named beside them. "signoff run" is ``signoff run signoff/caelith.toml``
+on the commit that carries this table. "oplist" is ``make oplist`` (build/oplist/oplist.txt).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 22 7 24 18 24
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+     - Figure now
+   * - R1
+     - Loop at every corner and code: a capacitor on NG alone cannot hold the poles at B, PG and
+       VREF above the crossing without slewing for milliseconds at start-up.
+     - Serious
+     - Pole splitting: 7.2 pF cap_cmim from NG to B in series with a triode PMOS string of three
+       0.15/10 µm units. The string was first eight units, which oscillated at slow
+       (see the design notes).
+     - Loop testbench at every corner, codes 0 and 15 (pm_deg, ugf_khz, pole_b_khz,
+       pole_pg_khz, pole_vref_khz); start-up testbench at slow with the 10 µs ramp.
+     - signoff run: phase margin 74 to 76 degrees at tt, 100 to 103 at slow, 61 to 64 at fast.
+       Crossing 2.3 to 5.9 kHz. Pole at PG 10.7 to 17.0 kHz and at VREF 9.0 to 14.3 kHz, so
+       2.6 to 4.8 times the crossing; the VREF pole at slow, code 0 is 2.6 times, short of
+       the 3 times that the finding asks. B carries the dominant pole (0.5 to 22 Hz) because
+       it is the Miller node. Start-up at slow with the 10 µs ramp settles in 174 and 232 µs.
+   * - R2
+     - tc_trimmed at fast: diode-connected NMOS in weak inversion lose saturation at ff and
+       70 C.
+     - Serious
+     - Diodes at 170 nA per square or more (M1 at 250 nA per square, W/L 0.1), every NMOS VDS
+       at 4·UT or more. Not yet met by the M6 stack and the amplifier load at fast.
+     - oplist at slow and fast, codes 0 and 15; trim testbench at fast.
+     - oplist: M6 stack VDS/UT 2.92 to 3.04 at fast and 3.40 to 3.59 at slow; amplifier load
+       stacks 3.04 to 3.63 at fast; the start-up sense stack MN 0.32 to 1.10 (it sits in
+       triode when idle, by design). Trim testbench at fast fails (TC 640 to 710 ppm/C before
+       the sweeps left the operating point), listed in signoff/pending.
+   * - R3
+     - Start-up at slow, 1 ms ramp, code 15: a start-up released on a VREF threshold hands
+       over at picoamperes.
+     - Serious
+     - The start-up senses B below A through MB and a threefold NMOS-to-PMOS current
+       comparison (MA, MN), and pushes NG through MS until the amplifier balances A and B.
+     - Start-up testbench at slow and fast, both ramps, codes 0 and 15, printing
+       ip_release_na, IP when the start-up current falls below 1 nA.
+     - signoff run: IP at release 19 to 214 nA at slow and 11 to 382 nA at fast, against a
+       final IP of 17 to 29 nA, so at least 0.6 of the final value.
+   * - R4
+     - trim_regret_mismatch at tt: one VREF reading cannot see the mismatch that moves the
+       slope.
+     - Serious
+     - Unit PMOS of 40 µm² (4/10 µm) for every mirror device. The trim constants are fitted
+       to the best code of the slow corner and of 14 mismatch samples on seed set 7, which are
+       not among the 30 counted samples (``make calibrate``).
+     - Trim testbench over the 30 samples at tt. The model's spread target is not built,
+       because the model is not built (listed in signoff/pending).
+     - signoff run, trim_regret_mismatch and tc_trimmed_mismatch rows.
+   * - R5
+     - The planted faults would not fail the rows named for them.
+     - Serious
+     - Fixed in the plan. No fault is planted yet.
+     - The faults check of signoff run, once the faults exist.
+     - None. Every planted fault is listed in signoff/pending.
+   * - R6
+     - startup row with the 1 ms ramp: VREF settles before the supply crosses 1.1 V and the
+       figure comes out negative.
+     - Serious
+     - settle_us = max(0, t_last − t_supply), with t_last the last time VREF is outside ±1% of
+       its final value over the whole run (caelith/measure.py, benches/startup_post.py).
+     - pytest: tests/test_measure.py (settles before the start gives 0, settles 120 µs after
+       gives 120, ringing across both band edges, never settling fails) and
+       tests/test_startup_post.py (missing and garbled files fail); start-up testbench with the
+       1 ms ramp.
+     - signoff run: 1 ms ramp settles in 189 to 377 µs at every corner. The core does not
+       settle before 1.1 V here, so the zero case is covered by the tests only.
+   * - R7
+     - The trim step follows a logarithm, up to 28 ppm/C near code 0.
+     - Minor
+     - ITRIM base of 2·IP (20 units). The procedure uses the fitted law of best code against
+       the reading.
+     - Trim testbench at every corner: TC at all 16 codes and largest_step_ppm.
+     - signoff run: largest step 17.9 ppm/C at slow, about 20 to 32 ppm/C over the tt mismatch
+       samples, above the 15 ppm/C budget. Best code 15 at slow, outside the 3 to 12 that the
+       finding asks.
+   * - R8
+     - Amplifier tail at slow: 1.5 decades below MP1 leaves 82 to 112 mV of VSD.
+     - Minor
+     - Input pair in its own n-well tied to TAIL, 2 decades below MP1 (80 squares a side at
+       5 nA).
+     - oplist, tail VSD at slow.
+     - oplist: tail VSD 113.3 mV at slow, codes 0 and 15, short of the 120 mV budget.
+   * - R9
+     - The model put the trim code in the wrong block law.
+     - Minor
+     - Three laws in the plan. The model is not built yet.
+     - The model testbench, once it exists (listed in signoff/pending).
+     - None.
+   * - R10
+     - An AC or DC testbench started in the zero state passes falsely.
+     - Minor
+     - .nodeset on NG, PG, VREF and the other analogue nodes, walked from 27 C to the
+       corner's temperature; vref_op_mv printed by every AC testbench and held to 350 to
+       600 mV by the project's own rows.
+     - ``make zero-state``: each AC deck run once with every seed at zero.
+     - The zero-state runs reach the operating point through source stepping and do not fail
+       (see the design notes), so this case is shown but not caught.
+   * - R11
+     - Off devices leak enough at fast to move ITRIM by about 3 nA.
+     - Minor
+     - Trim units switched off by their gates at VDD, inverter NMOS of 0.015 squares.
+     - oplist off-device list at fast; trim testbench at fast with code 0. The run at ff, 70 C
+       and 1.1 V outside CI is not done yet (listed in signoff/pending).
+     - oplist at fast, code 0: trim units 0.0009 nA each; the inverter NMOS of the gate
+       switches leak 1.11 nA each from VDD to VSS, above the 0.2 nA budget. That current does
+       not reach ITRIM.

@@ -1,0 +1,92 @@
+# Caelith
+
+Caelith is a trimmable, resistorless, sub-microwatt voltage reference for the always-on power
+domain of an SoC on IHP SG13G2. It uses sg13_lv devices only, runs from 1.1 to 1.32 V and gives
+a VREF near 470 mV at typical. VREF is a sum of NMOS gate-source voltages fed from a
+beta-multiplier current source whose triode MOS resistor has its gate on VREF, after Ueno's
+subthreshold reference. A 4-bit code on TRIM3 to TRIM0 sets the PTAT slope, and a production
+tester chooses the code from one reading of VREF at 27 C with code 8.
+
+This is the first cut: every block exists as a hand-written transistor netlist and meets its
+rows at typical, but several rows are still open at the other corners. No block is drawn yet.
+
+## Block diagram
+
+```
+            VDD
+             |
+   +---------+-----------+--------------------+------------------+
+   |         |           |                    |                  |
+ caelith_  caelith_bmc  caelith_ea          caelith_stack      caelith_trim
+ startup   MP1/MP2 --PG-- tail, PMOS pair    PMOS feeds (PG)    15 unit PMOS
+   |        A    B  <---- senses A, B        M3..M7 VGS sum     (8,4,2,1) on PG
+   |        M1  M2   ---> drives NG          ITRIM branch <---- TRIM3..TRIM0
+   +--NG--> |   MR (gate on VREF)   Miller Cm NG->B               |
+   |        |    |                                |               |
+   +--------+----+--------------------------------+---- VREF -----+--> next stage
+                                                           |
+                                                    2 pF cap_cmim
+```
+
+| Pin | Direction | Function |
+|---|---|---|
+| VDD | supply | 1.1 to 1.32 V |
+| VSS | supply | ground |
+| VREF | output | reference voltage, drives up to 1 pF and two PMOS gates |
+| TRIM3 to TRIM0 | input | trim code, TRIM3 the most significant bit; code 8 is untrimmed |
+
+## Results
+
+RESULTS_TABLE
+
+The open rows, with their figures and reasons, are listed in signoff/pending, which CI prints.
+The datasheet is doc/datasheet.rst, the design review table doc/design_review.rst, and the
+design failures met so far doc/design_notes.rst.
+
+## Getting started
+
+You need the IHP SG13G2 kit under `$PDK_ROOT` (default /opt/pdk), ngspice 45 with the kit's
+OSDI models, and the sign-off command `signoff`, which judges every row of the specification.
+Only a run whose last line reads SIGNOFF PASS is signed off. Today it ends SIGNOFF OPEN, because
+the rows in signoff/pending are not met yet.
+
+On a fresh machine, run the whole reference at typical (VREF and start-up time for codes 0 and
+15, TC after trim, supply current and phase margin):
+
+    .ci/install && make typical
+
+Run the tests and the sign-off, as CI does:
+
+    .ci/install && make check
+
+`make check` runs pytest and then `signoff run` on each configuration in signoff/. The whole
+run takes about 30 minutes on 8 cores. While you work on one block, run one testbench at one
+corner, for example `signoff sim signoff/caelith.toml loop --corner slow`.
+
+Other targets:
+
+| Target | Does |
+|---|---|
+| `make gmid` | gm/ID tables of sg13_lv_nmos and sg13_lv_pmos at tt, ss and ff, 0, 27 and 70 C, into build/gmid |
+| `make oplist` | operating-point listing at slow and fast, codes 0 and 15: VDS/UT of every NMOS, the amplifier tail, the stack feeds and every device meant to be off |
+| `make zero-state` | each AC testbench started once from the zero state |
+| `make calibrate` | trim constants from the slow corner and from 14 mismatch samples on seeds other than the 30 that the specification counts (the fast corner is left out while its trim runs fail) |
+| `make plots` | the datasheet's plots from the last `signoff run` |
+
+## Packages
+
+The specification names numpy, scipy and pytest for the model, the trim procedure and the
+scripts. The code needs only numpy (least squares and polynomial fits), so scipy is not
+installed. matplotlib is used by `make plots` only and is not installed by CI. The layout
+tools (gdstk, KLayout, netgen) are not used yet, because no block is drawn.
+
+## Repository
+
+| Folder | Contents |
+|---|---|
+| circuits | one subcircuit a file: caelith (top), caelith_bmc, caelith_ea, caelith_stack, caelith_trim, caelith_startup |
+| benches | ngspice testbenches and the start-up post script |
+| caelith | TC and settling measurements, trim procedure and calibration, trim testbench, operating-point listing, gm/ID generator, plots |
+| signoff | sign-off configuration, the copy of the locked limits, pending list |
+| tests | pytest, with the project's own inputs in tests/cases |
+| doc | datasheet, design review, design notes, plots |
