@@ -24,12 +24,15 @@ BALANCE_LIMIT_V = 20e-3
 # so the walk to 75 C runs with the defaults. rshunt (1 Tohm on every node)
 # removes the singular matrices that floating gate nodes give at some points.
 TOLERANCES = "reltol=1e-5 abstol=1e-14 vntol=1e-7"
-# Newton fails at single points with one solver or the other, depending on the
-# sample, and ngspice's fallback through gmin and source stepping then takes minutes
-# and can land in the latched state. Each solver but the last is given up at the
-# first fallback.
+# Where Newton fails, ngspice's own fallback steps gmin and the sources, which takes minutes
+# here and can land in the latched state. optran makes it go straight to a transient of
+# 2 ms from the last state instead, which the core settles in (start-up is under 0.4 ms),
+# and the sweep goes on from there. KLU converges at more points than Sparse; Sparse is
+# kept for a sample where KLU meets a singular matrix, and KLU is given up at the first
+# sign of one.
+OPTRAN = "optran 1 0 0 1u 2m 0"
 SOLVERS = ("klu", "sparse")
-FALLBACK_SIGNS = ("gmin stepping", "singular matrix", "source stepping", "Transient op")
+FALLBACK_SIGNS = ("singular matrix", "gmin stepping", "source stepping")
 RUN_TIMEOUT_S = 1800
 OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
 
@@ -114,6 +117,7 @@ Xload vref vdd 0 caelith_load
 .nodeset v(xdut.ng)={{seed_ng}}
 
 .control
+{OPTRAN}
 set wr_singlescale
 set wr_vecnames
 {chr(10).join(steps)}
@@ -148,6 +152,10 @@ def simulate(folder, deck, give_up_on_fallback):
     if process.returncode != 0:
         raise BenchError(f"ngspice exited with {process.returncode}, see {log_path}")
     return True
+
+
+def fallback_count(log_path):
+    return log_path.read_text(errors="replace").count("Transient op started")
 
 
 def read_sweep(folder, code):
@@ -227,6 +235,10 @@ def main():
     for name in ("tc_ppm", "tc_pass", "regret_ppm", "code", "tc_untrimmed_ppm", "vref27_mv",
                  "largest_step_ppm", "best_code", "best_code_fine"):
         print(f"{name} = {figures[name]:.6g}")
+
+    # Count the points that came from the transient operating point: settled states rather
+    # than Newton solutions
+    print(f"transient_op_points = {fallback_count(folder / 'trim.log')}")
     for code in CODES:
         print(f"tc_code{code:02d}_ppm = {tcs[code]:.6g}")
         print(f"vref27_code{code:02d}_mv = {vref27[code] * 1e3:.6g}")
