@@ -38,14 +38,18 @@ tighter tolerances). The trim testbench sweeps with reltol=1e-5, abstol=1e-14 an
 with which a down sweep and an up sweep of one mismatch sample (tt sample 18, codes 0 to 7)
 agree within 12 µV, or 0.4 ppm/C. Tighter still (reltol=1e-6), Newton failed at single points.
 
-With these tolerances Newton still fails at some points, with the KLU solver for some mismatch
-samples and with Sparse for others, and ngspice then falls back to gmin stepping, source
-stepping and a transient operating point. Each fallback takes minutes, and a transient operating
-point evaluates the trim pins' sources at their time-zero value, so it can land in the latched
-state below. The testbench therefore runs KLU first and gives it up at the first fallback, then
-runs Sparse to the end. The walk from 27 C to 75 C runs with the default tolerances, because
-Newton often fails from the fixed seed with the tight ones. rshunt=1e12 removes the singular
-matrices reported at the internal gate nodes of MR.
+With these tolerances Newton still fails at some points, and ngspice then falls back to gmin
+stepping, source stepping and a transient operating point of 10 µs. Each fallback took minutes,
+and the 10 µs transient is not a settled state, so some points came out wrong and some sweeps
+fell into the latched state below. The trim testbench now sets ``optran 1 0 0 1u 2m 0``, so a
+failed point goes straight to a 2 ms transient from the last state, which the core settles in,
+and prints how many points came from it (transient_op_points: 0 at tt, 1 at slow and 7 at fast
+in the signoff run). It runs KLU, which converges at more points than Sparse, and falls back to
+Sparse when KLU meets a singular matrix. rshunt=1e12 removes the singular matrices reported at
+the internal gate nodes of MR. The walk from 27 C to 75 C runs with the default tolerances,
+because Newton often fails from the fixed seed with the tight ones. The seed walk of the AC
+testbenches still uses ngspice's default fallback at slow, code 15; their listed operating
+point after the walk is a Newton solution.
 
 DC sweep hops into the latched state
 ------------------------------------
@@ -81,16 +85,38 @@ yet and is the first suspect for the TC at fast below.
 TC at fast far outside the limit
 --------------------------------
 
-At fast (ff, 1.32 V, 70 C) VREF rises by about 17 mV from 0 to 70 C at every code, so the box
-TC lies between 646 and 708 ppm/C and the trim barely moves it (trim testbench before the
-Miller network change, schematic). The lost saturation and the leakage of R2 and R11 in the
-design review are the candidates, and the leakage into B above is the strongest lead. This is
-not fixed in the first cut and stands in signoff/pending.
+At fast (ff, 1.32 V, 70 C) VREF rises by 7 to 11 mV from 0 to 70 C at every code, so the box
+TC lies between 262 and about 380 ppm/C and the trim hardly moves it (signoff run, schematic).
+The M6 stack (VDS/UT 2.97) and the amplifier load (3.13) are out of saturation there (oplist),
+as R2 of the design review warned, and the leakage into B above is another suspect. This is not
+fixed in the first cut and stands in signoff/pending.
+
+Flat TC moved to the top of the trim range
+-------------------------------------------
+
+Once the Miller string was cut to three units, the flattest code at tt moved from 7 to 14, and
+at slow to 15, the edge of the range (trim sweeps at tt and slow, schematic). Less current is
+drawn from B, so the core lost part of its PTAT term, and the TC at code 8 rose from 28 to
+82 ppm/C at tt. The ITRIM base was raised from 20 to 24 units (2.4 IP), which puts the
+flattest code at 10 at tt and 11 at slow. A base of 26 units centred tt on code 8 but lifted
+VREF at slow and code 15 above 600 mV, the top of the vref row. Shortening or lengthening M7
+moves the flat code too, but by more than the whole range for 1 µm either way.
+
+Transient operating point takes the trim pins at zero
+-----------------------------------------------------
+
+The trim pins were driven by PULSE sources that rise from 0 V at time zero, to give real edges
+in the transient testbenches. When Newton failed, ngspice's transient operating point took those
+sources at their time-zero value, so the DC and AC testbenches found the operating point of
+code 0 with the circuit of another code, and some trim sweeps then fell into the latched state.
+The DC and AC testbenches now drive the pins from DC sources (caelith_pins_dc); the start-up and
+supply-current testbenches keep the edges.
 
 Supply rejection at 1 kHz
 -------------------------
 
-The supply rejection is about 31 dB at DC but only 1.5 dB at 1 kHz (tt, code 0). The Miller
+The supply rejection is about 31 dB at DC but only 1.5 dB at 1 kHz (tt, code 0, first cut), and
+-0.5 to 1.9 dB at 1 kHz at every corner in the signoff run. The Miller
 capacitor ties B to NG, which returns to VSS, while A, the diode node PG, follows VDD. Above the
 loop's crossing the mirror's two sides then see the supply differently, and the error reaches
 VREF. This is not fixed in the first cut. The remedy is to reference the Miller network to the
@@ -100,7 +126,8 @@ two sides, and must be redone with the loop's phase margin.
 Zero-state runs do not fail
 ---------------------------
 
-Each AC deck was run once with every seed at the zero state, which should fail its vref_op_mv
-row. The decks still reached about 447 mV at tt, because ngspice's source stepping walks the
-supply up from zero and the start-up circuit brings the core up on the way. The fallback that the
-seeds guard against is the transient operating point, which these runs did not reach.
+Each AC deck was run once with every seed at the zero state (``make zero-state``, tt, code 0),
+which should fail its vref_op_mv row. The decks still reached 455.9 mV, the seeded value,
+because ngspice's source stepping walks the supply up from zero and the start-up circuit brings
+the core up on the way. The fallback that the seeds guard against is the transient operating
+point, which these runs did not reach.

@@ -26,11 +26,12 @@ on the commit that carries this table. "oplist" is ``make oplist`` (build/oplist
        (see the design notes).
      - Loop testbench at every corner, codes 0 and 15 (pm_deg, ugf_khz, pole_b_khz,
        pole_pg_khz, pole_vref_khz); start-up testbench at slow with the 10 µs ramp.
-     - signoff run: phase margin 74 to 76 degrees at tt, 100 to 103 at slow, 61 to 64 at fast.
-       Crossing 2.3 to 5.9 kHz. Pole at PG 10.7 to 17.0 kHz and at VREF 9.0 to 14.3 kHz, so
-       2.6 to 4.8 times the crossing; the VREF pole at slow, code 0 is 2.6 times, short of
-       the 3 times that the finding asks. B carries the dominant pole (0.5 to 22 Hz) because
-       it is the Miller node. Start-up at slow with the 10 µs ramp settles in 174 and 232 µs.
+     - signoff run: phase margin 75.0 and 76.6 degrees at tt, 101.0 and 103.1 at slow, 61.3
+       and 63.7 at fast. Crossing 2.35 to 6.39 kHz. Pole at PG 10.8 to 17.0 kHz and at VREF
+       9.5 to 14.8 kHz, 2.3 to 4.6 times the crossing. At slow the VREF pole is 2.3 and 2.6
+       times and the PG pole 2.6 times at code 15, short of the 3 times that the finding asks.
+       B carries the dominant pole (0.5 to 21 Hz) because it is the Miller node. Start-up at
+       slow with the 10 µs ramp settles in 184 µs (code 0) and 177 µs (code 15).
    * - R2
      - tc_trimmed at fast: diode-connected NMOS in weak inversion lose saturation at ff and
        70 C.
@@ -38,10 +39,10 @@ on the commit that carries this table. "oplist" is ``make oplist`` (build/oplist
      - Diodes at 170 nA per square or more (M1 at 250 nA per square, W/L 0.1), every NMOS VDS
        at 4·UT or more. Not yet met by the M6 stack and the amplifier load at fast.
      - oplist at slow and fast, codes 0 and 15; trim testbench at fast.
-     - oplist: M6 stack VDS/UT 2.92 to 3.04 at fast and 3.40 to 3.59 at slow; amplifier load
-       stacks 3.04 to 3.63 at fast; the start-up sense stack MN 0.32 to 1.10 (it sits in
-       triode when idle, by design). Trim testbench at fast fails (TC 640 to 710 ppm/C before
-       the sweeps left the operating point), listed in signoff/pending.
+     - oplist: M6 stack VDS/UT 2.97 to 3.08 at fast, 3.45 to 3.64 at slow and 3.25 at tt;
+       amplifier load stacks 3.13 to 3.69 at fast; the start-up sense stack MN 0.33 to 1.10
+       (it sits in triode when idle, by design). signoff run: TC after trim 262.4 ppm/C at
+       fast, with no code under 250 ppm/C. Both are listed in signoff/pending.
    * - R3
      - Start-up at slow, 1 ms ramp, code 15: a start-up released on a VREF threshold hands
        over at picoamperes.
@@ -50,8 +51,9 @@ on the commit that carries this table. "oplist" is ``make oplist`` (build/oplist
        comparison (MA, MN), and pushes NG through MS until the amplifier balances A and B.
      - Start-up testbench at slow and fast, both ramps, codes 0 and 15, printing
        ip_release_na, IP when the start-up current falls below 1 nA.
-     - signoff run: IP at release 19 to 214 nA at slow and 11 to 382 nA at fast, against a
-       final IP of 17 to 29 nA, so at least 0.6 of the final value.
+     - signoff run: IP at release 25 to 317 nA at slow and 11 to 353 nA at fast, against a
+       final IP of 18 to 30 nA, so at least 0.62 of the final value (fast, code 0, 1 ms
+       ramp).
    * - R4
      - trim_regret_mismatch at tt: one VREF reading cannot see the mismatch that moves the
        slope.
@@ -61,7 +63,9 @@ on the commit that carries this table. "oplist" is ``make oplist`` (build/oplist
        not among the 30 counted samples (``make calibrate``).
      - Trim testbench over the 30 samples at tt. The model's spread target is not built,
        because the model is not built (listed in signoff/pending).
-     - signoff run, trim_regret_mismatch and tc_trimmed_mismatch rows.
+     - signoff run: TC after trim 19.7 to 49.7 ppm/C over the 30 samples, all within
+       150 ppm/C. Regret 0 to 12.6 ppm/C in 29 samples and 28.4 ppm/C in sample 3, which
+       misses the 20 ppm/C row (listed in signoff/pending).
    * - R5
      - The planted faults would not fail the rows named for them.
      - Serious
@@ -78,17 +82,19 @@ on the commit that carries this table. "oplist" is ``make oplist`` (build/oplist
        gives 120, ringing across both band edges, never settling fails) and
        tests/test_startup_post.py (missing and garbled files fail); start-up testbench with the
        1 ms ramp.
-     - signoff run: 1 ms ramp settles in 189 to 377 µs at every corner. The core does not
-       settle before 1.1 V here, so the zero case is covered by the tests only.
+     - signoff run: with the 1 ms ramp VREF settles 179 to 366 µs after the supply crosses
+       1.1 V at every corner. The core does not settle before 1.1 V here, so the zero case is
+       covered by the tests only.
    * - R7
      - The trim step follows a logarithm, up to 28 ppm/C near code 0.
      - Minor
-     - ITRIM base of 2·IP (20 units). The procedure uses the fitted law of best code against
+     - ITRIM base of 2.4·IP (24 units), raised from 2·IP to centre the flat TC (see the design
+       notes). The procedure uses the fitted law of best code against
        the reading.
      - Trim testbench at every corner: TC at all 16 codes and largest_step_ppm.
-     - signoff run: largest step 17.9 ppm/C at slow, about 20 to 32 ppm/C over the tt mismatch
-       samples, above the 15 ppm/C budget. Best code 15 at slow, outside the 3 to 12 that the
-       finding asks.
+     - signoff run: best code 10 at tt, 11 at slow and 7 at fast, inside 3 to 12. Largest step
+       25.9 ppm/C at tt, 17.4 at slow and 85.9 at fast, above the 15 ppm/C budget (listed in
+       signoff/pending).
    * - R8
      - Amplifier tail at slow: 1.5 decades below MP1 leaves 82 to 112 mV of VSD.
      - Minor
@@ -109,8 +115,9 @@ on the commit that carries this table. "oplist" is ``make oplist`` (build/oplist
        corner's temperature; vref_op_mv printed by every AC testbench and held to 350 to
        600 mV by the project's own rows.
      - ``make zero-state``: each AC deck run once with every seed at zero.
-     - The zero-state runs reach the operating point through source stepping and do not fail
-       (see the design notes), so this case is shown but not caught.
+     - ``make zero-state`` at tt, code 0: the loop, psrr and noise decks reach 455.9 mV from
+       the zero state through source stepping and do not fail (see the design notes), so this
+       case is shown but not caught. Listed in signoff/pending.
    * - R11
      - Off devices leak enough at fast to move ITRIM by about 3 nA.
      - Minor
