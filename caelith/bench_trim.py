@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from caelith import measure, trim
+from caelith import measure, oplist, trim
 
 ROOT = Path(__file__).resolve().parent.parent
 CONSTANTS = ROOT / "caelith" / "trim_constants.json"
@@ -34,7 +34,6 @@ OPTRAN = "optran 1 0 0 1u 2m 0"
 SOLVERS = ("klu", "sparse")
 FALLBACK_SIGNS = ("singular matrix", "gmin stepping", "source stepping")
 RUN_TIMEOUT_S = 1800
-OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
 
 
 class BenchError(RuntimeError):
@@ -49,14 +48,11 @@ def environment(name):
 
 
 def write_spiceinit(folder, pdk_root):
-    osdi_dir = Path(pdk_root) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
-    lines = ["set num_threads=1", "set ng_nomodcheck", "set numdgt=10"]
-    for name in OSDI:
-        path = osdi_dir / name
-        if not path.is_file():
-            raise BenchError(f"missing model library {path}")
-        lines.append(f"osdi {path}")
-    (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
+    try:
+        text = oplist.spiceinit_text(Path(pdk_root))
+    except oplist.OplistError as error:
+        raise BenchError(str(error)) from None
+    (folder / ".spiceinit").write_text(text)
 
 
 SEED_NODES = {"ng": "xdut.ng", "pg": "xdut.pg", "b": "xdut.b", "vref": "vref", "xbmc_s2": "xdut.xbmc.s2",

@@ -9,6 +9,7 @@ XMT_3 TAIL PG VDD VDD sg13_lv_pmos w=4u l=10u as=1.36p ad=1.36p ps=8.68u pd=8.68
 XMT_4 TAIL PG VDD VDD sg13_lv_pmos w=4u l=10u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * input pair: 80 sq a side at 5 nA, 2 decades below MP1, in its own n-well on TAIL
+* 0.06 nA/sq is deep weak inversion, gm/ID above the 31 of the table's 10 nA/sq column at tt 27 C
 XMI1_1 D1 INP TAIL TAIL sg13_lv_pmos w=10u l=0.5u as=3.4p ad=3.4p ps=20.68u pd=20.68u
 XMI1_2 D1 INP TAIL TAIL sg13_lv_pmos w=10u l=0.5u as=3.4p ad=3.4p ps=20.68u pd=20.68u
 XMI1_3 D1 INP TAIL TAIL sg13_lv_pmos w=10u l=0.5u as=3.4p ad=3.4p ps=20.68u pd=20.68u
@@ -19,6 +20,7 @@ XMI2_3 OUT INN TAIL TAIL sg13_lv_pmos w=10u l=0.5u as=3.4p ad=3.4p ps=20.68u pd=
 XMI2_4 OUT INN TAIL TAIL sg13_lv_pmos w=10u l=0.5u as=3.4p ad=3.4p ps=20.68u pd=20.68u
 
 * load mirror: four 1/10 units in series, W/L 1/40, 200 nA/sq at 5 nA
+* VGS near 200 mV at tt 27 C and 125 mV at ff 70 C (table, 170 and 300 nA/sq columns)
 XML1_1 D1 D1 L1 VSS sg13_lv_nmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XML1_2 L1 D1 L2 VSS sg13_lv_nmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XML1_3 L2 D1 L3 VSS sg13_lv_nmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u

@@ -3,6 +3,8 @@
 .subckt caelith_stack VDD VSS PG ITRIM VREF
 
 * feed of M3: 10 units, IP
+* Each unit is 0.4 sq at 2.5 nA, 6 nA/sq: VSG near 266 mV at tt 27 C and 337 mV at ss 0 C, gm/ID 31
+* (gm/ID table, 10 nA/sq column), which leaves the feeds 0.5 V or more of VSD at slow.
 XMF1_1 G4 PG VDD VDD sg13_lv_pmos w=4u l=10u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMF1_2 G4 PG VDD VDD sg13_lv_pmos w=4u l=10u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMF1_3 G4 PG VDD VDD sg13_lv_pmos w=4u l=10u as=1.36p ad=1.36p ps=8.68u pd=8.68u
@@ -38,9 +40,7 @@ XMF3_8 VREF PG VDD VDD sg13_lv_pmos w=4u l=10u as=1.36p ad=1.36p ps=8.68u pd=8.6
 XMF3_9 VREF PG VDD VDD sg13_lv_pmos w=4u l=10u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMF3_10 VREF PG VDD VDD sg13_lv_pmos w=4u l=10u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
-* ITRIM base: 24 units, 2.4 IP, into the drain of M4 where the trim units join
-* 2.4 IP rather than 2 IP puts the flattest code at 10 at tt and 11 at slow; with 2 IP it
-* was 14 and 15 once the Miller string stopped drawing leakage from B.
+* ITRIM base: 20 units, 2 IP, into the drain of M4 where the trim units join
 XMF4_1 ITRIM PG VDD VDD sg13_lv_pmos w=4u l=10u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMF4_2 ITRIM PG VDD VDD sg13_lv_pmos w=4u l=10u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMF4_3 ITRIM PG VDD VDD sg13_lv_pmos w=4u l=10u as=1.36p ad=1.36p ps=8.68u pd=8.68u
@@ -61,32 +61,30 @@ XMF4_17 ITRIM PG VDD VDD sg13_lv_pmos w=4u l=10u as=1.36p ad=1.36p ps=8.68u pd=8
 XMF4_18 ITRIM PG VDD VDD sg13_lv_pmos w=4u l=10u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMF4_19 ITRIM PG VDD VDD sg13_lv_pmos w=4u l=10u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMF4_20 ITRIM PG VDD VDD sg13_lv_pmos w=4u l=10u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMF4_21 ITRIM PG VDD VDD sg13_lv_pmos w=4u l=10u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMF4_22 ITRIM PG VDD VDD sg13_lv_pmos w=4u l=10u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMF4_23 ITRIM PG VDD VDD sg13_lv_pmos w=4u l=10u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMF4_24 ITRIM PG VDD VDD sg13_lv_pmos w=4u l=10u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
-* M3: diode at IP, W/L 0.1
+* M3: diode at IP, W/L 0.1, 250 nA/sq at the design IP of 25 nA: VGS about 135 mV at ff 70 C
+* (table: 117 mV at 170 and 142 mV at 300 nA/sq), above 4 UT = 118 mV
 XM3 G4 G4 ITRIM VSS sg13_lv_nmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* M4: three 1/10 units in series, W/L 1/30, carries 5.4 IP plus the trim current
+* M4: three 1/10 units in series, W/L 1/30, carries 5 IP plus the trim current, about 4 uA/sq,
+* moderate inversion beyond the table's 300 nA/sq column
 * VDS(M4) = VGS4 - VGS3
 XM4_1 ITRIM G4 N4A VSS sg13_lv_nmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XM4_2 N4A G4 N4B VSS sg13_lv_nmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XM4_3 N4B G4 VSS VSS sg13_lv_nmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* M5: diode at IP, W/L 0.1
+* M5: diode at IP, W/L 0.1, 250 nA/sq as M3
 XM5 G6 G6 S5 VSS sg13_lv_nmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* M6: three 1/10 units in series, W/L 1/30, carries 2 IP
+* M6: three 1/10 units in series, W/L 1/30, carries 2 IP, 1.5 uA/sq
 XM6_1 S5 G6 N6A VSS sg13_lv_nmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XM6_2 N6A G6 N6B VSS sg13_lv_nmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XM6_3 N6B G6 ITRIM VSS sg13_lv_nmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* M7: diode at IP, W/L 0.05, drives VREF
-* L = 4 um sets where the flat TC falls: with a 2 IP base, 3 um moved it past code 15 and 6 um to
-* code 0 in trim sweeps at tt. VREF is near 480 mV at code 8.
-XM7 VREF VREF S5 VSS sg13_lv_nmos w=0.2u l=4u as=0.068p ad=0.068p ps=1.08u pd=1.08u
+* M7: diode at IP, W/L 0.044, 560 nA/sq
+* L sets where the flat TC falls: in trim sweeps at tt, 4 um put it at code 14, 5 um at code 6
+* and 4.5 um at code 10, with VREF near 474 mV at code 8.
+XM7 VREF VREF S5 VSS sg13_lv_nmos w=0.2u l=4.5u as=0.068p ad=0.068p ps=1.08u pd=1.08u
 
 * wire loads
 XCG4 G4 VSS cparasitic c=5f

@@ -3,6 +3,7 @@
 .subckt caelith_trim VDD VSS PG TRIM3 TRIM2 TRIM1 TRIM0 ITRIM
 
 * units of bit 3: 8 x 2.5 nA
+* Each unit is the mirror's 4/10 um PMOS, 6 nA/sq, as the stack feeds
 XMU3_1 ITRIM G3 VDD VDD sg13_lv_pmos w=4u l=10u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMU3_2 ITRIM G3 VDD VDD sg13_lv_pmos w=4u l=10u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMU3_3 ITRIM G3 VDD VDD sg13_lv_pmos w=4u l=10u as=1.36p ad=1.36p ps=8.68u pd=8.68u
@@ -26,7 +27,8 @@ XMU1_2 ITRIM G1 VDD VDD sg13_lv_pmos w=4u l=10u as=1.36p ad=1.36p ps=8.68u pd=8.
 XMU0_1 ITRIM G0 VDD VDD sg13_lv_pmos w=4u l=10u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * gate switches: pass PG when TRIMn is high, else pull the gates to VDD
-* Inverter NMOS are long, 0.015 sq, to hold leakage near 0.1 nA at ff 70 C.
+* Inverter NMOS are long, 0.015 sq, meant to hold leakage near 0.1 nA at ff 70 C. The operating-point
+* listing shows 1.1 nA at fast, from VDD to VSS; it does not reach ITRIM.
 XIP3 T3B TRIM3 VDD VDD sg13_lv_pmos w=0.15u l=1u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XIN3 T3B TRIM3 VSS VSS sg13_lv_nmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XSP3 G3 T3B PG VDD sg13_lv_pmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
