@@ -40,6 +40,10 @@ DUT_NETS = {"VDD": "vdd", "VSS": "0", "VREF": "vref", "TRIM3": "trim3", "TRIM2":
             "TRIM1": "trim1", "TRIM0": "trim0"}
 SUPPLY_NET = "vdd"
 VREF_NET = "vref"
+A_NET = "xdut.pg"
+B_NET = "xdut.b"
+VREF_WINDOW_MV = (350.0, 600.0)
+BALANCE_LIMIT_MV = 20.0
 TAIL_NET = "xdut.xea.tail"
 IP_DEVICE = "xdut.xbmc.xm1"
 FEED_PREFIX = "xdut.xstack.xmf"
@@ -512,7 +516,7 @@ def listed_point_fell_back(log):
 
 def simulate(root, outdir, corner, code, cell_files, options, devices):
     nodes = sorted({n for d in devices for n in (d.drain, d.gate, d.source, d.bulk)} - {"0"}
-                   | {SUPPLY_NET, VREF_NET, TAIL_NET})
+                   | {SUPPLY_NET, VREF_NET, TAIL_NET, A_NET, B_NET})
     probes = [d.current_probe for d in devices]
     deck = op_deck(root, corner, code, cell_files, options, nodes, probes)
     folder = outdir / "runs" / f"{corner.name}_code_{code}"
@@ -523,8 +527,21 @@ def simulate(root, outdir, corner, code, cell_files, options, devices):
     values = parse_printed(log, [f"v({n})" for n in nodes] + probes)
     volts = {n: values[f"v({n})"] for n in nodes}
     volts["0"] = 0.0
+    check_operating_point(volts, folder)
     currents = {d.path: values[d.current_probe] for d in devices}
     return Run(corner, code, thermal_voltage(corner.temp_c), volts, currents)
+
+
+def check_operating_point(volts, where):
+    """Refuse a listing of the zero or the latched state."""
+    vref_mv = volts[VREF_NET] * 1e3
+    if not VREF_WINDOW_MV[0] <= vref_mv <= VREF_WINDOW_MV[1]:
+        raise OplistError(f"{where}: VREF is {vref_mv:.1f} mV, outside {VREF_WINDOW_MV[0]:g} to "
+                          f"{VREF_WINDOW_MV[1]:g} mV, so this is not the operating point")
+    balance_mv = (volts[B_NET] - volts[A_NET]) * 1e3
+    if abs(balance_mv) > BALANCE_LIMIT_MV:
+        raise OplistError(f"{where}: B and A differ by {balance_mv:.1f} mV, so this is not the "
+                          "operating point")
 
 
 def run_title(run):

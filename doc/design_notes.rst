@@ -97,10 +97,11 @@ Flat TC moved to the top of the trim range
 Once the Miller string was cut to three units, the flattest code at tt moved from 7 to 14, and
 at slow to 15, the edge of the range (trim sweeps at tt and slow, schematic). Less current is
 drawn from B, so the core lost part of its PTAT term, and the TC at code 8 rose from 28 to
-82 ppm/C at tt. The ITRIM base was raised from 20 to 24 units (2.4 IP), which puts the
-flattest code at 10 at tt and 11 at slow. A base of 26 units centred tt on code 8 but lifted
-VREF at slow and code 15 above 600 mV, the top of the vref row. Shortening or lengthening M7
-moves the flat code too, but by more than the whole range for 1 µm either way.
+82 ppm/C at tt. Raising the ITRIM base to 2.4 IP brought the flattest code back to 10, but
+lifted VREF at slow and code 15 to 596 mV, close to the 600 mV top of the vref row. M7 was
+lengthened from 4 to 4.5 µm instead, with the base kept at 2 IP: the flattest code is then 10
+at tt and 12 at slow, and VREF at 27 C and code 8 is 474 mV at tt. M7 is a steep knob. At 5 µm
+the flattest code at tt was 6, and at 3 µm it lay beyond code 15.
 
 Transient operating point takes the trim pins at zero
 -----------------------------------------------------

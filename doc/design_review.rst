@@ -88,9 +88,9 @@ on the commit that carries this table. "oplist" is ``make oplist`` (build/oplist
    * - R7
      - The trim step follows a logarithm, up to 28 ppm/C near code 0.
      - Minor
-     - ITRIM base of 2.4·IP (24 units), raised from 2·IP to centre the flat TC (see the design
-       notes). The procedure uses the fitted law of best code against
-       the reading.
+     - ITRIM base of 2·IP (20 units), with M7 at L = 4.5 µm to put the flat TC near code 10
+       (see the design notes). The procedure uses the fitted law of best code against the
+       reading.
      - Trim testbench at every corner: TC at all 16 codes and largest_step_ppm.
      - signoff run: best code 10 at tt, 11 at slow and 7 at fast, inside 3 to 12. Largest step
        25.9 ppm/C at tt, 17.4 at slow and 85.9 at fast, above the 15 ppm/C budget (listed in

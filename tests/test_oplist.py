@@ -265,3 +265,18 @@ def test_listed_point_fallback_in_walk_only_is_accepted():
 def test_listed_point_without_reset_raises():
     with pytest.raises(OplistError, match="no reset"):
         listed_point_fell_back("v(vref) = 0.45\n")
+
+
+def test_operating_point_in_window_is_accepted():
+    oplist.check_operating_point({"vref": 0.474, "xdut.pg": 0.93, "xdut.b": 0.931}, "tt")
+
+
+@pytest.mark.parametrize("volts, message", [
+    ({"vref": 1.0526, "xdut.pg": 0.80, "xdut.b": 1.05}, "outside 350 to 600 mV"),
+    ({"vref": 0.001, "xdut.pg": 1.10, "xdut.b": 1.10}, "outside 350 to 600 mV"),
+    ({"vref": 0.474, "xdut.pg": 0.93, "xdut.b": 0.96}, "B and A differ"),
+    ({"vref": 0.474, "xdut.pg": 0.96, "xdut.b": 0.93}, "B and A differ"),
+])
+def test_latched_or_zero_state_is_refused(volts, message):
+    with pytest.raises(OplistError, match=message):
+        oplist.check_operating_point(volts, "slow code 15")
