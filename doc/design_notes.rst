@@ -43,7 +43,7 @@ stepping, source stepping and a transient operating point of 10 µs. Each fallba
 and the 10 µs transient is not a settled state, so some points came out wrong and some sweeps
 fell into the latched state below. The trim testbench now sets ``optran 1 0 0 1u 2m 0``, so a
 failed point goes straight to a 2 ms transient from the last state, which the core settles in,
-and prints how many points came from it (transient_op_points: 0 at tt, 1 at slow and 7 at fast
+and prints how many points came from it (transient_op_points: 0 at tt, 2 at slow and 0 at fast
 in the signoff run). It runs KLU, which converges at more points than Sparse, and falls back to
 Sparse when KLU meets a singular matrix. rshunt=1e12 removes the singular matrices reported at
 the internal gate nodes of MR. The walk from 27 C to 75 C runs with the default tolerances,
@@ -85,9 +85,9 @@ yet and is the first suspect for the TC at fast below.
 TC at fast far outside the limit
 --------------------------------
 
-At fast (ff, 1.32 V, 70 C) VREF rises by 7 to 11 mV from 0 to 70 C at every code, so the box
-TC lies between 262 and about 380 ppm/C and the trim hardly moves it (signoff run, schematic).
-The M6 stack (VDS/UT 2.97) and the amplifier load (3.13) are out of saturation there (oplist),
+At fast (ff, 1.32 V, 70 C) VREF rises by 7 to 10 mV from 0 to 70 C at every code, so the box
+TC lies between 272 and 357 ppm/C and the trim hardly moves it (signoff run, schematic).
+The M6 stack (VDS/UT 2.95) and the amplifier load (3.09) are out of saturation there (oplist),
 as R2 of the design review warned, and the leakage into B above is another suspect. This is not
 fixed in the first cut and stands in signoff/pending.
 
@@ -113,6 +113,19 @@ code 0 with the circuit of another code, and some trim sweeps then fell into the
 The DC and AC testbenches now drive the pins from DC sources (caelith_pins_dc); the start-up and
 supply-current testbenches keep the edges.
 
+AC testbenches started from the latched state at slow
+-----------------------------------------------------
+
+With M7 at 4.5 µm, the loop, psrr and noise testbenches at slow and code 15 reported VREF of
+1052 mV at their operating point, which the project's vref_op rows failed (signoff run on a
+clean clone). Newton failed at every point of the seed walk there, and ngspice's last fallback,
+a transient of 10 µs, is not long enough to settle, so the walk drifted into the latched state
+and the seeded operating point followed it. The seed walk now sets ``optran 1 1 1 1u 2m 0``,
+which keeps gmin and source stepping but makes the last fallback a 2 ms transient. Skipping
+gmin and source stepping as well made the transient from the fixed seed stop with a time step
+too small. The operating-point listing now refuses a VREF outside 350 to 600 mV or B more
+than 20 mV from A.
+
 Supply rejection at 1 kHz
 -------------------------
 
@@ -128,7 +141,7 @@ Zero-state runs do not fail
 ---------------------------
 
 Each AC deck was run once with every seed at the zero state (``make zero-state``, tt, code 0),
-which should fail its vref_op_mv row. The decks still reached 455.9 mV, the seeded value,
+which should fail its vref_op_mv row. The decks still reached 448.8 mV, the seeded value,
 because ngspice's source stepping walks the supply up from zero and the start-up circuit brings
 the core up on the way. The fallback that the seeds guard against is the transient operating
 point, which these runs did not reach.

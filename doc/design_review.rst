@@ -26,12 +26,12 @@ on the commit that carries this table. "oplist" is ``make oplist`` (build/oplist
        (see the design notes).
      - Loop testbench at every corner, codes 0 and 15 (pm_deg, ugf_khz, pole_b_khz,
        pole_pg_khz, pole_vref_khz); start-up testbench at slow with the 10 µs ramp.
-     - signoff run: phase margin 75.0 and 76.6 degrees at tt, 101.0 and 103.1 at slow, 61.3
-       and 63.7 at fast. Crossing 2.35 to 6.39 kHz. Pole at PG 10.8 to 17.0 kHz and at VREF
-       9.5 to 14.8 kHz, 2.3 to 4.6 times the crossing. At slow the VREF pole is 2.3 and 2.6
-       times and the PG pole 2.6 times at code 15, short of the 3 times that the finding asks.
+     - signoff run: phase margin 75.1 and 77.3 degrees at tt, 100.6 and 103.6 at slow, 61.6
+       and 64.6 at fast. Crossing 2.37 to 6.24 kHz. Pole at PG 11.1 to 17.3 kHz and at VREF
+       9.1 to 14.2 kHz, 2.3 to 4.7 times the crossing. At slow the VREF pole is 2.5 and 2.3
+       times and the PG pole 2.7 times at code 15, short of the 3 times that the finding asks.
        B carries the dominant pole (0.5 to 21 Hz) because it is the Miller node. Start-up at
-       slow with the 10 µs ramp settles in 184 µs (code 0) and 177 µs (code 15).
+       slow with the 10 µs ramp settles in 221 µs (code 0) and 212 µs (code 15).
    * - R2
      - tc_trimmed at fast: diode-connected NMOS in weak inversion lose saturation at ff and
        70 C.
@@ -39,10 +39,10 @@ on the commit that carries this table. "oplist" is ``make oplist`` (build/oplist
      - Diodes at 170 nA per square or more (M1 at 250 nA per square, W/L 0.1), every NMOS VDS
        at 4·UT or more. Not yet met by the M6 stack and the amplifier load at fast.
      - oplist at slow and fast, codes 0 and 15; trim testbench at fast.
-     - oplist: M6 stack VDS/UT 2.97 to 3.08 at fast, 3.45 to 3.64 at slow and 3.25 at tt;
-       amplifier load stacks 3.13 to 3.69 at fast; the start-up sense stack MN 0.33 to 1.10
-       (it sits in triode when idle, by design). signoff run: TC after trim 262.4 ppm/C at
-       fast, with no code under 250 ppm/C. Both are listed in signoff/pending.
+     - oplist: M6 stack VDS/UT 2.95 to 3.07 at fast, 3.41 to 3.61 at slow and 3.23 at tt;
+       amplifier load stacks 3.09 to 3.67 at fast; the start-up sense stack MN 0.33 to 1.10
+       (it sits in triode when idle, by design). signoff run: TC after trim 303.3 ppm/C at
+       fast, and 272 to 357 ppm/C over the 16 codes. Both are listed in signoff/pending.
    * - R3
      - Start-up at slow, 1 ms ramp, code 15: a start-up released on a VREF threshold hands
        over at picoamperes.
@@ -51,8 +51,8 @@ on the commit that carries this table. "oplist" is ``make oplist`` (build/oplist
        comparison (MA, MN), and pushes NG through MS until the amplifier balances A and B.
      - Start-up testbench at slow and fast, both ramps, codes 0 and 15, printing
        ip_release_na, IP when the start-up current falls below 1 nA.
-     - signoff run: IP at release 25 to 317 nA at slow and 11 to 353 nA at fast, against a
-       final IP of 18 to 30 nA, so at least 0.62 of the final value (fast, code 0, 1 ms
+     - signoff run: IP at release 25 to 247 nA at slow and 12 to 382 nA at fast, against a
+       final IP of 17 to 30 nA, so at least 0.67 of the final value (fast, code 0, 1 ms
        ramp).
    * - R4
      - trim_regret_mismatch at tt: one VREF reading cannot see the mismatch that moves the
@@ -63,9 +63,10 @@ on the commit that carries this table. "oplist" is ``make oplist`` (build/oplist
        not among the 30 counted samples (``make calibrate``).
      - Trim testbench over the 30 samples at tt. The model's spread target is not built,
        because the model is not built (listed in signoff/pending).
-     - signoff run: TC after trim 19.7 to 49.7 ppm/C over the 30 samples, all within
-       150 ppm/C. Regret 0 to 12.6 ppm/C in 29 samples and 28.4 ppm/C in sample 3, which
-       misses the 20 ppm/C row (listed in signoff/pending).
+     - signoff run: TC after trim 19.7 to 38.4 ppm/C over the 30 samples, all within
+       150 ppm/C, and regret 0 to 18.5 ppm/C, all within 20 ppm/C. An earlier cut of the
+       circuit (ITRIM base 2.4·IP, M7 at 4 µm) had one sample at 28.4 ppm/C, so the margin
+       is thin.
    * - R5
      - The planted faults would not fail the rows named for them.
      - Serious
@@ -82,7 +83,7 @@ on the commit that carries this table. "oplist" is ``make oplist`` (build/oplist
        gives 120, ringing across both band edges, never settling fails) and
        tests/test_startup_post.py (missing and garbled files fail); start-up testbench with the
        1 ms ramp.
-     - signoff run: with the 1 ms ramp VREF settles 179 to 366 µs after the supply crosses
+     - signoff run: with the 1 ms ramp VREF settles 188 to 375 µs after the supply crosses
        1.1 V at every corner. The core does not settle before 1.1 V here, so the zero case is
        covered by the tests only.
    * - R7
@@ -92,8 +93,8 @@ on the commit that carries this table. "oplist" is ``make oplist`` (build/oplist
        (see the design notes). The procedure uses the fitted law of best code against the
        reading.
      - Trim testbench at every corner: TC at all 16 codes and largest_step_ppm.
-     - signoff run: best code 10 at tt, 11 at slow and 7 at fast, inside 3 to 12. Largest step
-       25.9 ppm/C at tt, 17.4 at slow and 85.9 at fast, above the 15 ppm/C budget (listed in
+     - signoff run: best code 10 at tt, 12 at slow and 7 at fast, inside 3 to 12. Largest step
+       27.0 ppm/C at tt, 25.0 at slow and 85.4 at fast, above the 15 ppm/C budget (listed in
        signoff/pending).
    * - R8
      - Amplifier tail at slow: 1.5 decades below MP1 leaves 82 to 112 mV of VSD.
@@ -115,7 +116,7 @@ on the commit that carries this table. "oplist" is ``make oplist`` (build/oplist
        corner's temperature; vref_op_mv printed by every AC testbench and held to 350 to
        600 mV by the project's own rows.
      - ``make zero-state``: each AC deck run once with every seed at zero.
-     - ``make zero-state`` at tt, code 0: the loop, psrr and noise decks reach 455.9 mV from
+     - ``make zero-state`` at tt, code 0: the loop, psrr and noise decks reach 448.8 mV from
        the zero state through source stepping and do not fail (see the design notes), so this
        case is shown but not caught. Listed in signoff/pending.
    * - R11
@@ -124,6 +125,6 @@ on the commit that carries this table. "oplist" is ``make oplist`` (build/oplist
      - Trim units switched off by their gates at VDD, inverter NMOS of 0.015 squares.
      - oplist off-device list at fast; trim testbench at fast with code 0. The run at ff, 70 C
        and 1.1 V outside CI is not done yet (listed in signoff/pending).
-     - oplist at fast, code 0: trim units 0.0009 nA each; the inverter NMOS of the gate
+     - oplist at fast, code 0: off trim units 0.035 nA each; the inverter NMOS of the gate
        switches leak 1.11 nA each from VDD to VSS, above the 0.2 nA budget. That current does
        not reach ITRIM.

@@ -2,7 +2,7 @@
 
 Caelith is a trimmable, resistorless, sub-microwatt voltage reference for the always-on power
 domain of an SoC on IHP SG13G2. It uses sg13_lv devices only, runs from 1.1 to 1.32 V and gives
-a VREF near 470 mV at typical. VREF is a sum of NMOS gate-source voltages fed from a
+a VREF near 474 mV at typical. VREF is a sum of NMOS gate-source voltages fed from a
 beta-multiplier current source whose triode MOS resistor has its gate on VREF, after Ueno's
 subthreshold reference. A 4-bit code on TRIM3 to TRIM0 sets the PTAT slope, and a production
 tester chooses the code from one reading of VREF at 27 C with code 8.
@@ -38,26 +38,26 @@ rows at typical, but several rows are still open at the other corners. No block 
 ## Results
 
 All figures come from the schematic (transistors with junction areas and estimated wire loads)
-in one `signoff run signoff/caelith.toml` of 2026-12-25, which ended SIGNOFF OPEN. Corners:
-tt (1.2 V, 27 C), slow (ss, 1.1 V, 0 C), fast (ff, 1.32 V, 70 C).
+in one `signoff run signoff/caelith.toml` of 2026-12-25, made by .ci/run on a clean clone, which
+ended SIGNOFF OPEN. Corners: tt (1.2 V, 27 C), slow (ss, 1.1 V, 0 C), fast (ff, 1.32 V, 70 C).
 
 | Figure | Condition | Value | Limit | Testbench |
 |---|---|---|---|---|
-| VREF | tt, code 0 / 15 | 455.9 / 502.1 mV | 400 to 520 mV | startup |
-| VREF | every corner, codes 0 and 15 | 372.2 to 594.6 mV | 350 to 600 mV | startup |
-| VREF at 27 C, code 8 | tt | 480.3 mV | | trim |
-| TC before trim, code 8 | tt | 26.9 ppm/C | | trim |
-| TC after trim | tt / slow / fast | 23.1 / 25.4 / 262.4 ppm/C (codes 10, 12, 7) | 150 ppm/C, **missed at fast** | trim |
-| TC after trim, 30 mismatch samples | tt | 19.7 to 49.7 ppm/C, 30 of 30 within the limit | 27 of 30 | trim |
-| Trim regret | tt / slow / fast | 0 / 1.6 / 0 ppm/C | 20 ppm/C | trim |
-| Trim regret, 30 mismatch samples | tt | 0 to 28.4 ppm/C, 1 sample over | 20 ppm/C, **missed** | trim |
-| Supply current | tt, code 0 / 15 | 158.2 / 234.0 nA | 800 nA (stretch 300 nA) | idd |
-| Start-up time, 10 µs and 1 ms ramps | tt, codes 0 and 15 | 248 to 293 µs | 500 µs | startup |
-| Start-up time | every corner | 177 to 366 µs | 500 µs | startup |
-| Phase margin | tt, code 0 / 15 | 75.0 / 76.6 degrees | 50 degrees | loop |
-| Phase margin | every corner | 61.3 to 103.1 degrees | 50 degrees | loop |
-| Supply rejection at 1 kHz | every corner | -0.5 to 1.9 dB | 26 dB, **missed** | psrr |
-| Noise, 0.1 to 10 Hz, estimate from .noise | tt, code 0 / 15 | 103.1 / 111.7 µVrms | project stretch 100 µVrms | noise |
+| VREF | tt, code 0 / 15 | 448.8 / 496.3 mV | 400 to 520 mV | startup |
+| VREF | every corner, codes 0 and 15 | 366.8 to 587.5 mV | 350 to 600 mV | startup |
+| VREF at 27 C, code 8 | tt | 473.9 mV | | trim |
+| TC before trim, code 8 | tt | 28.5 ppm/C | | trim |
+| TC after trim | tt / slow / fast | 23.4 / 30.2 / 303.3 ppm/C (codes 10, 13, 6) | 150 ppm/C, **missed at fast** | trim |
+| TC after trim, 30 mismatch samples | tt | 19.7 to 38.4 ppm/C, 30 of 30 within the limit | 27 of 30 | trim |
+| Trim regret | tt / slow / fast | 0 / 6.4 / 31.3 ppm/C | 20 ppm/C, **missed at fast** | trim |
+| Trim regret, 30 mismatch samples | tt | 0 to 18.5 ppm/C | 20 ppm/C | trim |
+| Supply current | tt, code 0 / 15 | 144.6 / 218.3 nA | 800 nA (stretch 300 nA) | idd |
+| Start-up time, 10 µs and 1 ms ramps | tt, codes 0 and 15 | 258 to 305 µs | 500 µs | startup |
+| Start-up time | every corner | 188 to 375 µs | 500 µs | startup |
+| Phase margin | tt, code 0 / 15 | 75.1 / 77.3 degrees | 50 degrees | loop |
+| Phase margin | every corner | 61.6 to 103.6 degrees | 50 degrees | loop |
+| Supply rejection at 1 kHz | every corner | -0.4 to 1.8 dB | 26 dB, **missed** | psrr |
+| Noise, 0.1 to 10 Hz, estimate from .noise | tt, code 0 / 15 | 99.3 / 108.3 µVrms | project stretch 100 µVrms | noise |
 | Model against transistors | tt | not built | 2 mV, **open** | model |
 
 The open rows, with their figures and reasons, are listed in signoff/pending, which CI prints.
@@ -81,7 +81,7 @@ Run the tests and the sign-off, as CI does:
     .ci/install && make check
 
 `make check` runs pytest and then `signoff run` on each configuration in signoff/. The whole
-run took about 7 minutes on 8 cores. While you work on one block, run one testbench at one
+run took about 5 minutes on 8 cores. While you work on one block, run one testbench at one
 corner, for example `signoff sim signoff/caelith.toml loop --corner slow`.
 
 Other targets:
