@@ -130,7 +130,7 @@ Supply rejection at 1 kHz
 -------------------------
 
 The supply rejection is about 31 dB at DC but only 1.5 dB at 1 kHz (tt, code 0, first cut), and
--0.5 to 1.9 dB at 1 kHz at every corner in the signoff run. The Miller
+-0.4 to 1.8 dB at 1 kHz at every corner in the signoff run. The Miller
 capacitor ties B to NG, which returns to VSS, while A, the diode node PG, follows VDD. Above the
 loop's crossing the mirror's two sides then see the supply differently, and the error reaches
 VREF. This is not fixed in the first cut. The remedy is to reference the Miller network to the
