@@ -14,10 +14,7 @@ ROOT = Path(__file__).resolve().parent.parent
 CONSTANTS = ROOT / "caelith" / "trim_constants.json"
 CODES = range(16)
 BOX_TEMPS = np.arange(0.0, 70.1, 5.0)
-VREF_WINDOW_MV = (350.0, 600.0)
-# B and A differ by the amplifier's offset, a few millivolts at most; a sweep that
-# hops into the latched state shows some 200 mV
-BALANCE_LIMIT_V = 20e-3
+BALANCE_LIMIT_V = measure.BALANCE_LIMIT_MV * 1e-3
 # Tighter tolerances than the defaults for the sweeps, with which VREF depends on
 # the sweep's path by up to 0.5 mV (15 ppm/C over the box). Down and up sweeps
 # agree within 12 uV with these. Newton often fails from the fixed seed with them,
@@ -147,7 +144,17 @@ def simulate(folder, deck, give_up_on_fallback):
                 raise BenchError(f"ngspice ran past {RUN_TIMEOUT_S} s, see {log_path}")
     if process.returncode != 0:
         raise BenchError(f"ngspice exited with {process.returncode}, see {log_path}")
+    check_log(log_path.read_text(errors="replace"), log_path)
     return True
+
+
+def check_log(text, where):
+    """Fail on any ngspice error line; batch mode exits 0 after a failed analysis."""
+    # A transient operating point that stops with a time step too small leaves the seed
+    # walk empty, and the sweeps would then start from the fixed guess.
+    errors = [line.strip() for line in text.splitlines() if oplist.ERROR_LINE.search(line)]
+    if errors:
+        raise BenchError(f"ngspice reported {errors[0]!r}, see {where}")
 
 
 def fallback_count(log_path):
@@ -176,7 +183,7 @@ def code_tc(temps, vref, code):
     # simulated value, rather than run a second sweep for one temperature.
     near = (temps >= 20.0) & (temps <= 35.0)
     vref27 = float(np.polyval(np.polyfit(temps[near], vref[near], 3), 27.0))
-    if not VREF_WINDOW_MV[0] <= vref27 * 1e3 <= VREF_WINDOW_MV[1]:
+    if not measure.VREF_WINDOW_MV[0] <= vref27 * 1e3 <= measure.VREF_WINDOW_MV[1]:
         raise BenchError(f"code {code}: VREF at 27 C is {vref27 * 1e3:.1f} mV, not an operating point")
     return measure.box_tc_ppm(temps, vref, vref27_v=vref27), vref27
 

@@ -13,6 +13,11 @@ TEMP_MATCH_C = 1e-6
 SUPPLY_MARGIN_V = 1e-3
 FINAL_SHARE = 0.01
 
+# operating point: VREF window of the project's own rows, and B against A, which differ by the
+# amplifier's offset at the operating point and by some 200 mV in the latched state
+VREF_WINDOW_MV = (350.0, 600.0)
+BALANCE_LIMIT_MV = 20.0
+
 
 class NotSettledError(ValueError):
     """The waveform has not settled within the run."""

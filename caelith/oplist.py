@@ -11,6 +11,8 @@ import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from caelith import measure
+
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = ROOT / "signoff" / "caelith.toml"
 TOP_CELL = "caelith"
@@ -42,8 +44,6 @@ SUPPLY_NET = "vdd"
 VREF_NET = "vref"
 A_NET = "xdut.pg"
 B_NET = "xdut.b"
-VREF_WINDOW_MV = (350.0, 600.0)
-BALANCE_LIMIT_MV = 20.0
 TAIL_NET = "xdut.xea.tail"
 IP_DEVICE = "xdut.xbmc.xm1"
 FEED_PREFIX = "xdut.xstack.xmf"
@@ -535,11 +535,11 @@ def simulate(root, outdir, corner, code, cell_files, options, devices):
 def check_operating_point(volts, where):
     """Refuse a listing of the zero or the latched state."""
     vref_mv = volts[VREF_NET] * 1e3
-    if not VREF_WINDOW_MV[0] <= vref_mv <= VREF_WINDOW_MV[1]:
-        raise OplistError(f"{where}: VREF is {vref_mv:.1f} mV, outside {VREF_WINDOW_MV[0]:g} to "
-                          f"{VREF_WINDOW_MV[1]:g} mV, so this is not the operating point")
+    if not measure.VREF_WINDOW_MV[0] <= vref_mv <= measure.VREF_WINDOW_MV[1]:
+        raise OplistError(f"{where}: VREF is {vref_mv:.1f} mV, outside {measure.VREF_WINDOW_MV[0]:g} to "
+                          f"{measure.VREF_WINDOW_MV[1]:g} mV, so this is not the operating point")
     balance_mv = (volts[B_NET] - volts[A_NET]) * 1e3
-    if abs(balance_mv) > BALANCE_LIMIT_MV:
+    if abs(balance_mv) > measure.BALANCE_LIMIT_MV:
         raise OplistError(f"{where}: B and A differ by {balance_mv:.1f} mV, so this is not the "
                           "operating point")
 

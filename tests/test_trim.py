@@ -6,6 +6,7 @@ import math
 import numpy as np
 import pytest
 
+from caelith import bench_trim
 from caelith.trim import (
     TrimConstants,
     best_code_continuous,
@@ -272,3 +273,19 @@ def test_best_code_continuous_concave_end_keeps_argmin():
 def test_best_code_continuous_rejects_short_list():
     with pytest.raises(ValueError):
         best_code_continuous([1.0, 2.0, 3.0])
+
+
+# ngspice log check of the trim testbench
+
+def test_trim_log_without_errors_passes():
+    bench_trim.check_log("Note: Transient op started\nNo. of Data Rows : 16\n", "trim.log")
+
+
+@pytest.mark.parametrize("text", [
+    "Note: Transient op started\nError: Transient op failed, timestep too small\n",
+    "No. of Data Rows : 11\nerror: RHS \"v(xdut.ng)\" invalid\n",
+    "Fatal error: out of memory\n",
+])
+def test_trim_log_with_error_line_fails(text):
+    with pytest.raises(bench_trim.BenchError, match="ngspice reported"):
+        bench_trim.check_log(text, "trim.log")
