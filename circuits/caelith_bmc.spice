@@ -47,6 +47,22 @@ XMR_7 R6 VREF R7 VSS sg13_lv_nmos w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.6
 XMR_8 R7 VREF R8 VSS sg13_lv_nmos w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMR_9 R8 VREF VSS VSS sg13_lv_nmos w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
+* B-to-A path: MBA in triode, its gate on GB one replica VSG below A
+* At balance it carries no current. Its resistance follows the replica's current, about
+* 3 UT over IB, so R_BA times IP stays near 0.3 V at every corner.
+XMBA_1 B GB BA1 VDD sg13_lv_pmos w=4u l=10u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMBA_2 BA1 GB BA2 VDD sg13_lv_pmos w=4u l=10u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMBA_3 BA2 GB A VDD sg13_lv_pmos w=4u l=10u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+
+* MQ: replica of one MBA unit, diode from A, so GB sits at A less its VSG at IB
+XMQ GB GB A VDD sg13_lv_pmos w=4u l=10u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+
+* MK: IB = IP/4 from A, a copy of M1 at its density (four 1/10 units in series)
+XMK_1 GB NG K1 VSS sg13_lv_nmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMK_2 K1 NG K2 VSS sg13_lv_nmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMK_3 K2 NG K3 VSS sg13_lv_nmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMK_4 K3 NG VSS VSS sg13_lv_nmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
 * wire loads
 XCA A VSS cparasitic c=20f
 XCB B VSS cparasitic c=20f
