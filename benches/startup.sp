@@ -20,15 +20,23 @@ Xload vref vdd 0 caelith_load
 
 .control
 * save the figures' inputs only
-save v(supply) v(vref) @n.xdut.xbmc.xm1.nsg13_lv_nmos[ids] @n.xdut.xstartup.xms.nsg13_lv_nmos[ids]
+* caelith_bmc will be simulated from its extracted netlist, whose devices are renumbered, so IP is read
+* from the amplifier tail and the start-up current from the start-up's own devices.
+save v(supply) v(vref) @n.xdut.xea.xmt_1.nsg13_lv_pmos[ids] @n.xdut.xea.xmt_2.nsg13_lv_pmos[ids] @n.xdut.xstartup.xms_1.nsg13_lv_pmos[ids] @n.xdut.xstartup.xmz.nsg13_lv_nmos[ids]
 run
 echo "startup: transient done, writing startup.dat"
+
+* scale the tail to IP: MP1 has 10 mirror units, the tail 2
+let mirror_units = 10
+let tail_units = 2
+let ip = mirror_units / tail_units * (@n.xdut.xea.xmt_1.nsg13_lv_pmos[ids] + @n.xdut.xea.xmt_2.nsg13_lv_pmos[ids])
+
+* add the push string and the latch device, both into NG
+let istart = @n.xdut.xstartup.xms_1.nsg13_lv_pmos[ids] + @n.xdut.xstartup.xmz.nsg13_lv_nmos[ids]
 
 * write the columns for the post script
 set wr_singlescale
 set wr_vecnames
-let ip = @n.xdut.xbmc.xm1.nsg13_lv_nmos[ids]
-let istart = @n.xdut.xstartup.xms.nsg13_lv_nmos[ids]
 let supply = v(supply)
 let vref = v(vref)
 wrdata startup.dat supply vref ip istart

@@ -10,11 +10,13 @@ import numpy as np
 import pytest
 
 from caelith.measure import NotSettledError
-from caelith.startup import release_time, startup_figures
+from caelith.startup import pulse_count, release_share, release_time, startup_figures
 
 ROOT = Path(__file__).resolve().parent.parent
 SCRIPT = ROOT / "benches" / "startup_post.py"
-FIGURE_NAMES = ["settle_us", "vref_mv", "drift_uv", "ip_release_na", "ip_final_na"]
+FIGURE_NAMES = [
+    "settle_us", "vref_mv", "drift_uv", "pulses", "ip_release_na", "ip_final_na", "ip_release_share",
+]
 
 RUN_S = 3e-3
 STEP_S = 1e-6
@@ -97,6 +99,78 @@ def test_release_time_still_above_at_end_raises():
         release_time(time, istart)
 
 
+# Pulse count
+
+def pulse_train(peaks_na):
+    # Put one triangle of 20 us a peak on a 1 ms record, 100 us apart
+    time = np.linspace(0.0, 1e-3, 1001)
+    istart = np.zeros(time.size)
+    for number, peak in enumerate(peaks_na):
+        centre = 100e-6 * (number + 1)
+        istart += np.clip(1 - np.abs(time - centre) / 10e-6, 0.0, None) * peak * 1e-9
+    return time, istart
+
+
+@pytest.mark.parametrize(
+    "peaks, expected",
+    [
+        ([], 0),
+        ([5.0], 0),
+        ([9.0], 0),
+        ([140.0], 1),
+        ([9.0, 140.0], 1),
+        ([140.0, 9.0], 1),
+        ([40.0, 140.0, 25.0], 3),
+        ([40.0, 9.0, 140.0, 9.0, 25.0], 3),
+    ],
+)
+def test_pulse_count_known_trains(peaks, expected):
+    time, istart = pulse_train(peaks)
+    assert pulse_count(time, istart) == expected
+
+
+def test_pulse_count_run_starting_above_counts_once():
+    time, istart = pulse_train([])
+    istart[:5] = 20e-9
+    assert pulse_count(time, istart) == 1
+
+
+def test_pulse_count_rejects_bad_series():
+    time, istart = pulse_train([140.0])
+    with pytest.raises(ValueError):
+        pulse_count(time, istart[:-1])
+
+
+# Release share
+
+@pytest.mark.parametrize(
+    "release, final, share",
+    [(15e-9, 25e-9, 0.6), (25e-9, 15e-9, 25 / 15), (25e-9, 25e-9, 1.0)],
+)
+def test_release_share_known_answers(release, final, share):
+    assert release_share(release, final) == pytest.approx(share, rel=1e-12)
+
+
+@pytest.mark.parametrize("final", [0.0, -5e-9])
+def test_release_share_final_not_positive_raises(final):
+    with pytest.raises(NotSettledError):
+        release_share(10e-9, final)
+
+
+def test_release_share_not_finite_raises():
+    with pytest.raises(ValueError):
+        release_share(math.nan, 25e-9)
+
+
+def test_startup_figures_overshoot_share_above_one():
+    # Release the start-up at 248 us while IP overshoots to twice its final value
+    run = startup_run()
+    run["ip"] = np.interp(run["time"], [0, 248e-6, 600e-6, RUN_S], [0, 200e-9, 100e-9, 100e-9])
+    figures, _ = startup_figures(run)
+    assert figures["ip_release_na"] == pytest.approx(200.0, rel=1e-9)
+    assert figures["ip_release_share"] == pytest.approx(2.0, rel=1e-6)
+
+
 # Figures in process
 
 def test_startup_figures_known_run():
@@ -106,8 +180,10 @@ def test_startup_figures_known_run():
     assert figures["settle_us"] == pytest.approx(120.0, abs=1.0)
     assert figures["vref_mv"] == pytest.approx(expected_final_vref() * 1e3, abs=1e-6)
     assert figures["drift_uv"] == pytest.approx(2.0, rel=1e-6)
+    assert figures["pulses"] == 2
     assert figures["ip_release_na"] == pytest.approx(248e-6 / 500e-6 * 100, rel=1e-9)
     assert figures["ip_final_na"] == pytest.approx(100.0, rel=1e-12)
+    assert figures["ip_release_share"] == pytest.approx(0.496, rel=1e-9)
 
 
 def test_startup_figures_without_start_up_current():
@@ -131,8 +207,10 @@ def test_script_prints_figures(tmp_path):
     assert figures["settle_us"] == pytest.approx(120.0, abs=1.0)
     assert figures["vref_mv"] == pytest.approx(expected_final_vref() * 1e3, abs=1e-3)
     assert figures["drift_uv"] == pytest.approx(2.0, rel=1e-3)
+    assert figures["pulses"] == 2
     assert figures["ip_release_na"] == pytest.approx(49.6, rel=1e-4)
     assert figures["ip_final_na"] == pytest.approx(100.0, rel=1e-4)
+    assert figures["ip_release_share"] == pytest.approx(0.496, rel=1e-4)
     assert "=" not in result.stderr
 
 
@@ -164,13 +242,24 @@ def garble_no_istart(run):
     del run["istart"]
 
 
+def garble_no_ip(run):
+    del run["ip"]
+
+
+def garble_no_vref(run):
+    del run["vref"]
+
+
 def garble_nan(run):
     run["vref"][1500] = math.nan
 
 
 @pytest.mark.parametrize(
     "garble",
-    [garble_unsettled, garble_start_up_on, garble_supply_down, garble_no_istart, garble_nan],
+    [
+        garble_unsettled, garble_start_up_on, garble_supply_down, garble_no_istart, garble_no_ip,
+        garble_no_vref, garble_nan,
+    ],
 )
 def test_script_fails_on_bad_run(tmp_path, garble):
     run = startup_run()
