@@ -12,7 +12,7 @@ Xea VDD VSS PG PG B NG caelith_ea
 Xstack VDD VSS PG ITRIM VREF caelith_stack
 Xtrim VDD VSS PG TRIM3 TRIM2 TRIM1 TRIM0 ITRIM caelith_trim
 Xstartup VDD VSS NGG PG B VREF caelith_startup
-XCF VREF VSS cap_cmim w=36u l=36u
+XCF VREF VSS cap_cmim w=18u l=18u
 XCPG PG VSS cparasitic c=100f
 XCNG NG VSS cparasitic c=10f
 XCNGG NGG VSS cparasitic c=10f

@@ -13,6 +13,8 @@ from caelith import measure, oplist, trim
 ROOT = Path(__file__).resolve().parent.parent
 CONSTANTS = ROOT / "caelith" / "trim_constants.json"
 CODES = range(16)
+# Sweep the codes in Gray order, so that each code starts from a neighbour one bit away
+SWEEP_ORDER = tuple(code ^ (code >> 1) for code in CODES)
 BOX_TEMPS = np.arange(0.0, 70.1, 5.0)
 BALANCE_LIMIT_V = measure.BALANCE_LIMIT_MV * 1e-3
 # Tighter tolerances than the defaults for the sweeps, with which VREF depends on
@@ -29,7 +31,7 @@ TOLERANCES = "reltol=1e-5 abstol=1e-14 vntol=1e-7"
 # sign of one.
 OPTRAN = "optran 1 0 0 1u 2m 0"
 SOLVERS = ("klu", "sparse")
-FALLBACK_SIGNS = ("singular matrix", "gmin stepping", "source stepping")
+FALLBACK_SIGNS = ("singular matrix",)
 RUN_TIMEOUT_S = 1800
 
 
@@ -78,10 +80,10 @@ def write_deck(folder, header, netlist, vdd, solver):
     # the box is a continuation point, reached downward like the others.
     steps = ["dc temp 27 77 5"]
     steps.extend(seed_lines(0, vdd, index="length(v(vref))-1"))
-    for code in CODES:
+    for code in SWEEP_ORDER:
         if code:
             steps.extend(seed_lines(code, vdd, index="0"))
-        steps.extend(["destroy all", f"alterparam code = {code}", "reset", f"option {TOLERANCES}", "dc temp 75 0 -5",
+        steps.extend(["destroy all", f"alterparam code = {code}", "reset", f"option {TOLERANCES}", "dc temp 75 0 -2.5",
                       "let balance = v(xdut.b) - v(xdut.pg)",
                       # A 5 C step can fail Newton and fall back to a full operating point
                       # that lands in the latched state; sweep again from the same seed in

@@ -9,8 +9,8 @@ Xstack VDD VSS PG ITRIM VREF caelith_stack
 Xtrim VDD VSS PG TRIM3 TRIM2 TRIM1 TRIM0 ITRIM caelith_trim
 Xstartup VDD VSS NG PG B VREF caelith_startup
 
-* VREF filter, 2 pF
-XCF VREF VSS cap_cmim w=36u l=36u
+* VREF filter, 0.5 pF
+XCF VREF VSS cap_cmim w=18u l=18u
 
 * wire loads
 XCPG PG VSS cparasitic c=100f

@@ -27,37 +27,38 @@ XMP2_8 B PG VDD VDD sg13_lv_pmos w=4u l=10u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMP2_9 B PG VDD VDD sg13_lv_pmos w=4u l=10u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMP2_10 B PG VDD VDD sg13_lv_pmos w=4u l=10u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
-* M1: W/L 0.1, 250 nA/sq at IP, VGS 184 mV tt 27 C and 128 mV ff 70 C, so NG keeps the amplifier load out of triode
-XM1 A NG VSS VSS sg13_lv_nmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* M1: two 1/10 units in series, W/L 0.05, near 450 nA/sq at IP
+* VGS 149 mV at ff 70 C (table, 500 nA/sq), so NG holds the amplifier's output device above 4 UT
+XM1_1 A NG M1S VSS sg13_lv_nmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XM1_2 M1S NG VSS VSS sg13_lv_nmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* M2: four copies of M1, K2/K1 = 4 gives VGS1 - VGS2 near 50 mV at 250 and 62 nA/sq
-XM2_1 B NG S2 VSS sg13_lv_nmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XM2_2 B NG S2 VSS sg13_lv_nmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XM2_3 B NG S2 VSS sg13_lv_nmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XM2_4 B NG S2 VSS sg13_lv_nmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* M2: four strings of two 1/10 units, K = 4 against M1, each string built as M1 so that both see the same drain feedback
+XM2_1A B NG M2S1 VSS sg13_lv_nmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XM2_1B M2S1 NG S2 VSS sg13_lv_nmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XM2_2A B NG M2S2 VSS sg13_lv_nmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XM2_2B M2S2 NG S2 VSS sg13_lv_nmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XM2_3A B NG M2S3 VSS sg13_lv_nmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XM2_3B M2S3 NG S2 VSS sg13_lv_nmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XM2_4A B NG M2S4 VSS sg13_lv_nmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XM2_4B M2S4 NG S2 VSS sg13_lv_nmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* MR: series units in deep triode, gate on VREF, about 2 Mohm at VREF = 450 mV
-XMR_1 S2 VREF R1 VSS sg13_lv_nmos w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMR_2 R1 VREF R2 VSS sg13_lv_nmos w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMR_3 R2 VREF R3 VSS sg13_lv_nmos w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMR_4 R3 VREF R4 VSS sg13_lv_nmos w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMR_5 R4 VREF R5 VSS sg13_lv_nmos w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMR_6 R5 VREF R6 VSS sg13_lv_nmos w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMR_7 R6 VREF R7 VSS sg13_lv_nmos w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMR_8 R7 VREF R8 VSS sg13_lv_nmos w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMR_9 R8 VREF VSS VSS sg13_lv_nmos w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* MR: series 0.15/3 um units in deep triode, gate on VREF
+* Narrow and short for little gate area: each unit draws a tenth of the gate current of a 0.5/10 um unit
+XMR_1 S2 VREF R1 VSS sg13_lv_nmos w=0.15u l=5.85u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMR_2 R1 VREF R2 VSS sg13_lv_nmos w=0.15u l=5.85u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMR_3 R2 VREF R3 VSS sg13_lv_nmos w=0.15u l=5.85u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMR_4 R3 VREF R4 VSS sg13_lv_nmos w=0.15u l=5.85u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMR_5 R4 VREF R5 VSS sg13_lv_nmos w=0.15u l=5.85u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMR_6 R5 VREF VSS VSS sg13_lv_nmos w=0.15u l=5.85u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
-* B-to-A path: MBA in triode, its gate on GB one replica VSG below A
-* At balance it carries no current. Its resistance follows the replica's current, about
-* 3 UT over IB, so R_BA times IP stays near 0.3 V at every corner.
-XMBA_1 B GB BA1 VDD sg13_lv_pmos w=4u l=10u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMBA_2 BA1 GB BA2 VDD sg13_lv_pmos w=4u l=10u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMBA_3 BA2 GB A VDD sg13_lv_pmos w=4u l=10u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* B-to-A path: replicas MQA from A and MQB from B, diode-connected to a common GB and fed from MK
+* GB follows the mean of A and B, so the pair is a conductance gm/2 from B to A, 2 n UT over IB,
+* which carries no current at balance and follows IB at every corner. Their gates sit one VSG
+* below their channels and draw no gate current worth counting.
+XMQA GB GB A VDD sg13_lv_pmos w=4u l=10u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMQB GB GB B VDD sg13_lv_pmos w=4u l=10u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
-* MQ: replica of one MBA unit, diode from A, so GB sits at A less its VSG at IB
-XMQ GB GB A VDD sg13_lv_pmos w=4u l=10u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-
-* MK: IB = IP/4 from A, a copy of M1 at its density (four 1/10 units in series)
+* MK: 2 IB = IP/2 from GB, four 1/10 units in series on NG, half of M1
 XMK_1 GB NG K1 VSS sg13_lv_nmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMK_2 K1 NG K2 VSS sg13_lv_nmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMK_3 K2 NG K3 VSS sg13_lv_nmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -72,8 +73,14 @@ XCR2 R2 VSS cparasitic c=1f
 XCR3 R3 VSS cparasitic c=1f
 XCR4 R4 VSS cparasitic c=1f
 XCR5 R5 VSS cparasitic c=1f
-XCR6 R6 VSS cparasitic c=1f
-XCR7 R7 VSS cparasitic c=1f
-XCR8 R8 VSS cparasitic c=1f
+XCM1S M1S VSS cparasitic c=1f
+XCM2S1 M2S1 VSS cparasitic c=1f
+XCM2S2 M2S2 VSS cparasitic c=1f
+XCM2S3 M2S3 VSS cparasitic c=1f
+XCM2S4 M2S4 VSS cparasitic c=1f
+XCGB GB VSS cparasitic c=2f
+XCK1 K1 VSS cparasitic c=1f
+XCK2 K2 VSS cparasitic c=1f
+XCK3 K3 VSS cparasitic c=1f
 
 .ends caelith_bmc

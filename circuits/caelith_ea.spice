@@ -8,41 +8,41 @@ XMT_2 TAIL PG VDD VDD sg13_lv_pmos w=4u l=10u as=1.36p ad=1.36p ps=8.68u pd=8.68
 
 * input pair: 80 sq a side at 5 nA, 2 decades below MP1, in its own n-well on TAIL
 * 0.06 nA/sq is deep weak inversion, gm/ID above the 31 of the table's 10 nA/sq column at tt 27 C
-XMI1_1 D1 INP TAIL TAIL sg13_lv_pmos w=10u l=0.5u as=3.4p ad=3.4p ps=20.68u pd=20.68u
-XMI1_2 D1 INP TAIL TAIL sg13_lv_pmos w=10u l=0.5u as=3.4p ad=3.4p ps=20.68u pd=20.68u
-XMI1_3 D1 INP TAIL TAIL sg13_lv_pmos w=10u l=0.5u as=3.4p ad=3.4p ps=20.68u pd=20.68u
-XMI1_4 D1 INP TAIL TAIL sg13_lv_pmos w=10u l=0.5u as=3.4p ad=3.4p ps=20.68u pd=20.68u
-XMI2_1 OUT INN TAIL TAIL sg13_lv_pmos w=10u l=0.5u as=3.4p ad=3.4p ps=20.68u pd=20.68u
-XMI2_2 OUT INN TAIL TAIL sg13_lv_pmos w=10u l=0.5u as=3.4p ad=3.4p ps=20.68u pd=20.68u
-XMI2_3 OUT INN TAIL TAIL sg13_lv_pmos w=10u l=0.5u as=3.4p ad=3.4p ps=20.68u pd=20.68u
-XMI2_4 OUT INN TAIL TAIL sg13_lv_pmos w=10u l=0.5u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+XMI1_1 D1 INP TAIL TAIL sg13_lv_pmos w=10u l=0.75u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+XMI1_2 D1 INP TAIL TAIL sg13_lv_pmos w=10u l=0.75u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+XMI1_3 D1 INP TAIL TAIL sg13_lv_pmos w=10u l=0.75u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+XMI1_4 D1 INP TAIL TAIL sg13_lv_pmos w=10u l=0.75u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+XMI2_1 OUT INN TAIL TAIL sg13_lv_pmos w=10u l=0.75u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+XMI2_2 OUT INN TAIL TAIL sg13_lv_pmos w=10u l=0.75u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+XMI2_3 OUT INN TAIL TAIL sg13_lv_pmos w=10u l=0.75u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+XMI2_4 OUT INN TAIL TAIL sg13_lv_pmos w=10u l=0.75u as=3.4p ad=3.4p ps=20.68u pd=20.68u
 
-* load mirror: four 1/10 units in series, W/L 1/40, 200 nA/sq at 5 nA
-* VGS near 200 mV at tt 27 C and 125 mV at ff 70 C (table, 170 and 300 nA/sq columns)
-XML1_1 D1 D1 L1 VSS sg13_lv_nmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XML1_2 L1 D1 L2 VSS sg13_lv_nmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XML1_3 L2 D1 L3 VSS sg13_lv_nmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XML1_4 L3 D1 VSS VSS sg13_lv_nmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XML2_1 OUT D1 L4 VSS sg13_lv_nmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XML2_2 L4 D1 L5 VSS sg13_lv_nmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XML2_3 L5 D1 L6 VSS sg13_lv_nmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XML2_4 L6 D1 VSS VSS sg13_lv_nmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* load mirror: five 0.3/10 units in series a side, W/L 0.006, at M1's density so that D1 sits at NG
+XML1_1 D1 D1 L1 VSS sg13_lv_nmos w=0.3u l=10u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XML1_2 L1 D1 L2 VSS sg13_lv_nmos w=0.3u l=10u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XML1_3 L2 D1 L3 VSS sg13_lv_nmos w=0.3u l=10u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XML1_4 L3 D1 L4 VSS sg13_lv_nmos w=0.3u l=10u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XML1_5 L4 D1 VSS VSS sg13_lv_nmos w=0.3u l=10u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XML2_1 OUT D1 L5 VSS sg13_lv_nmos w=0.3u l=10u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XML2_2 L5 D1 L6 VSS sg13_lv_nmos w=0.3u l=10u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XML2_3 L6 D1 L7 VSS sg13_lv_nmos w=0.3u l=10u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XML2_4 L7 D1 L8 VSS sg13_lv_nmos w=0.3u l=10u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XML2_5 L8 D1 VSS VSS sg13_lv_nmos w=0.3u l=10u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * compensation: 7.2 pF from OUT to VSS, the rail that NG follows at DC
 XCC_1 OUT VSS cap_cmim w=40u l=40u
-XCC_2 OUT VSS cap_cmim w=40u l=40u
-XCC_3 OUT VSS cap_cmim w=40u l=40u
-XCC_4 OUT VSS cap_cmim w=40u l=40u
 
 * wire loads
 XCTAIL TAIL VSS cparasitic c=10f
 XCD1 D1 VSS cparasitic c=5f
-XCOUT OUT VSS cparasitic c=10f
 XCL1 L1 VSS cparasitic c=1f
 XCL2 L2 VSS cparasitic c=1f
 XCL3 L3 VSS cparasitic c=1f
 XCL4 L4 VSS cparasitic c=1f
 XCL5 L5 VSS cparasitic c=1f
 XCL6 L6 VSS cparasitic c=1f
+XCL7 L7 VSS cparasitic c=1f
+XCL8 L8 VSS cparasitic c=1f
+XCOUT OUT VSS cparasitic c=10f
 
 .ends caelith_ea

@@ -40,7 +40,7 @@ XMF3_8 VREF PG VDD VDD sg13_lv_pmos w=4u l=10u as=1.36p ad=1.36p ps=8.68u pd=8.6
 XMF3_9 VREF PG VDD VDD sg13_lv_pmos w=4u l=10u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMF3_10 VREF PG VDD VDD sg13_lv_pmos w=4u l=10u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
-* ITRIM base: 20 units, 2 IP, into the drain of M4 where the trim units join
+* ITRIM base: 30 units, 3 IP, into the drain of M4 where the trim units join
 XMF4_1 ITRIM PG VDD VDD sg13_lv_pmos w=4u l=10u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMF4_2 ITRIM PG VDD VDD sg13_lv_pmos w=4u l=10u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMF4_3 ITRIM PG VDD VDD sg13_lv_pmos w=4u l=10u as=1.36p ad=1.36p ps=8.68u pd=8.68u
@@ -61,35 +61,44 @@ XMF4_17 ITRIM PG VDD VDD sg13_lv_pmos w=4u l=10u as=1.36p ad=1.36p ps=8.68u pd=8
 XMF4_18 ITRIM PG VDD VDD sg13_lv_pmos w=4u l=10u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMF4_19 ITRIM PG VDD VDD sg13_lv_pmos w=4u l=10u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMF4_20 ITRIM PG VDD VDD sg13_lv_pmos w=4u l=10u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMF4_21 ITRIM PG VDD VDD sg13_lv_pmos w=4u l=10u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMF4_22 ITRIM PG VDD VDD sg13_lv_pmos w=4u l=10u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMF4_23 ITRIM PG VDD VDD sg13_lv_pmos w=4u l=10u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMF4_24 ITRIM PG VDD VDD sg13_lv_pmos w=4u l=10u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMF4_25 ITRIM PG VDD VDD sg13_lv_pmos w=4u l=10u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMF4_26 ITRIM PG VDD VDD sg13_lv_pmos w=4u l=10u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMF4_27 ITRIM PG VDD VDD sg13_lv_pmos w=4u l=10u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMF4_28 ITRIM PG VDD VDD sg13_lv_pmos w=4u l=10u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMF4_29 ITRIM PG VDD VDD sg13_lv_pmos w=4u l=10u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMF4_30 ITRIM PG VDD VDD sg13_lv_pmos w=4u l=10u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
-* M3: diode at IP, W/L 0.1, 250 nA/sq at the design IP of 25 nA: VGS about 135 mV at ff 70 C
-* (table: 117 mV at 170 and 142 mV at 300 nA/sq), above 4 UT = 118 mV
-XM3 G4 G4 ITRIM VSS sg13_lv_nmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* M3: diode at IP, two 1/10 units in series, W/L 0.05
+XM3_1 G4 G4 N3A VSS sg13_lv_nmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XM3_2 N3A G4 ITRIM VSS sg13_lv_nmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* M4: three 1/10 units in series, W/L 1/30, carries 5 IP plus the trim current, about 4 uA/sq,
-* moderate inversion beyond the table's 300 nA/sq column
-* VDS(M4) = VGS4 - VGS3
+* M4: three 1/10 units in series, W/L 1/30, 5 IP plus the trim current
 XM4_1 ITRIM G4 N4A VSS sg13_lv_nmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XM4_2 N4A G4 N4B VSS sg13_lv_nmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XM4_3 N4B G4 VSS VSS sg13_lv_nmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* M5: diode at IP, W/L 0.1, 250 nA/sq as M3
-XM5 G6 G6 S5 VSS sg13_lv_nmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* M5: diode at IP, as M3
+XM5_1 G6 G6 N5A VSS sg13_lv_nmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XM5_2 N5A G6 S5 VSS sg13_lv_nmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* M6: three 1/10 units in series, W/L 1/30, carries 2 IP, 1.5 uA/sq
-XM6_1 S5 G6 N6A VSS sg13_lv_nmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XM6_2 N6A G6 N6B VSS sg13_lv_nmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XM6_3 N6B G6 ITRIM VSS sg13_lv_nmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* M6: three 0.4/10 units in series, W/L 1/75, 2 IP
+XM6_1 S5 G6 N6A VSS sg13_lv_nmos w=0.4u l=10u as=0.136p ad=0.136p ps=1.48u pd=1.48u
+XM6_2 N6A G6 N6B VSS sg13_lv_nmos w=0.4u l=10u as=0.136p ad=0.136p ps=1.48u pd=1.48u
+XM6_3 N6B G6 ITRIM VSS sg13_lv_nmos w=0.4u l=10u as=0.136p ad=0.136p ps=1.48u pd=1.48u
 
-* M7: diode at IP, W/L 0.044, 560 nA/sq
-* L sets where the flat TC falls: in trim sweeps at tt, 4 um put it at code 14, 5 um at code 6
-* and 4.5 um at code 10, with VREF near 474 mV at code 8.
-XM7 VREF VREF S5 VSS sg13_lv_nmos w=0.2u l=4.5u as=0.068p ad=0.068p ps=1.08u pd=1.08u
+* M7: diode at IP
+XM7 VREF VREF S5 VSS sg13_lv_nmos w=0.6u l=3u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 
 * wire loads
 XCG4 G4 VSS cparasitic c=5f
 XCG6 G6 VSS cparasitic c=5f
 XCS5 S5 VSS cparasitic c=5f
+XCN3A N3A VSS cparasitic c=1f
+XCN5A N5A VSS cparasitic c=1f
 XCN4A N4A VSS cparasitic c=1f
 XCN4B N4B VSS cparasitic c=1f
 XCN6A N6A VSS cparasitic c=1f

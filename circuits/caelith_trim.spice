@@ -2,29 +2,23 @@
 
 .subckt caelith_trim VDD VSS PG TRIM3 TRIM2 TRIM1 TRIM0 ITRIM
 
-* units of bit 3: 8 x 2.5 nA
+* units of bit 3: 4 x 2.5 nA
 * Each unit is the mirror's 4/10 um PMOS, 6 nA/sq, as the stack feeds
 XMU3_1 ITRIM G3 VDD VDD sg13_lv_pmos w=4u l=10u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMU3_2 ITRIM G3 VDD VDD sg13_lv_pmos w=4u l=10u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMU3_3 ITRIM G3 VDD VDD sg13_lv_pmos w=4u l=10u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMU3_4 ITRIM G3 VDD VDD sg13_lv_pmos w=4u l=10u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMU3_5 ITRIM G3 VDD VDD sg13_lv_pmos w=4u l=10u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMU3_6 ITRIM G3 VDD VDD sg13_lv_pmos w=4u l=10u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMU3_7 ITRIM G3 VDD VDD sg13_lv_pmos w=4u l=10u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMU3_8 ITRIM G3 VDD VDD sg13_lv_pmos w=4u l=10u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * units of bit 2
 XMU2_1 ITRIM G2 VDD VDD sg13_lv_pmos w=4u l=10u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMU2_2 ITRIM G2 VDD VDD sg13_lv_pmos w=4u l=10u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMU2_3 ITRIM G2 VDD VDD sg13_lv_pmos w=4u l=10u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMU2_4 ITRIM G2 VDD VDD sg13_lv_pmos w=4u l=10u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
-* units of bit 1
+* unit of bit 1
 XMU1_1 ITRIM G1 VDD VDD sg13_lv_pmos w=4u l=10u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMU1_2 ITRIM G1 VDD VDD sg13_lv_pmos w=4u l=10u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
-* unit of bit 0
-XMU0_1 ITRIM G0 VDD VDD sg13_lv_pmos w=4u l=10u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* bit 0: two units in series, half a unit's current
+XMU0_1 ITRIM G0 U0 VDD sg13_lv_pmos w=4u l=10u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMU0_2 U0 G0 VDD VDD sg13_lv_pmos w=4u l=10u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * gate switches: pass PG when TRIMn is high, else pull the gates to VDD
 * Inverter NMOS are long, 0.015 sq, meant to hold leakage near 0.1 nA at ff 70 C. The operating-point
@@ -58,5 +52,6 @@ XCT3 T3B VSS cparasitic c=1f
 XCT2 T2B VSS cparasitic c=1f
 XCT1 T1B VSS cparasitic c=1f
 XCT0 T0B VSS cparasitic c=1f
+XCU0 U0 VSS cparasitic c=1f
 
 .ends caelith_trim
