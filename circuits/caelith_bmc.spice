@@ -64,23 +64,4 @@ XMK_2 K1 NG K2 VSS sg13_lv_nmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMK_3 K2 NG K3 VSS sg13_lv_nmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMK_4 K3 NG VSS VSS sg13_lv_nmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* wire loads
-XCA A VSS cparasitic c=20f
-XCB B VSS cparasitic c=20f
-XCS2 S2 VSS cparasitic c=5f
-XCR1 R1 VSS cparasitic c=1f
-XCR2 R2 VSS cparasitic c=1f
-XCR3 R3 VSS cparasitic c=1f
-XCR4 R4 VSS cparasitic c=1f
-XCR5 R5 VSS cparasitic c=1f
-XCM1S M1S VSS cparasitic c=1f
-XCM2S1 M2S1 VSS cparasitic c=1f
-XCM2S2 M2S2 VSS cparasitic c=1f
-XCM2S3 M2S3 VSS cparasitic c=1f
-XCM2S4 M2S4 VSS cparasitic c=1f
-XCGB GB VSS cparasitic c=2f
-XCK1 K1 VSS cparasitic c=1f
-XCK2 K2 VSS cparasitic c=1f
-XCK3 K3 VSS cparasitic c=1f
-
 .ends caelith_bmc

@@ -93,15 +93,4 @@ XM6_3 N6B G6 ITRIM VSS sg13_lv_nmos w=0.4u l=10u as=0.136p ad=0.136p ps=1.48u pd
 * M7: diode at IP
 XM7 VREF VREF S5 VSS sg13_lv_nmos w=0.6u l=3u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 
-* wire loads
-XCG4 G4 VSS cparasitic c=5f
-XCG6 G6 VSS cparasitic c=5f
-XCS5 S5 VSS cparasitic c=5f
-XCN3A N3A VSS cparasitic c=1f
-XCN5A N5A VSS cparasitic c=1f
-XCN4A N4A VSS cparasitic c=1f
-XCN4B N4B VSS cparasitic c=1f
-XCN6A N6A VSS cparasitic c=1f
-XCN6B N6B VSS cparasitic c=1f
-
 .ends caelith_stack
