@@ -46,10 +46,12 @@ Ipv 0 vref DC 0 AC 0
 set seed_ng_node = ng
 .include benches/seed.control
 
-* operating point
+* operating point, and its distance from the settled transient
 op
 let vref_op_mv = v(vref)*1000
+let vref_settle_uv = (vref_op_mv - $seed_vref_mv)*1000
 echo "vref_op_mv = $&vref_op_mv"
+echo "vref_settle_uv = $&vref_settle_uv"
 
 * voltage and current injection
 ac dec 40 0.1 100meg

@@ -21,10 +21,12 @@ Xload vref vdd 0 caelith_load
 set seed_ng_node = xdut.ng
 .include benches/seed.control
 
-* operating point
+* operating point, and its distance from the settled transient
 op
 let vref_op_mv = v(vref)*1000
+let vref_settle_uv = (vref_op_mv - $seed_vref_mv)*1000
 echo "vref_op_mv = $&vref_op_mv"
+echo "vref_settle_uv = $&vref_settle_uv"
 
 * integrate 0.1 to 10 Hz
 * The noise2 totals cover the run's own range, so the run spans exactly the band.

@@ -17,10 +17,12 @@ Xload vref vdd 0 caelith_load
 set seed_ng_node = xdut.ng
 .include benches/seed.control
 
-* operating point
+* operating point, and its distance from the settled transient
 op
 let vref_op_mv = v(vref)*1000
+let vref_settle_uv = (vref_op_mv - $seed_vref_mv)*1000
 echo "vref_op_mv = $&vref_op_mv"
+echo "vref_settle_uv = $&vref_settle_uv"
 
 * rejection from the source to VREF
 ac dec 40 10 100k
