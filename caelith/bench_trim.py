@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from caelith import measure, oplist, trim
+from caelith import measure, ngspice, trim
 
 ROOT = Path(__file__).resolve().parent.parent
 CONSTANTS = ROOT / "caelith" / "trim_constants.json"
@@ -46,8 +46,8 @@ def environment(name):
 
 def write_spiceinit(folder, pdk_root):
     try:
-        text = oplist.spiceinit_text(Path(pdk_root))
-    except oplist.OplistError as error:
+        text = ngspice.spiceinit_text(Path(pdk_root))
+    except ngspice.NgspiceError as error:
         raise BenchError(str(error)) from None
     (folder / ".spiceinit").write_text(text)
 
@@ -152,7 +152,7 @@ def check_log(text, where):
     """Fail on any ngspice error line; batch mode exits 0 after a failed analysis."""
     # A transient operating point that stops with a time step too small leaves the seed
     # walk empty, and the sweeps would then start from the fixed guess.
-    errors = [line.strip() for line in text.splitlines() if oplist.ERROR_LINE.search(line)]
+    errors = [line.strip() for line in text.splitlines() if ngspice.ERROR_LINE.search(line)]
     if errors:
         raise BenchError(f"ngspice reported {errors[0]!r}, see {where}")
 
@@ -176,6 +176,13 @@ def read_sweep(folder, code):
     if temps.size != BOX_TEMPS.size or not np.allclose(temps, BOX_TEMPS):
         raise BenchError(f"code {code}: the sweep does not cover 0 to 70 C in 5 C steps")
     return temps, sweep["v(vref)"][::-1]
+
+
+def box_balance(folder, code):
+    """Largest |B - A| of one code's sweep from 0 to 70 C, every point taken."""
+    sweep = measure.read_wrdata(folder / f"sweep_{code:02d}.dat", ["temp-sweep", "balance"])
+    box = sweep["temp-sweep"] <= BOX_TEMPS[-1] + 1e-6
+    return float(np.max(abs(sweep["balance"][box])))
 
 
 def code_tc(temps, vref, code):
@@ -209,18 +216,21 @@ def main():
         # Box TC of each code
         # A failed code fails the run, but every code that worked is reported as a note,
         # without '=', so that a corner that fails still shows its figures.
-        tcs, vref27, failures = [], [], []
+        tcs, vref27, balances, failures = [], [], [], []
         for code in CODES:
             try:
                 temps, vref = read_sweep(folder, code)
                 tc, v27 = code_tc(temps, vref, code)
+                balance = box_balance(folder, code)
             except BenchError as error:
                 failures.append(error)
                 tcs.append(None)
                 vref27.append(None)
+                balances.append(None)
                 continue
             tcs.append(tc)
             vref27.append(v27)
+            balances.append(balance)
         if failures:
             for code in CODES:
                 if tcs[code] is not None:
@@ -242,9 +252,13 @@ def main():
     # Count the points that came from the transient operating point: settled states rather
     # than Newton solutions
     print(f"transient_op_points = {fallback_count(folder / 'trim.log')}")
+
+    # Print B against A over 0 to 70 C, each code and the worst of all
+    print(f"balance_worst_mv = {max(balances) * 1e3:.6g}")
     for code in CODES:
         print(f"tc_code{code:02d}_ppm = {tcs[code]:.6g}")
         print(f"vref27_code{code:02d}_mv = {vref27[code] * 1e3:.6g}")
+        print(f"balance_code{code:02d}_mv = {balances[code] * 1e3:.6g}")
     return 0
 
 
