@@ -1,11 +1,13 @@
 * Caelith operating-point seed
 
 * Newton fails from a fixed guess at ss and 0 C, so each testbench settles the core by a transient
-* from power-up (benches/seed.control) and seeds these nodes with its end state. GB is seeded because
-* Newton needs gmin stepping at ff and code 0 without it. Each testbench seeds NG itself and names it
-* in the variable seed_ng_node.
+* from power-up (benches/seed.control) and seeds these nodes with its end state. Each testbench seeds
+* NG itself and names it in the variable seed_ng_node.
+* GB must be seeded, one VSG below A: without it Newton needs gmin stepping at ff and code 0 after the
+* transient, and the trim testbench's first point fails at ff. A fixed guess 0.4 V below VDD failed
+* at tt.
 
-.param seed_ng=0.17 seed_pg={vdd-0.24} seed_b={vdd-0.24} seed_vref=0.46 seed_xbmc_s2=0.042 seed_xbmc_gb={vdd-0.4}
+.param seed_ng=0.17 seed_pg={vdd-0.24} seed_b={vdd-0.24} seed_vref=0.46 seed_xbmc_s2=0.042 seed_xbmc_gb={seed_pg-0.3}
 .param seed_itrim=0.13 seed_xstack_g4=0.33 seed_xstack_g6=0.42 seed_xstack_s5=0.21 seed_xea_tail={vdd-0.13}
 .param seed_xea_d1=0.175 seed_xtrim_g3={vdd-0.27*(floor(code/8)-2*floor(code/16))} seed_xtrim_g2={vdd-0.27*(floor(code/4)-2*floor(code/8))} seed_xtrim_g1={vdd-0.27*(floor(code/2)-2*floor(code/4))} seed_xtrim_g0={vdd-0.27*(code-2*floor(code/2))}
 .param seed_xtrim_t3b={vdd*(1-(floor(code/8)-2*floor(code/16)))} seed_xtrim_t2b={vdd*(1-(floor(code/4)-2*floor(code/8)))} seed_xtrim_t1b={vdd*(1-(floor(code/2)-2*floor(code/4)))} seed_xtrim_t0b={vdd*(1-(code-2*floor(code/2)))}

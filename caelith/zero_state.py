@@ -5,9 +5,9 @@ import sys
 import time
 from pathlib import Path
 
-from caelith.oplist import (
+from caelith.ngspice import (
     ROOT,
-    OplistError,
+    NgspiceError,
     header_lines,
     parse_printed,
     pdk_root,
@@ -34,7 +34,7 @@ def inline(path, drop=(), seen=()):
     """Deck text with its .include files inlined, paths taken from the project root."""
     path = Path(path)
     if path in seen:
-        raise OplistError(f"{path} includes itself")
+        raise NgspiceError(f"{path} includes itself")
     lines = []
     dropped = []
     for line in read_text(ROOT / path).splitlines():
@@ -65,7 +65,7 @@ def zero_seed(text):
             zeroed += 1
         lines.append(line)
     if zeroed == 0:
-        raise OplistError("the deck sets no nodeset to replace")
+        raise NgspiceError("the deck sets no nodeset to replace")
     return "\n".join(lines), zeroed
 
 
@@ -74,10 +74,10 @@ def run_deck(deck_path, zero_state, root, corner, cell_files, options, folder):
     drop = (SEED_WALK,) if zero_state else ()
     body, dropped = inline(deck_path, drop)
     if SEED_FILE not in read_text(ROOT / deck_path):
-        raise OplistError(f"{deck_path} does not include {SEED_FILE}")
+        raise NgspiceError(f"{deck_path} does not include {SEED_FILE}")
     if zero_state:
         if dropped != [SEED_WALK]:
-            raise OplistError(f"{deck_path} does not include {SEED_WALK} once")
+            raise NgspiceError(f"{deck_path} does not include {SEED_WALK} once")
         body, zeroed = zero_seed(body)
         print(f"zero_state: {deck_path}: {zeroed} nodesets at 0 V, seed walk removed", flush=True)
 
@@ -124,7 +124,7 @@ def generate(outdir, corner_name):
     outdir = Path(outdir)
     corners, cell_files, options = read_config()
     if corner_name not in corners:
-        raise OplistError(f"no corner {corner_name} in the project's corners")
+        raise NgspiceError(f"no corner {corner_name} in the project's corners")
     corner = corners[corner_name]
     print(f"zero_state: {len(DECKS)} benches at {corner_name} code {CODE}, seeded and zero "
           f"state, into {outdir}", flush=True)
@@ -161,7 +161,7 @@ def main(argv):
         return 2
     try:
         generate(argv[1], argv[2] if len(argv) == 3 else DEFAULT_CORNER)
-    except OplistError as error:
+    except NgspiceError as error:
         print(f"zero_state: error: {error}", file=sys.stderr)
         return 1
     return 0
