@@ -6,8 +6,10 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CALIBRATION_SAMPLES ?= 14
 CALIBRATION_SEED ?= 7
+MISMATCH_SAMPLES ?= 100
+MISMATCH_SEED ?= 11
 
-.PHONY: check test signoff typical gmid oplist zero-state calibrate plots clean
+.PHONY: check test signoff typical gmid oplist zero-state calibrate mismatch crossings plots clean
 
 # tests and sign-off, as CI runs them
 check: test signoff
@@ -49,6 +51,14 @@ calibrate:
 	-signoff sim signoff/caelith.toml trim --corner tt --samples $(CALIBRATION_SAMPLES) --seed $(CALIBRATION_SEED)
 	cp -r build/signoff/caelith.sim.trim/spec/trim build/calibration/tt
 	$(PYTHON) -m caelith.calibrate build/calibration/slow build/calibration/tt
+
+# trim over mismatch samples of a seed set that neither the calibration nor the counted rows
+# (seeds 1 to 30) use: regret histogram, spread of the best code and every miss
+# A missed row does not stop the target; the script lists every failed sample.
+mismatch:
+	rm -rf build/mismatch && mkdir -p build/mismatch
+	-signoff sim signoff/caelith.toml trim --corner tt --samples $(MISMATCH_SAMPLES) --seed $(MISMATCH_SEED) -j 2 --out build/mismatch/signoff
+	$(PYTHON) -m caelith.mismatch build/mismatch/signoff/spec/trim $(MISMATCH_SAMPLES) build/mismatch
 
 clean:
 	rm -rf build
