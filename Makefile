@@ -60,6 +60,11 @@ mismatch:
 	-signoff sim signoff/caelith.toml trim --corner tt --samples $(MISMATCH_SAMPLES) --seed $(MISMATCH_SEED) -j 2 --out build/mismatch/signoff
 	$(PYTHON) -m caelith.mismatch build/mismatch/signoff/spec/trim $(MISMATCH_SAMPLES) build/mismatch
 
+# each block's shortest testbench at the crossings of the specification's ranges, outside CI
+crossings:
+	rm -rf build/crossings
+	$(PYTHON) -m caelith.crossings build/crossings
+
 clean:
 	rm -rf build
 
