@@ -26,6 +26,9 @@ Rsupply supply vdd 10
 Xpins trim3 trim2 trim1 trim0 caelith_pins_dc code={code} vdd={vdd}
 Xdut vdd 0 vref trim3 trim2 trim1 trim0 ng ngg caelith_cut
 Xload vref vdd 0 caelith_load
+
+* Use KLU: with the Sparse solver Newton fails from the seeded point at tt and code 0.
+.option klu
 .nodeset v(ng)={seed_ng}
 .nodeset v(ngg)={seed_ng}
 

@@ -12,6 +12,10 @@ Rsupply supply vdd 10
 Xpins trim3 trim2 trim1 trim0 caelith_pins_dc code={code} vdd={vdd}
 Xdut vdd 0 vref trim3 trim2 trim1 trim0 caelith
 Xload vref vdd 0 caelith_load
+
+* Shunt every node by 10 Tohm: .noise needs the Sparse solver, with which Newton fails from the
+* seeded point at tt and code 0. The shunts move VREF by about 0.1 mV and the noise by under 1%.
+.option rshunt=1e13
 .nodeset v(xdut.ng)={seed_ng}
 
 * The figures are an estimate from .noise: the small-signal noise of the models about the
