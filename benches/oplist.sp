@@ -32,8 +32,8 @@ let ut = boltz*($temp + 273.15)/echarge
 *   off_na_      device meant to be off, |ID|, bar 0.2 nA
 *   ig_a_pa_, ig_b_pa_, ig_ng_pa_, ig_s2_pa_   gate current into A (= PG), B, NG or S2, positive
 *                into the node, one contributor each; the node's total has a bar of 0.5% of IP
-* A group of parallel units shares every terminal, so it is counted as its last unit times the
-* count; a unit removed from the circuit then fails the run.
+* A group of parallel units or strings (M2) shares every terminal, so it is counted as its last
+* unit or string times the count; a unit removed from the circuit then fails the run.
 setplot new
 let ut_mv = {$op}.ut*1000
 
@@ -139,14 +139,14 @@ let ig_a_pa_sp0 = -@n.xdut.xtrim.xsp0.nsg13_lv_pmos[ise]*1e12
 
 * gate current into B
 let ig_b_pa_mp2 = 10*@n.xdut.xbmc.xmp2_10.nsg13_lv_pmos[igd]*1e12
-let ig_b_pa_m2 = 2*@n.xdut.xbmc.xm2_2.nsg13_lv_nmos[igd]*1e12
+let ig_b_pa_m2 = 4*@n.xdut.xbmc.xm2_4a.nsg13_lv_nmos[igd]*1e12
 let ig_b_pa_mi2 = -4*@n.xdut.xea.xmi2_4.nsg13_lv_pmos[ige]*1e12
 let ig_b_pa_mqb = @n.xdut.xbmc.xmqb.nsg13_lv_pmos[igs]*1e12
 let ig_b_pa_mb = -@n.xdut.xstartup.xmb.nsg13_lv_pmos[ige]*1e12
 
 * gate current into NG, the amplifier output
 let ig_ng_pa_m1 = -(@n.xdut.xbmc.xm1_1.nsg13_lv_nmos[ige] + @n.xdut.xbmc.xm1_2.nsg13_lv_nmos[ige])*1e12
-let ig_ng_pa_m2 = -2*@n.xdut.xbmc.xm2_2.nsg13_lv_nmos[ige]*1e12
+let ig_ng_pa_m2 = -4*(@n.xdut.xbmc.xm2_4a.nsg13_lv_nmos[ige] + @n.xdut.xbmc.xm2_4b.nsg13_lv_nmos[ige])*1e12
 let ig_ng_pa_mk = -(@n.xdut.xbmc.xmk_1.nsg13_lv_nmos[ige] + @n.xdut.xbmc.xmk_2.nsg13_lv_nmos[ige] + @n.xdut.xbmc.xmk_3.nsg13_lv_nmos[ige] + @n.xdut.xbmc.xmk_4.nsg13_lv_nmos[ige])*1e12
 let ig_ng_pa_mn = -(@n.xdut.xstartup.xmn_1.nsg13_lv_nmos[ige] + @n.xdut.xstartup.xmn_2.nsg13_lv_nmos[ige] + @n.xdut.xstartup.xmn_3.nsg13_lv_nmos[ige] + @n.xdut.xstartup.xmn_4.nsg13_lv_nmos[ige])*1e12
 let ig_ng_pa_ms = @n.xdut.xstartup.xms.nsg13_lv_nmos[igs]*1e12
@@ -154,7 +154,7 @@ let ig_ng_pa_ml2 = @n.xdut.xea.xml2_1.nsg13_lv_nmos[igd]*1e12
 let ig_ng_pa_mi2 = 4*@n.xdut.xea.xmi2_4.nsg13_lv_pmos[igd]*1e12
 
 * gate current into S2, the source of M2, with all that MR's gates put into the string
-let ig_s2_pa_m2 = 2*@n.xdut.xbmc.xm2_2.nsg13_lv_nmos[igs]*1e12
+let ig_s2_pa_m2 = 4*@n.xdut.xbmc.xm2_4b.nsg13_lv_nmos[igs]*1e12
 let ig_s2_pa_mr = (@n.xdut.xbmc.xmr_1.nsg13_lv_nmos[ige] + @n.xdut.xbmc.xmr_2.nsg13_lv_nmos[ige] + @n.xdut.xbmc.xmr_3.nsg13_lv_nmos[ige] + @n.xdut.xbmc.xmr_4.nsg13_lv_nmos[ige] + @n.xdut.xbmc.xmr_5.nsg13_lv_nmos[ige] + @n.xdut.xbmc.xmr_6.nsg13_lv_nmos[ige])*1e12
 
 print all

@@ -116,8 +116,8 @@ def listing(run, corner):
     # NMOS, stacks and exempt devices
     out.append(f"NMOS and series stacks, VDS/UT from top drain to bottom source, bar {VDS_MIN_UT:g}")
     for name, value in sorted(run.groups["vds_ut"].items()):
-        verdict = judge(value >= VDS_MIN_UT, name, f"VDS/UT {value:.2f}")
-        out.append(f"  {name:<10}{value:9.2f}  {verdict}")
+        verdict = judge(value >= VDS_MIN_UT, name, f"VDS/UT {value:.3f}")
+        out.append(f"  {name:<10}{value:9.3f}  {verdict}")
     for group, label in (("triode_ut", "triode by design"), ("switch_ut", "switch")):
         for name, value in sorted(run.groups[group].items()):
             out.append(f"  {name:<10}{value:9.2f}  {label}, no bar")

@@ -68,7 +68,7 @@ def test_empty_log_fails():
 def test_listing_names_each_bar_missed(run):
     text, missed = oplist.listing(run, FAST)
     assert missed == [
-        "fast code 0: m6 VDS/UT 3.95",
+        "fast code 0: m6 VDS/UT 3.950",
         "fast code 0: tail VSD 118.0 mV",
         "fast code 0: in0 off current 1.100 nA",
         "fast code 0: gate current into A (= PG) 284.0 pA",
