@@ -20,8 +20,8 @@ XCITRIM ITRIM VSS cparasitic c=20f
 XCVREF VREF VSS cparasitic c=20f
 .ends caelith_cut
 
-* supply through 10 ohm, trim pins, next stage
-Vsupply supply 0 {vdd}
+* supply through 10 ohm with a 10 us ramp for the seed transient, trim pins, next stage
+Vsupply supply 0 DC {vdd} PWL(0 0 10u {vdd})
 Rsupply supply vdd 10
 Xpins trim3 trim2 trim1 trim0 caelith_pins_dc code={code} vdd={vdd}
 Xdut vdd 0 vref trim3 trim2 trim1 trim0 ng ngg caelith_cut

@@ -5,9 +5,9 @@
 
 .param vdd=1.2 code=0
 
-* supply through 10 ohm, trim pins, next stage
+* supply through 10 ohm with a 10 us ramp for the seed transient, trim pins, next stage
 * The supply carries AC 1 only because .noise refuses an input source without an AC value.
-Vsupply supply 0 DC {vdd} AC 1
+Vsupply supply 0 DC {vdd} AC 1 PWL(0 0 10u {vdd})
 Rsupply supply vdd 10
 Xpins trim3 trim2 trim1 trim0 caelith_pins_dc code={code} vdd={vdd}
 Xdut vdd 0 vref trim3 trim2 trim1 trim0 caelith

@@ -5,8 +5,8 @@
 
 .param vdd=1.2 code=0
 
-* supply through 10 ohm, trim pins, next stage
-Vsupply supply 0 {vdd}
+* supply through 10 ohm with a 10 us ramp for the seed transient, trim pins, next stage
+Vsupply supply 0 DC {vdd} PWL(0 0 10u {vdd})
 Rsupply supply vdd 10
 Xpins trim3 trim2 trim1 trim0 caelith_pins_dc code={code} vdd={vdd}
 Xdut vdd 0 vref trim3 trim2 trim1 trim0 caelith
@@ -57,11 +57,11 @@ let vds_ut_m4 = {$op}.v(xdut.itrim)/{$op}.ut
 let vds_ut_m5 = ({$op}.v(xdut.xstack.g6) - {$op}.v(xdut.xstack.s5))/{$op}.ut
 let vds_ut_m6 = ({$op}.v(xdut.xstack.s5) - {$op}.v(xdut.itrim))/{$op}.ut
 let vds_ut_m7 = ({$op}.v(vref) - {$op}.v(xdut.xstack.s5))/{$op}.ut
-let vds_ut_ms = ({$op}.v(vdd) - {$op}.v(xdut.ng))/{$op}.ut
+let vds_ut_mz = ({$op}.v(xdut.xstartup.d) - {$op}.v(xdut.ng))/{$op}.ut
 
-* triode by design: MR, and the start-up's sense sink MN once DET has fallen
+* triode by design: MR, and the start-up's VREF detector MV once it has cleared the latch
 let triode_ut_mr = {$op}.v(xdut.xbmc.s2)/{$op}.ut
-let triode_ut_mn = {$op}.v(xdut.xstartup.det)/{$op}.ut
+let triode_ut_mv = {$op}.v(xdut.xstartup.y)/{$op}.ut
 
 * inverter NMOS of the trim gate switches
 let switch_ut_in3 = {$op}.v(xdut.xtrim.t3b)/{$op}.ut
@@ -76,9 +76,10 @@ let vsd_mv_mf2 = ({$op}.v(vdd) - {$op}.v(xdut.xstack.g6))*1000
 let vsd_mv_mf3 = ({$op}.v(vdd) - {$op}.v(vref))*1000
 let vsd_mv_mf4 = ({$op}.v(vdd) - {$op}.v(xdut.itrim))*1000
 
-* devices meant to be off: start-up follower and B sense after hand-over
-let off_na_ms = abs(@n.xdut.xstartup.xms.nsg13_lv_nmos[ids])*1e9
-let off_na_mb = abs(@n.xdut.xstartup.xmb.nsg13_lv_pmos[ids])*1e9
+* devices meant to be off: the start-up's push string, latch set device and latch hold after hand-over
+let off_na_ms = abs(@n.xdut.xstartup.xms_1.nsg13_lv_pmos[ids])*1e9
+let off_na_mu = abs(@n.xdut.xstartup.xmu_1.nsg13_lv_pmos[ids])*1e9
+let off_na_mz = abs(@n.xdut.xstartup.xmz.nsg13_lv_nmos[ids])*1e9
 
 * trim bits: units, pass switch and inverter NMOS while low; pull-up and inverter PMOS while high
 if trim_bit3
@@ -130,8 +131,9 @@ let ig_a_pa_mf4 = -30*@n.xdut.xstack.xmf4_30.nsg13_lv_pmos[ige]*1e12
 let ig_a_pa_mt = -2*@n.xdut.xea.xmt_2.nsg13_lv_pmos[ige]*1e12
 let ig_a_pa_mi1 = -4*@n.xdut.xea.xmi1_4.nsg13_lv_pmos[ige]*1e12
 let ig_a_pa_mqa = @n.xdut.xbmc.xmqa.nsg13_lv_pmos[igs]*1e12
-let ig_a_pa_ma = -@n.xdut.xstartup.xma.nsg13_lv_pmos[ige]*1e12
-let ig_a_pa_mb = @n.xdut.xstartup.xmb.nsg13_lv_pmos[igs]*1e12
+let ig_a_pa_mc = -@n.xdut.xstartup.xmc_1.nsg13_lv_pmos[ige]*1e12
+let ig_a_pa_ms = @n.xdut.xstartup.xms_8.nsg13_lv_pmos[igs]*1e12
+let ig_a_pa_mu = @n.xdut.xstartup.xmu_1.nsg13_lv_pmos[igs]*1e12
 let ig_a_pa_sp3 = -@n.xdut.xtrim.xsp3.nsg13_lv_pmos[ise]*1e12
 let ig_a_pa_sp2 = -@n.xdut.xtrim.xsp2.nsg13_lv_pmos[ise]*1e12
 let ig_a_pa_sp1 = -@n.xdut.xtrim.xsp1.nsg13_lv_pmos[ise]*1e12
@@ -142,14 +144,13 @@ let ig_b_pa_mp2 = 10*@n.xdut.xbmc.xmp2_10.nsg13_lv_pmos[igd]*1e12
 let ig_b_pa_m2 = 4*@n.xdut.xbmc.xm2_4a.nsg13_lv_nmos[igd]*1e12
 let ig_b_pa_mi2 = -4*@n.xdut.xea.xmi2_4.nsg13_lv_pmos[ige]*1e12
 let ig_b_pa_mqb = @n.xdut.xbmc.xmqb.nsg13_lv_pmos[igs]*1e12
-let ig_b_pa_mb = -@n.xdut.xstartup.xmb.nsg13_lv_pmos[ige]*1e12
 
 * gate current into NG, the amplifier output
 let ig_ng_pa_m1 = -(@n.xdut.xbmc.xm1_1.nsg13_lv_nmos[ige] + @n.xdut.xbmc.xm1_2.nsg13_lv_nmos[ige])*1e12
 let ig_ng_pa_m2 = -4*(@n.xdut.xbmc.xm2_4a.nsg13_lv_nmos[ige] + @n.xdut.xbmc.xm2_4b.nsg13_lv_nmos[ige])*1e12
 let ig_ng_pa_mk = -(@n.xdut.xbmc.xmk_1.nsg13_lv_nmos[ige] + @n.xdut.xbmc.xmk_2.nsg13_lv_nmos[ige] + @n.xdut.xbmc.xmk_3.nsg13_lv_nmos[ige] + @n.xdut.xbmc.xmk_4.nsg13_lv_nmos[ige])*1e12
-let ig_ng_pa_mn = -(@n.xdut.xstartup.xmn_1.nsg13_lv_nmos[ige] + @n.xdut.xstartup.xmn_2.nsg13_lv_nmos[ige] + @n.xdut.xstartup.xmn_3.nsg13_lv_nmos[ige] + @n.xdut.xstartup.xmn_4.nsg13_lv_nmos[ige])*1e12
-let ig_ng_pa_ms = @n.xdut.xstartup.xms.nsg13_lv_nmos[igs]*1e12
+let ig_ng_pa_ms = @n.xdut.xstartup.xms_1.nsg13_lv_pmos[igd]*1e12
+let ig_ng_pa_mz = @n.xdut.xstartup.xmz.nsg13_lv_nmos[igs]*1e12
 let ig_ng_pa_ml2 = @n.xdut.xea.xml2_1.nsg13_lv_nmos[igd]*1e12
 let ig_ng_pa_mi2 = 4*@n.xdut.xea.xmi2_4.nsg13_lv_pmos[igd]*1e12
 

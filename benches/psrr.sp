@@ -5,8 +5,8 @@
 
 .param vdd=1.2 code=0
 
-* supply with AC 1 ahead of the 10 ohm, trim pins, next stage
-Vsupply supply 0 DC {vdd} AC 1
+* supply with AC 1 ahead of the 10 ohm and a 10 us ramp for the seed transient, trim pins, next stage
+Vsupply supply 0 DC {vdd} AC 1 PWL(0 0 10u {vdd})
 Rsupply supply vdd 10
 Xpins trim3 trim2 trim1 trim0 caelith_pins_dc code={code} vdd={vdd}
 Xdut vdd 0 vref trim3 trim2 trim1 trim0 caelith

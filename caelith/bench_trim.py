@@ -54,7 +54,8 @@ def write_spiceinit(folder, pdk_root):
 
 SEED_NODES = {"ng": "xdut.ng", "pg": "xdut.pg", "b": "xdut.b", "vref": "vref", "xbmc_s2": "xdut.xbmc.s2", "xbmc_gb": "xdut.xbmc.gb",
               "itrim": "xdut.itrim", "xstack_g4": "xdut.xstack.g4", "xstack_g6": "xdut.xstack.g6",
-              "xstack_s5": "xdut.xstack.s5", "xea_tail": "xdut.xea.tail", "xea_d1": "xdut.xea.d1"}
+              "xstack_s5": "xdut.xstack.s5", "xea_tail": "xdut.xea.tail", "xstartup_d": "xdut.xstartup.d",
+              "xstartup_y": "xdut.xstartup.y", "xea_d1": "xdut.xea.d1"}
 
 
 def seed_lines(code, vdd, index):

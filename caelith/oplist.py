@@ -150,7 +150,7 @@ def listing(run, corner):
 
 
 def simulate(outdir, corner, codes):
-    """Runs of each code at one corner, through signoff sim."""
+    """Run, or the error that voids it, of each code at one corner, through signoff sim."""
     folder = outdir / "signoff" / corner
     command = ["signoff", "sim", CONFIG, BENCH, "--corner", corner,
                "--at", "code=" + ",".join(str(code) for code in codes),
@@ -169,9 +169,12 @@ def simulate(outdir, corner, codes):
         if not match:
             raise OplistError(f"unexpected run folder {run_folder}")
         code = int(float(match.group(2)))
-        runs.append(load_run(run_folder / "run.log", corner, code))
-    if sorted(run.code for run in runs) != sorted(codes):
-        raise OplistError(f"{corner}: runs for codes {sorted(run.code for run in runs)}, "
+        try:
+            runs.append((code, load_run(run_folder / "run.log", corner, code)))
+        except (OplistError, NgspiceError) as error:
+            runs.append((code, error))
+    if sorted(code for code, _ in runs) != sorted(codes):
+        raise OplistError(f"{corner}: runs for codes {sorted(code for code, _ in runs)}, "
                           f"expected {sorted(codes)}")
     return runs
 
@@ -186,7 +189,11 @@ def generate(outdir):
     for corner_name, codes in RUNS:
         if corner_name not in corners:
             raise OplistError(f"no corner {corner_name} in the project's corners")
-        for run in simulate(outdir, corner_name, codes):
+        for code, run in simulate(outdir, corner_name, codes):
+            if isinstance(run, Exception):
+                refused.append(f"{corner_name} code {code}: run failed: {run}")
+                texts.append(f"== {corner_name} code {code}\nFAILED: {run}\n")
+                continue
             text, run_missed = listing(run, corners[corner_name])
             reason = refusal(run)
             if reason:
@@ -198,7 +205,7 @@ def generate(outdir):
     # write the listing with the bars missed
     summary = ["== bars missed"] + (missed or ["none"])
     if refused:
-        summary += ["== refused"] + refused
+        summary += ["== refused or failed"] + refused
     report = "\n".join(texts) + "\n" + "\n".join(summary) + "\n"
     (outdir / "oplist.txt").write_text(report)
     print(report, end="")
