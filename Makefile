@@ -46,8 +46,8 @@ zero-state:
 
 # trim constants from the slow corner and from mismatch samples on seeds other than the
 # 30 that the specification counts
-# The fast corner is left out while its trim runs leave the operating point. A missed row
-# does not stop the target; a run without figures stops the fit.
+# The fast corner is not part of the fit. A missed row does not stop the target; a run
+# without figures stops the fit.
 calibrate:
 	rm -rf build/calibration && mkdir -p build/calibration
 	-signoff sim signoff/caelith.toml trim --corner slow --samples 0

@@ -16,22 +16,27 @@ CODES = range(16)
 # Sweep the codes in Gray order, so that each code starts from a neighbour one bit away
 SWEEP_ORDER = tuple(code ^ (code >> 1) for code in CODES)
 BOX_TEMPS = np.arange(0.0, 70.1, 5.0)
+SWEEP_POINTS = 31
 BALANCE_LIMIT_V = measure.BALANCE_LIMIT_MV * 1e-3
 # Tighter tolerances than the defaults for the sweeps, with which VREF depends on
-# the sweep's path by up to 0.5 mV (15 ppm/C over the box). Down and up sweeps
-# agree within 12 uV with these. Newton often fails from the fixed seed with them,
-# so the walk to 75 C runs with the defaults. rshunt (1 Tohm on every node)
-# removes the singular matrices that floating gate nodes give at some points.
-TOLERANCES = "reltol=1e-5 abstol=1e-14 vntol=1e-7"
-# Where Newton fails, ngspice's own fallback steps gmin and the sources, which takes minutes
-# here and can land in the latched state. optran makes it go straight to a transient of
-# 2 ms from the last state instead, which the core settles in (start-up is under 0.4 ms),
-# and the sweep goes on from there. KLU converges at more points than Sparse; Sparse is
-# kept for a sample where KLU meets a singular matrix, and KLU is given up at the first
-# sign of one.
+# the sweep's path by up to 0.5 mV (15 ppm/C over the box). vntol below 1e-6 stops
+# Newton at single points. rshunt (1 Tohm on every node) removes the singular
+# matrices that floating gate nodes give at some points.
+TOLERANCES = "reltol=1e-5 abstol=1e-14 vntol=1e-6"
+# A point where Newton fails goes straight to a transient of 2 ms from the last state,
+# which the core settles in. Gmin and source stepping are left out of the sweeps: they
+# took minutes a point and landed on a branch about 2 mV off, which made the TC against
+# code ragged. A sweep that stops short, or leaves the operating point, is taken again
+# with the stepping back in (in 1 C steps without it, the sweep at slow and code 0 stopped
+# at 7 C instead of 2.5 C).
+STEPPING_OFF = "gminsteps=0 srcsteps=0"
+STEPPING_ON = "gminsteps=1 srcsteps=1"
 OPTRAN = "optran 1 0 0 1u 2m 0"
-SOLVERS = ("klu", "sparse")
-FALLBACK_SIGNS = ("singular matrix",)
+# The retry leaves error lines of the failed sweep in the log; each code's sweep is
+# checked for its points instead.
+RECOVERED = ("transient op failed", "operating point could not be simulated", "simulation(s) aborted")
+SOLVERS = ("klu",)
+FALLBACK_SIGNS = ()
 RUN_TIMEOUT_S = 1800
 
 
@@ -54,53 +59,25 @@ def write_spiceinit(folder, pdk_root):
     (folder / ".spiceinit").write_text(text)
 
 
-SEED_NODES = {"ng": "xdut.ng", "pg": "xdut.pg", "b": "xdut.b", "vref": "vref", "xbmc_s2": "xdut.xbmc.s2", "xbmc_gb": "xdut.xbmc.gb",
-              "itrim": "xdut.itrim", "xstack_g4": "xdut.xstack.g4", "xstack_g6": "xdut.xstack.g6",
-              "xstack_s5": "xdut.xstack.s5", "xea_tail": "xdut.xea.tail", "xstartup_d": "xdut.xstartup.d",
-              "xstartup_y": "xdut.xstartup.y", "xea_d1": "xdut.xea.d1"}
+WALK_RAW = "walk.raw"
+# nodes that the seeds leave alone: driven by sources, or set by the code
+UNSEEDED = ("supply", "vdd", "trim0", "trim1", "trim2", "trim3")
+TRIM_GATES = "xdut.xtrim."
 
 
-def seed_lines(code, vdd, index):
-    # Seed the analogue nodes from one point of the last sweep and the trim gates from the code
-    lines = []
-    for name, node in SEED_NODES.items():
-        lines.append(f"let seed_value = v({node})[{index}]")
-        lines.append(f"alterparam seed_{name} = $&seed_value")
-    lines.append(f"let seed_value = v(xdut.pg)[{index}]")
-    for bit in range(4):
-        on = (code >> bit) & 1
-        lines.append(f"alterparam seed_xtrim_g{bit} = " + ("$&seed_value" if on else f"{vdd}"))
-        lines.append(f"alterparam seed_xtrim_t{bit}b = " + ("0" if on else f"{vdd}"))
-    return lines
-
-
-def write_deck(folder, header, netlist, vdd, solver):
-    # Walk code 0 from 27 C to 77 C, then sweep every code from 75 C down to 0 C,
-    # each seeded from the last sweep's 75 C point, because Newton fails from a
-    # fixed guess at some corners. The 75 C point is dropped, so every point of
-    # the box is a continuation point, reached downward like the others.
-    steps = ["dc temp 27 77 5"]
-    steps.extend(seed_lines(0, vdd, index="length(v(vref))-1"))
-    for code in SWEEP_ORDER:
-        if code:
-            steps.extend(seed_lines(code, vdd, index="0"))
-        steps.extend(["destroy all", f"alterparam code = {code}", "reset", f"option {TOLERANCES}", "dc temp 75 0 -2.5",
-                      "let balance = v(xdut.b) - v(xdut.pg)",
-                      # A 5 C step can fail Newton and fall back to a full operating point
-                      # that lands in the latched state; sweep again from the same seed in
-                      # 1 C steps, which follows the branch
-                      f"if vecmax(abs(balance)) > {BALANCE_LIMIT_V}",
-                      f"echo trim: code {code} left the operating point, sweeping again in 1 C steps",
-                      "dc temp 75 0 -1",
-                      "let balance = v(xdut.b) - v(xdut.pg)",
-                      "end",
-                      f"wrdata sweep_{code:02d}.dat v(vref) balance"])
-    deck = f"""* Caelith trim search
+def circuit_text(header, netlist, solver, seeds):
+    """The testbench netlist; seeds maps each seeded node to its starting value."""
+    if seeds is None:
+        # the walk starts from the fixed seeds of the AC testbenches
+        seed_text = f".include {ROOT}/benches/seed.spice\n.nodeset v(xdut.ng)={{seed_ng}}"
+    else:
+        seed_text = "\n".join(f".param seed_{k}={value:.9g}\n.nodeset v({node})={{seed_{k}}}"
+                              for k, (node, value) in enumerate(seeds.items()))
+    return f"""* Caelith trim search
 .include {header}
 .include {netlist}
 .include {ROOT}/circuits/caelith.spice
 .include {ROOT}/benches/fixture.spice
-.include {ROOT}/benches/seed.spice
 .option itl2=500 rshunt=1e12 {solver}
 
 .param code=0
@@ -110,8 +87,96 @@ Rsupply supply vdd 10
 Xpins trim3 trim2 trim1 trim0 caelith_pins_dc code={{code}} vdd={{vdd}}
 Xdut vdd 0 vref trim3 trim2 trim1 trim0 caelith
 Xload vref vdd 0 caelith_load
-.nodeset v(xdut.ng)={{seed_ng}}
+{seed_text}
+"""
 
+
+def write_walk(folder, header, netlist, solver):
+    # Walk code 0 from 27 C to 77 C and write every node, to seed the sweeps
+    deck = circuit_text(header, netlist, solver, None) + f"""
+.control
+{OPTRAN}
+dc temp 27 77 5
+set filetype=ascii
+write {WALK_RAW}
+.endc
+.end
+"""
+    path = folder / "walk.sp"
+    path.write_text(deck)
+    return path
+
+
+def read_walk(path):
+    """Every circuit node and its value at the walk's last point, from an ASCII raw file."""
+    lines = Path(path).read_text(errors="replace").splitlines()
+    try:
+        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
+        points = int(next(line for line in lines if line.startswith("No. Points:")).split(":")[1])
+        start = lines.index("Variables:") + 1
+        values_at = lines.index("Values:") + 1
+    except (StopIteration, ValueError):
+        raise BenchError(f"{path} is not an ASCII raw file") from None
+    names = [line.split()[1] for line in lines[start:start + count]]
+    numbers = [float(field) for line in lines[values_at:] for field in line.split()[-1:]]
+    if points < 1 or len(numbers) != points * count:
+        raise BenchError(f"{path} holds {len(numbers)} values, not {points} points of {count}")
+    last = numbers[-count:]
+    seeds = {}
+    for name, value in zip(names, last):
+        if not (name.startswith("v(") and name.endswith(")")) or "#" in name:
+            continue
+        node = name[2:-1]
+        if node in UNSEEDED or node.startswith("n.") or node.startswith("xpins."):
+            continue
+        seeds[node] = value
+    for node in ("vref", "xdut.pg", "xdut.b", "xdut.ng"):
+        if node not in seeds:
+            raise BenchError(f"{path} has no node {node}")
+    return seeds
+
+
+def seed_lines(seeds, code, vdd, index):
+    # Seed every node from one point of the last sweep, and the trim gates from the code
+    lines = []
+    for k, node in enumerate(seeds):
+        gate = node[len(TRIM_GATES):] if node.startswith(TRIM_GATES) else ""
+        if gate in ("g0", "g1", "g2", "g3"):
+            if (code >> int(gate[1])) & 1:
+                lines.append(f"let seed_value = v(xdut.pg)[{index}]")
+                lines.append(f"alterparam seed_{k} = $&seed_value")
+            else:
+                lines.append(f"alterparam seed_{k} = {vdd}")
+        elif gate in ("t0b", "t1b", "t2b", "t3b"):
+            lines.append(f"alterparam seed_{k} = " + ("0" if (code >> int(gate[1])) & 1 else f"{vdd}"))
+        else:
+            lines.append(f"let seed_value = v({node})[{index}]")
+            lines.append(f"alterparam seed_{k} = $&seed_value")
+    return lines
+
+
+def write_deck(folder, header, netlist, vdd, solver, seeds):
+    # Sweep every code from 75 C down to 0 C, each seeded at every node from the
+    # last sweep's 75 C point, one bit away, because Newton fails from a partial
+    # guess. The 75 C point is dropped, so every point of the box is a
+    # continuation point, reached downward like the others.
+    steps = []
+    for code in SWEEP_ORDER:
+        if code:
+            steps.extend(seed_lines(seeds, code, vdd, index="0"))
+        steps.extend(["destroy all", f"alterparam code = {code}", "reset",
+                      f"option {TOLERANCES} {STEPPING_OFF}", "dc temp 75 0 -2.5",
+                      "let balance = v(xdut.b) - v(xdut.pg)",
+                      f"let sweep_short = length(v(vref)) lt {SWEEP_POINTS}",
+                      f"let sweep_left = vecmax(abs(balance)) gt {BALANCE_LIMIT_V}",
+                      "if sweep_short + sweep_left gt 0",
+                      f"echo trim: code {code} stopped short or left the operating point, sweeping again with gmin and source stepping",
+                      f"option {STEPPING_ON}",
+                      "dc temp 75 0 -2.5",
+                      "let balance = v(xdut.b) - v(xdut.pg)",
+                      "end",
+                      f"wrdata sweep_{code:02d}.dat v(vref) balance"])
+    deck = circuit_text(header, netlist, solver, seeds) + f"""
 .control
 {OPTRAN}
 set wr_singlescale
@@ -125,9 +190,9 @@ set wr_vecnames
     return path
 
 
-def simulate(folder, deck, give_up_on_fallback):
+def simulate(folder, deck, give_up_on_fallback, log_name="trim.log"):
     """Run the deck; False if it was given up at ngspice's first fallback."""
-    log_path = folder / "trim.log"
+    log_path = folder / log_name
     for old in folder.glob("sweep_*.dat"):
         old.unlink()
     with open(log_path, "w") as log:
@@ -147,15 +212,16 @@ def simulate(folder, deck, give_up_on_fallback):
                 raise BenchError(f"ngspice ran past {RUN_TIMEOUT_S} s, see {log_path}")
     if process.returncode != 0:
         raise BenchError(f"ngspice exited with {process.returncode}, see {log_path}")
-    check_log(log_path.read_text(errors="replace"), log_path)
+    check_log(log_path.read_text(errors="replace"), log_path, recovered=log_name == "trim.log")
     return True
 
 
-def check_log(text, where):
+def check_log(text, where, recovered=False):
     """Fail on any ngspice error line; batch mode exits 0 after a failed analysis."""
     # A transient operating point that stops with a time step too small leaves the seed
     # walk empty, and the sweeps would then start from the fixed guess.
-    errors = [line.strip() for line in text.splitlines() if ngspice.ERROR_LINE.search(line)]
+    errors = [line.strip() for line in text.splitlines() if ngspice.ERROR_LINE.search(line)
+              and not (recovered and any(sign in line.lower() for sign in RECOVERED))]
     if errors:
         raise BenchError(f"ngspice reported {errors[0]!r}, see {where}")
 
@@ -171,7 +237,7 @@ def read_sweep(folder, code):
     worst = float(np.max(abs(sweep["balance"])))
     if worst > BALANCE_LIMIT_V:
         raise BenchError(f"code {code}: B and A differ by {worst * 1e3:.2f} mV, the sweep left the operating point")
-    # Keep the 5 C points below 75 C; a sweep taken again in 1 C steps has the others
+    # Keep the 5 C points below 75 C
     temps = sweep["temp-sweep"]
     keep = (temps < 72.5) & (abs(temps / 5.0 - np.round(temps / 5.0)) < 1e-6)
     sweep = {name: values[keep] for name, values in sweep.items()}
@@ -211,7 +277,12 @@ def main():
         write_spiceinit(folder, pdk_root)
         vdd = float(environment("SIGNOFF_VDD"))
         for solver in SOLVERS:
-            deck = write_deck(folder, header, netlist, vdd, solver)
+            walk = write_walk(folder, header, netlist, solver)
+            if not simulate(folder, walk, give_up_on_fallback=solver != SOLVERS[-1], log_name="walk.log"):
+                print(f"trim: Newton failed with {solver}, running again with the next solver", flush=True)
+                continue
+            seeds = read_walk(folder / WALK_RAW)
+            deck = write_deck(folder, header, netlist, vdd, solver, seeds)
             if simulate(folder, deck, give_up_on_fallback=solver != SOLVERS[-1]):
                 break
             print(f"trim: Newton failed with {solver}, running again with the next solver", flush=True)
@@ -254,7 +325,7 @@ def main():
 
     # Count the points that came from the transient operating point: settled states rather
     # than Newton solutions
-    print(f"transient_op_points = {fallback_count(folder / 'trim.log')}")
+    print(f"transient_op_points = {fallback_count(folder / 'walk.log') + fallback_count(folder / 'trim.log')}")
 
     # Print B against A over 0 to 70 C, each code and the worst of all
     print(f"balance_worst_mv = {max(balances) * 1e3:.6g}")

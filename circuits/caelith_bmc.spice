@@ -28,7 +28,7 @@ XMP2_9 B PG VDD VDD sg13_lv_pmos w=4u l=10u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMP2_10 B PG VDD VDD sg13_lv_pmos w=4u l=10u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * M1: two 1/10 units in series, W/L 0.05, near 450 nA/sq at IP
-* VGS 149 mV at ff 70 C (table, 500 nA/sq), so NG holds the amplifier's output device above 4 UT
+* VGS 149 mV at ff 70 C (gm/ID table, 500 nA/sq), so NG holds the amplifier's output device above 4 UT
 XM1_1 A NG M1S VSS sg13_lv_nmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XM1_2 M1S NG VSS VSS sg13_lv_nmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
@@ -42,8 +42,9 @@ XM2_3B M2S3 NG S2 VSS sg13_lv_nmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68
 XM2_4A B NG M2S4 VSS sg13_lv_nmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XM2_4B M2S4 NG S2 VSS sg13_lv_nmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* MR: series 0.15/3 um units in deep triode, gate on VREF
-* Narrow and short for little gate area: each unit draws a tenth of the gate current of a 0.5/10 um unit
+* MR: six 0.15/5.85 um units in series in deep triode, gate on VREF
+* Narrow for little gate area: the string draws a fifth of the gate current of nine 0.5/10 um units.
+* IP follows MR's length steeply, through VREF (0.5 um more per unit moved the flat code by about eight codes).
 XMR_1 S2 VREF R1 VSS sg13_lv_nmos w=0.15u l=5.85u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XMR_2 R1 VREF R2 VSS sg13_lv_nmos w=0.15u l=5.85u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XMR_3 R2 VREF R3 VSS sg13_lv_nmos w=0.15u l=5.85u as=0.051p ad=0.051p ps=0.98u pd=0.98u

@@ -2,12 +2,14 @@
 
 .subckt caelith_ea VDD VSS PG INP INN OUT
 
-* tail: 4 units, 10 nA
+* tail: 2 units, IP/5
 XMT_1 TAIL PG VDD VDD sg13_lv_pmos w=4u l=10u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMT_2 TAIL PG VDD VDD sg13_lv_pmos w=4u l=10u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
-* input pair: 80 sq a side at 5 nA, 2 decades below MP1, in its own n-well on TAIL
-* 0.06 nA/sq is deep weak inversion, gm/ID above the 31 of the table's 10 nA/sq column at tt 27 C
+* input pair: 53 sq a side at IP/10, 1.7 decades below MP1, in its own n-well on TAIL
+* 0.05 nA/sq is deep weak inversion; the tail keeps 127 mV of VSD at slow. L = 0.75 um, not less,
+* for the amplifier's gain at fast, and W no larger, because each unit's gate-drain overlap draws
+* about 32 pA from A or B at ff 70 C.
 XMI1_1 D1 INP TAIL TAIL sg13_lv_pmos w=10u l=0.75u as=3.4p ad=3.4p ps=20.68u pd=20.68u
 XMI1_2 D1 INP TAIL TAIL sg13_lv_pmos w=10u l=0.75u as=3.4p ad=3.4p ps=20.68u pd=20.68u
 XMI1_3 D1 INP TAIL TAIL sg13_lv_pmos w=10u l=0.75u as=3.4p ad=3.4p ps=20.68u pd=20.68u
@@ -29,8 +31,11 @@ XML2_3 L6 D1 L7 VSS sg13_lv_nmos w=0.3u l=10u as=0.102p ad=0.102p ps=1.28u pd=1.
 XML2_4 L7 D1 L8 VSS sg13_lv_nmos w=0.3u l=10u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XML2_5 L8 D1 VSS VSS sg13_lv_nmos w=0.3u l=10u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
-* compensation: 7.2 pF from OUT to VSS, the rail that NG follows at DC
+* compensation: 4.8 pF from OUT to VSS, the rail that NG follows at DC
+* 2.4 pF lowered the supply rejection at 1 kHz by 4 to 8 dB, because NG then follows the
+* amplifier's common-mode output; 9.6 pF put the crossing under 0.7 kHz and slowed the start-up.
 XCC_1 OUT VSS cap_cmim w=40u l=40u
+XCC_2 OUT VSS cap_cmim w=40u l=40u
 
 * wire loads
 XCTAIL TAIL VSS cparasitic c=10f

@@ -41,6 +41,7 @@ XMF3_9 VREF PG VDD VDD sg13_lv_pmos w=4u l=10u as=1.36p ad=1.36p ps=8.68u pd=8.6
 XMF3_10 VREF PG VDD VDD sg13_lv_pmos w=4u l=10u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * ITRIM base: 30 units, 3 IP, into the drain of M4 where the trim units join
+* M4 then carries 6 IP at code 0, so the half-unit LSB moves its current by under 1% a step
 XMF4_1 ITRIM PG VDD VDD sg13_lv_pmos w=4u l=10u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMF4_2 ITRIM PG VDD VDD sg13_lv_pmos w=4u l=10u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMF4_3 ITRIM PG VDD VDD sg13_lv_pmos w=4u l=10u as=1.36p ad=1.36p ps=8.68u pd=8.68u
@@ -72,11 +73,12 @@ XMF4_28 ITRIM PG VDD VDD sg13_lv_pmos w=4u l=10u as=1.36p ad=1.36p ps=8.68u pd=8
 XMF4_29 ITRIM PG VDD VDD sg13_lv_pmos w=4u l=10u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMF4_30 ITRIM PG VDD VDD sg13_lv_pmos w=4u l=10u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
-* M3: diode at IP, two 1/10 units in series, W/L 0.05
+* M3: diode at IP, two 1/10 units in series, W/L 0.05, about 450 nA/sq so that VGS stays above 4 UT at ff 70 C
 XM3_1 G4 G4 N3A VSS sg13_lv_nmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XM3_2 N3A G4 ITRIM VSS sg13_lv_nmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* M4: three 1/10 units in series, W/L 1/30, 5 IP plus the trim current
+* M4: three 1/10 units in series, W/L 1/30, 6 IP plus the trim current
+* Density 7.5 times M3's, so VDS(M4) = VGS4 - VGS3 stays near 4 UT (listing: 3.98 UT at slow, code 0)
 XM4_1 ITRIM G4 N4A VSS sg13_lv_nmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XM4_2 N4A G4 N4B VSS sg13_lv_nmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XM4_3 N4B G4 VSS VSS sg13_lv_nmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -85,12 +87,14 @@ XM4_3 N4B G4 VSS VSS sg13_lv_nmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XM5_1 G6 G6 N5A VSS sg13_lv_nmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XM5_2 N5A G6 S5 VSS sg13_lv_nmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* M6: three 0.4/10 units in series, W/L 1/75, 2 IP
+* M6: three 0.4/10 units in series, W/L 1/75, 2 IP, density 7.5 times M5's as M4 against M3
 XM6_1 S5 G6 N6A VSS sg13_lv_nmos w=0.4u l=10u as=0.136p ad=0.136p ps=1.48u pd=1.48u
 XM6_2 N6A G6 N6B VSS sg13_lv_nmos w=0.4u l=10u as=0.136p ad=0.136p ps=1.48u pd=1.48u
 XM6_3 N6B G6 ITRIM VSS sg13_lv_nmos w=0.4u l=10u as=0.136p ad=0.136p ps=1.48u pd=1.48u
 
-* M7: diode at IP
+* M7: diode at IP, 0.6/3 um
+* Its short channel sets the CTAT share: in trim sweeps at tt 0.4/2 um put the flat code above 15,
+* 0.8/4 um and 1/5 um below 8 with VREF under 400 mV at code 0.
 XM7 VREF VREF S5 VSS sg13_lv_nmos w=0.6u l=3u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 
 .ends caelith_stack

@@ -5,17 +5,13 @@
 * release: one mirror unit from A pulls D up with IP/10 once the latch lets go
 XMC_1 D A VDD VDD sg13_lv_pmos w=4u l=10u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
-* push: eight 0.15/10 PMOS in series from A into NG, W/L 1/533
+* push: four 0.15/10 PMOS in series from A into NG, W/L 1/267, a few hundred nA at most
 * Drawing the push from A runs it through MP1, so the mirror and the VREF feed carry it and VREF
 * does not lag the push. At balance D sits at VDD above A, so VSG is -0.3 V and the string is off.
 XMS_1 NG D S1 VDD sg13_lv_pmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XMS_2 S1 D S2 VDD sg13_lv_pmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XMS_3 S2 D S3 VDD sg13_lv_pmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XMS_4 S3 D S4 VDD sg13_lv_pmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XMS_5 S4 D S5 VDD sg13_lv_pmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XMS_6 S5 D S6 VDD sg13_lv_pmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XMS_7 S6 D S7 VDD sg13_lv_pmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XMS_8 S7 D A VDD sg13_lv_pmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMS_4 S3 D A VDD sg13_lv_pmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
 * latch: MU sets Y while D is low, MZ holds D down while Y is high
 XMU_1 Y D A VDD sg13_lv_pmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
@@ -33,9 +29,5 @@ XCY Y VSS cparasitic c=2f
 XCS1 S1 VSS cparasitic c=1f
 XCS2 S2 VSS cparasitic c=1f
 XCS3 S3 VSS cparasitic c=1f
-XCS4 S4 VSS cparasitic c=1f
-XCS5 S5 VSS cparasitic c=1f
-XCS6 S6 VSS cparasitic c=1f
-XCS7 S7 VSS cparasitic c=1f
 
 .ends caelith_startup

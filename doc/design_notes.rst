@@ -145,3 +145,109 @@ which should fail its vref_op_mv row. The decks still reached 448.8 mV, the seed
 because ngspice's source stepping walks the supply up from zero and the start-up circuit brings
 the core up on the way. The fallback that the seeds guard against is the transient operating
 point, which these runs did not reach.
+
+Core current ran away with the stack in strong inversion
+--------------------------------------------------------
+
+The first resize put M4 and M6 at several microamperes per square so that their VDS would clear
+4·UT at fast. IP then rose from 16 nA to 76 nA and VREF to 655 mV at tt (loop testbench,
+schematic). VREF sets MR's gate, so the core is a positive-feedback loop whose gain is
+dVREF/dlnIP over MR's overdrive. In strong inversion each stack VGS grows by several n·UT for each
+e-fold of current, which took that gain close to one. The stack now runs at densities only 7.5
+times above its diodes (M4 and M6 near 4·UT, the diodes near 450 nA/sq), and the gain is near 0.7.
+It remains high: IP still follows MR's length steeply (six units of 0.15/5.5, 5.85 and 6 µm moved
+the slope at code 0 from +42 to -9 to -44 µV/K at tt), and the trim step is about three times
+what the logarithm of the ITRIM current alone predicts.
+
+Replica fed from A shifted the mirror ratio
+-------------------------------------------
+
+The first path from B to A biased its triode PMOS from a replica whose current was drawn from A.
+That current runs through MP1 but not through M1, so it adds to the M2 side and acts as a change
+of K, and the sink that set it (a narrow 0.15/10 µm NMOS on NG) took 27% of M1's current at tt
+and 37% at fast. The path is now a pair of replicas, MQA from A and MQB from B, diode-connected to
+one node GB and fed by MK. Each side carries the same IB, so the ratio is unchanged to the
+replicas' mismatch, and the pair is a conductance of gm/2 from B to A that follows IB.
+
+Supply reached NG through the drain feedback of M1 and M2
+---------------------------------------------------------
+
+With M1 as two 1/10 µm units in series and M2 as two in parallel, a 10 mV supply step moved VREF
+by 0.53 mV at fast and code 15 (-25.6 dB at DC, 30 dB at 1 kHz). A and B follow the supply, and
+the two devices answered their drain voltage differently, so IP moved with VDD. M2 is now four
+strings built exactly as M1 (two units in series each), which raised the rejection at 1 kHz to
+32 to 38 dB at every corner (psrr testbench, schematic).
+
+Amplifier offset from an unmatched load
+---------------------------------------
+
+With the load mirror at 112 nA/sq and NG at M1's density of 476 nA/sq, the amplifier's output sat
+59 mV above its diode node and B settled 0.4 to 1.1 mV below A over 0 to 70 C at tt, above the
+0.5 mV budget. The load is now five 0.3/10 µm units a side at M1's density, and B-A is 0.05 to
+0.14 mV over every sweep of the trim testbench at tt, slow and fast.
+
+Compensation capacitor against supply rejection and start-up
+-------------------------------------------------------------
+
+The capacitor from NG to VSS sets both the crossing and the rejection at 1 kHz. At 9.6 pF the
+crossing fell to 0.45 to 0.8 kHz and the start-up at slow crawled for more than 1 ms. At 2.4 pF
+the crossing rose to 2.8 to 3.3 kHz, but the rejection at 1 kHz dropped from 41 to 33 dB at tt,
+because NG then follows the amplifier's common-mode output. It is 4.8 pF.
+
+Start-up latch
+--------------
+
+The start-up is a latch cleared by VREF (a PMOS string from A pushes NG while the latch is set).
+It met the start-up row at tt and fast but not at slow, and three problems were seen:
+
+- During a 10 µs ramp its node D coupled up with A to 0.87 V, so the latch could come up
+  released, and the core then waited 100 to 700 µs for leakage to set it (slow, code 0).
+- Once it fires, IP overshoots to 2 to 9 times its final value, because VREF, and with it MR's
+  gate, lags the push. M2 is starved, B rises 250 to 280 mV above A, the amplifier pulls NG down,
+  and IP falls to 1 to 3 nA at slow, where every current of the core is small and the recovery
+  takes 400 to 600 µs.
+- The core has a slow state near 1.5 nA with VREF near 255 mV at tt. The first cut's start-up,
+  tried again with the resized core, left the core there for the whole 6 ms run (tt, code 15,
+  10 µs ramp).
+
+A capacitor from D to VSS removed the race but not the overshoot, and a current-limited push held
+NG near its final value but could not be released cleanly. The replica current comparison that
+the architecture proposes was tried first and failed, because the M2 to M1 current ratio moves
+only about 13% between 0.6 and 1.0 of the final IP, less than the replica's own spread over the
+corners. The latch's nodes also stopped Newton in the DC testbenches until D and Y were seeded.
+The start-up at slow stays open (signoff/pending).
+
+Trim sweeps stopped by their own tolerances
+-------------------------------------------
+
+With the resized circuits the trim testbench took 15 to 30 minutes a corner, and some corners
+failed. Newton failed at the first point of most codes and in mid-sweep, and each failure went
+through gmin and source stepping to a 2 ms transient. Three causes were found by running the
+sweeps one change at a time at slow:
+
+- abstol=1e-14 with vntol=1e-7 stopped Newton at single points. With vntol=1e-6 three codes ran
+  in 9 s with no fallback; the scatter of VREF between adjacent points (about 0.12 to 0.17 mV rms
+  of the second difference) did not change with the tolerances, with the start-up removed, or
+  without rshunt.
+- The testbench gave up KLU at the first sign of gmin stepping and reran the whole corner with
+  Sparse, which failed more often. It now gives up KLU only when a transient operating point
+  fails.
+- Only 11 nodes were seeded when a code changed. The testbench now walks code 0 up to 77 C in a
+  first run, writes every node, and seeds all of them (57 at slow) from the last sweep's 75 C
+  point, in Gray order so that each code starts one bit away from the last.
+
+A point that still needs a transient operating point comes out about 2.2 mV off the curve (tt
+code 3 at 40 C, code 7 at 45 C in one run at slow), which adds up to 60 ppm/C to that code's box
+TC. These outliers and the scatter above make the TC against code ragged, and are the main
+reason that trim_regret and the largest step stay open.
+
+Trim switches reversed the small steps at fast
+----------------------------------------------
+
+At fast the TC against code rose at every fourth code and fell within each group of four (codes 0
+to 3: 128, 111, 92 and 56 ppm/C; code 4: 94 ppm/C). Each gate switch that is on has its gate at
+VSS and its channel at PG, and the 0.5/0.5 µm switches drew about 100 pA each from PG at ff and
+70 C. That current flows through MP1 and not through M1, so it moves the mirror ratio against the
+step that the units add. The switches are now 0.15/0.5 µm, and the TC at fast lies between 33 and
+69 ppm/C at all 16 codes (trim testbench, fast, extracted core and stack). The bits 0 and 1 still
+act against bits 2 and 3 there in a smaller way.

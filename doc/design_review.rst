@@ -2,7 +2,10 @@ Design review
 =============
 
 The plan was reviewed before any circuit was drawn, by hand calculation against the
-specification and the locked rows. The table keeps each finding, its severity, the fix that the
+specification and the locked rows, and the first cut was reviewed again with probe runs (findings
+F1 to F10). The R rows give the figures of the first cut; the F rows give the figures of the
+resized circuits, from ``signoff sim`` runs of single testbenches with the drawn core and stack
+extracted, as named in each row. The table keeps each finding, its severity, the fix that the
 circuits carry or the reason for none, and the test or run that covers it. Figures are from the
 schematic, in the run named beside them. "signoff run" is ``signoff run signoff/caelith.toml``
 on the commit that carries this table. "oplist" is ``make oplist`` (build/oplist/oplist.txt).
@@ -128,3 +131,96 @@ on the commit that carries this table. "oplist" is ``make oplist`` (build/oplist
      - oplist at fast, code 0: off trim units 0.035 nA each; the inverter NMOS of the gate
        switches leak 1.11 nA each from VDD to VSS, above the 0.2 nA budget. That current does
        not reach ITRIM.
+
+   * - F1
+     - psrr at every corner: the Miller capacitor from NG to B turned supply ripple into loop
+       error (0.5 dB at 1 kHz at tt).
+     - Serious
+     - NG takes 4.8 pF to VSS in caelith_ea. B gets a path to A from two replica PMOS (MQA from
+       A, MQB from B) diode-connected to GB and fed by MK, a conductance of gm/2 that carries no
+       current at balance. M2 is built as four strings like M1, so both answer the supply alike.
+     - psrr testbench (100 Hz, 1 kHz, 10 kHz) and loop testbench (crossing, poles at B, PG and
+       VREF) at every corner, codes 0 and 15.
+     - signoff sim, schematic core: 32.4 to 37.8 dB at 1 kHz at every corner; phase margin 69.7
+       to 76.6 degrees, crossing 0.6 to 1.1 kHz, poles at PG 8.2 to 13.7 kHz and at VREF 4.7 to
+       9.3 kHz, at least 7 times the crossing. R_BA·IP is about 2·n·UT·IP/IB, 0.3 to 0.6 V.
+   * - F2
+     - tc_trimmed at fast: gate current drawn from B and a loop that lost the balance of A and
+       B.
+     - Serious
+     - No device with its gate a supply away from its channel sits on B. The trim switches were
+       shrunk to 0.15/0.5 µm after their gate current at PG reversed the small trim steps at
+       fast (design notes).
+     - Operating-point listing (make oplist) with every gate current into A, B, NG and S2; the
+       trim testbench prints the worst B-A of each sweep.
+     - Trim testbench at fast: TC 33 to 69 ppm/C over all 16 codes, B-A within 0.14 mV. The
+       listing (on an earlier copy of the resized circuits) gave 0.8 to 1.0 nA into A at ff and
+       70 C, mostly from the gate-drain overlap of the stack feeds and the amplifier pair, and
+       120 to 130 pA into B and NG and 190 to 220 pA into S2, all over the 0.5% budget; open in
+       signoff/pending.
+   * - F3
+     - trim_regret_mismatch: the trim step and the procedure left no margin over mismatch.
+     - Serious
+     - LSB of half a mirror unit on an M4 current of 6 IP; Gray-order, fully seeded sweeps in
+       the trim testbench; procedure recalibrated with make calibrate (slow corner and 14 samples
+       of seed set 7).
+     - Trim testbench at every corner (largest_step_ppm), make mismatch on 100 samples of seed
+       set 11.
+     - Largest step 32 ppm/C at fast and above 15 ppm/C at tt and slow, mostly from numerical
+       outliers of single sweep points (design notes); make mismatch, run on an earlier copy of
+       the resized circuits with stale constants, missed 20 ppm/C in 41 of 100 samples (see the
+       mismatch record). Open in signoff/pending.
+   * - F4
+     - Start-up and loop fired in bursts, and the ramp current of the Miller capacitor held the
+       core off its point.
+     - Minor
+     - The Miller capacitor is gone. The start-up is a latch cleared by VREF, and the start-up
+       post script counts the pulses of the start-up current above 10 nA.
+     - Start-up testbench at every corner, both ramps, codes 0 and 15 (pulses, ip_release_na,
+       ip_final_na).
+     - One pulse in every run at tt, slow and fast. Settling 161 to 231 µs at tt, 0 to 216 µs at
+       fast, 435 to 594 µs at slow: the 10 µs ramps at slow miss 500 µs (signoff/pending).
+   * - F5
+     - psrr, loop and noise started from a transient operating point.
+     - Minor
+     - The seed is a 2 ms transient from power-up, then a Newton operating point; each testbench
+       prints vref_settle_uv, its distance from the settled transient.
+     - Notes of the signoff run on the AC testbenches.
+     - On an earlier copy of the resized circuits all 18 runs were Newton solutions within 95 µV
+       of the transient. With the start-up latch, the slow corner needed D and Y seeded; the final
+       signoff run is the record.
+   * - F6
+     - A third DC solution, latched high (VREF near 820 mV).
+     - Minor
+     - The trim testbench refuses B-A over 20 mV and sweeps again in 1 C steps; the start-up
+       testbench reports the final VREF.
+     - Trim and start-up testbenches at every corner.
+     - No final VREF above 470 mV in any start-up run. A second low state near 1.5 nA and 255 mV
+       was found at tt (design notes).
+   * - F7
+     - A path from B to A blinds a start-up that senses B below A.
+     - Serious
+     - The start-up no longer senses B. The replica current comparison was tried and dropped
+       (design notes).
+     - Start-up testbench at every corner, both ramps, codes 0 and 15.
+     - See F4.
+   * - F8
+     - Handing over at a tenth of the final current is too slow.
+     - Serious
+     - Not met: the latch releases on VREF, and IP at release is 0.8 to 1.6 of its final value
+       at slow but 4 to 7 times at tt and fast on the 10 µs ramp, and 0.3 on the 1 ms ramp at tt.
+     - ip_release_share of the start-up testbench.
+     - See F4; open in signoff/pending.
+   * - F9
+     - Amplifier offset through the path moves the slope where the trim cannot see it.
+     - Serious
+     - R_BA·IP = 2·n·UT·IP/IB with IB = IP/4 a side, about 0.3 V at tt, above the 0.17 V bound.
+     - Trim testbench over the 30 counted samples and make mismatch.
+     - The final signoff run is the record for the 30 samples.
+   * - F10
+     - A triode path of PMOS with their gates at VSS repeats F2.
+     - Serious
+     - The path's gates sit one VSG below their channels (GB), so their gate current is a few pA.
+     - Operating-point listing, gate currents into A and B at fast.
+     - MQA and MQB draw 3 to 4 pA each at ff and 70 C (listing on an earlier copy of the resized
+       circuits).

@@ -7,8 +7,12 @@ beta-multiplier current source whose triode MOS resistor has its gate on VREF, a
 subthreshold reference. A 4-bit code on TRIM3 to TRIM0 sets the PTAT slope, and a production
 tester chooses the code from one reading of VREF at 27 C with code 8.
 
-This is the first cut: every block exists as a hand-written transistor netlist and meets its
-rows at typical, but several rows are still open at the other corners. No block is drawn yet.
+The core (caelith_bmc) and the output stack (caelith_stack) are drawn as common-centroid unit
+arrays by a short gdstk script, and every row of the specification simulates their extracted
+netlists. The loop is compensated by a capacitor from NG to VSS and a replica-biased path from B
+to A, so that every node of the loop is referred to the rail that it follows. Several rows are
+still open, listed in signoff/pending with their figures: the start-up time at the slow corner,
+the trim regret and its mismatch rows, the headroom and gate-current budgets, and the model.
 
 ## Block diagram
 
@@ -18,14 +22,15 @@ rows at typical, but several rows are still open at the other corners. No block 
    +---------+-----------+--------------------+------------------+
    |         |           |                    |                  |
  caelith_  caelith_bmc  caelith_ea          caelith_stack      caelith_trim
- startup   MP1/MP2 --PG-- tail, PMOS pair    PMOS feeds (PG)    15 unit PMOS
-   |        A    B  <---- senses A, B        M3..M7 VGS sum     (8,4,2,1) on PG
+ startup   MP1/MP2 --PG-- tail, PMOS pair    PMOS feeds (PG)    7.5 unit PMOS
+   |        A    B  <---- senses A, B        M3..M7 VGS sum     (4,2,1,1/2) on PG
    |        M1  M2   ---> drives NG          ITRIM branch <---- TRIM3..TRIM0
-   +--NG--> |   MR (gate on VREF)   Miller Cm NG->B               |
+   |        MQA MQB (B-to-A path)
+   +--NG--> |   MR (gate on VREF)   4.8 pF NG->VSS                |
    |        |    |                                |               |
    +--------+----+--------------------------------+---- VREF -----+--> next stage
                                                            |
-                                                    2 pF cap_cmim
+                                                   0.5 pF cap_cmim
 ```
 
 | Pin | Direction | Function |
@@ -88,24 +93,30 @@ Other targets:
 
 | Target | Does |
 |---|---|
+| `make layout` | GDS of caelith_bmc and caelith_stack into build/layout |
+| `make rules` | LU.b and the wide-metal spacing measured on both GDS files (layout/rules.py) |
+| `make mismatch` | the trim testbench on 100 mismatch samples of seed set 11, regret histogram and misses into build/mismatch |
+| `make crossings` | the shortest testbenches at the crossings of supply, temperature and passives, into build/crossings |
 | `make gmid` | gm/ID tables of sg13_lv_nmos and sg13_lv_pmos at tt, ss and ff, 0, 27 and 70 C, into build/gmid |
-| `make oplist` | operating-point listing at slow and fast, codes 0 and 15: VDS/UT of every NMOS, the amplifier tail, the stack feeds and every device meant to be off |
+| `make oplist` | operating-point listing from benches/oplist.sp at slow and fast, codes 0 and 15, and tt code 8: VDS/UT of every NMOS, tail and feed VSD, off currents, and every gate current into A, B, NG and S2 |
 | `make zero-state` | each AC testbench started once from the zero state |
-| `make calibrate` | trim constants from the slow corner and from 14 mismatch samples on seeds other than the 30 that the specification counts (the fast corner is left out while its trim runs fail) |
+| `make calibrate` | trim constants from the slow corner and from 14 mismatch samples on seeds other than the 30 that the specification counts |
 | `make plots` | the datasheet's plots from the last `signoff run` |
 
 ## Packages
 
 The specification names numpy, scipy and pytest for the model, the trim procedure and the
 scripts. The code needs only numpy (least squares and polynomial fits), so scipy is not
-installed. matplotlib is used by `make plots` only and is not installed by CI. The layout
-tools (gdstk, KLayout, netgen) are not used yet, because no block is drawn.
+installed. The layout script uses gdstk and the rule measurements the klayout module, both from
+PyPI. matplotlib is used by `make plots` only and is not installed by CI. The sign-off command
+runs KLayout's DRC, Magic's extraction and netgen's LVS on the drawn blocks.
 
 ## Repository
 
 | Folder | Contents |
 |---|---|
 | circuits | one subcircuit a file: caelith (top), caelith_bmc, caelith_ea, caelith_stack, caelith_trim, caelith_startup |
+| layout | gdstk script of the drawn blocks, rule measurements |
 | benches | ngspice testbenches and the start-up post script |
 | caelith | TC and settling measurements, trim procedure and calibration, trim testbench, operating-point listing, gm/ID generator, plots |
 | signoff | sign-off configuration, the copy of the locked limits, pending list |
