@@ -20,15 +20,12 @@ XCITRIM ITRIM VSS cparasitic c=20f
 XCVREF VREF VSS cparasitic c=20f
 .ends caelith_cut
 
-* supply through 10 ohm with a 10 us ramp for the seed transient, trim pins, next stage
-Vsupply supply 0 DC {vdd} PWL(0 0 10u {vdd})
+* supply through 10 ohm, trim pins, next stage
+Vsupply supply 0 {vdd}
 Rsupply supply vdd 10
 Xpins trim3 trim2 trim1 trim0 caelith_pins_dc code={code} vdd={vdd}
 Xdut vdd 0 vref trim3 trim2 trim1 trim0 ng ngg caelith_cut
 Xload vref vdd 0 caelith_load
-
-* Use KLU: with the Sparse solver Newton fails from the seeded point at tt and code 0.
-.option klu
 .nodeset v(ng)={seed_ng}
 .nodeset v(ngg)={seed_ng}
 
@@ -49,12 +46,10 @@ Ipv 0 vref DC 0 AC 0
 set seed_ng_node = ng
 .include benches/seed.control
 
-* operating point, and its distance from the settled transient
+* operating point
 op
 let vref_op_mv = v(vref)*1000
-let vref_settle_uv = (vref_op_mv - $seed_vref_mv)*1000
 echo "vref_op_mv = $&vref_op_mv"
-echo "vref_settle_uv = $&vref_settle_uv"
 
 * voltage and current injection
 ac dec 40 0.1 100meg

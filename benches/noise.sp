@@ -5,17 +5,13 @@
 
 .param vdd=1.2 code=0
 
-* supply through 10 ohm with a 10 us ramp for the seed transient, trim pins, next stage
+* supply through 10 ohm, trim pins, next stage
 * The supply carries AC 1 only because .noise refuses an input source without an AC value.
-Vsupply supply 0 DC {vdd} AC 1 PWL(0 0 10u {vdd})
+Vsupply supply 0 DC {vdd} AC 1
 Rsupply supply vdd 10
 Xpins trim3 trim2 trim1 trim0 caelith_pins_dc code={code} vdd={vdd}
 Xdut vdd 0 vref trim3 trim2 trim1 trim0 caelith
 Xload vref vdd 0 caelith_load
-
-* Shunt every node by 10 Tohm: .noise needs the Sparse solver, with which Newton fails from the
-* seeded point at tt and code 0. The shunts move VREF by about 0.1 mV and the noise by under 1%.
-.option rshunt=1e13
 .nodeset v(xdut.ng)={seed_ng}
 
 * The figures are an estimate from .noise: the small-signal noise of the models about the
@@ -25,12 +21,10 @@ Xload vref vdd 0 caelith_load
 set seed_ng_node = xdut.ng
 .include benches/seed.control
 
-* operating point, and its distance from the settled transient
+* operating point
 op
 let vref_op_mv = v(vref)*1000
-let vref_settle_uv = (vref_op_mv - $seed_vref_mv)*1000
 echo "vref_op_mv = $&vref_op_mv"
-echo "vref_settle_uv = $&vref_settle_uv"
 
 * integrate 0.1 to 10 Hz
 * The noise2 totals cover the run's own range, so the run spans exactly the band.

@@ -5,27 +5,22 @@
 
 .param vdd=1.2 code=0
 
-* supply with AC 1 ahead of the 10 ohm and a 10 us ramp for the seed transient, trim pins, next stage
-Vsupply supply 0 DC {vdd} AC 1 PWL(0 0 10u {vdd})
+* supply with AC 1 ahead of the 10 ohm, trim pins, next stage
+Vsupply supply 0 DC {vdd} AC 1
 Rsupply supply vdd 10
 Xpins trim3 trim2 trim1 trim0 caelith_pins_dc code={code} vdd={vdd}
 Xdut vdd 0 vref trim3 trim2 trim1 trim0 caelith
 Xload vref vdd 0 caelith_load
-
-* Use KLU: with the Sparse solver Newton fails from the seeded point at tt and code 0.
-.option klu
 .nodeset v(xdut.ng)={seed_ng}
 
 .control
 set seed_ng_node = xdut.ng
 .include benches/seed.control
 
-* operating point, and its distance from the settled transient
+* operating point
 op
 let vref_op_mv = v(vref)*1000
-let vref_settle_uv = (vref_op_mv - $seed_vref_mv)*1000
 echo "vref_op_mv = $&vref_op_mv"
-echo "vref_settle_uv = $&vref_settle_uv"
 
 * rejection from the source to VREF
 ac dec 40 10 100k

@@ -17,7 +17,7 @@ Xload vref vdd 0 caelith_load
 * Cap the step at 0.5 us. With 2 us the integrator stops with a time step too small at tt, code 15 and
 * the 1 ms ramp, where the core overshoots near VDD = 0.7 V and moves fast while the supply is still low.
 .option method=gear
-.tran 1u {ramp_us*1u + 6m} 0 0.5u
+.tran 1u {ramp_us*1u + 6m} 0 0.25u
 
 .control
 * save the figures' inputs only

@@ -183,12 +183,13 @@ on the commit that carries this table. "oplist" is ``make oplist`` (build/oplist
    * - F5
      - psrr, loop and noise started from a transient operating point.
      - Minor
-     - The seed is a 2 ms transient from power-up, then a Newton operating point; each testbench
-       prints vref_settle_uv, its distance from the settled transient.
+     - Not fixed. A seed made by a 2 ms transient from power-up gave Newton solutions within
+       95 µV of the transient on an earlier copy of the resized circuits, but with the start-up
+       latch it left the core off at tt and slow, so the testbenches went back to the walk from
+       27 C (benches/seed.control).
      - Notes of the signoff run on the AC testbenches.
-     - On an earlier copy of the resized circuits all 18 runs were Newton solutions within 95 µV
-       of the transient. With the start-up latch, the slow corner needed D and Y seeded; the final
-       signoff run is the record.
+     - Open in signoff/pending: psrr and noise still start from the transient fallback at some
+       corners.
    * - F6
      - A third DC solution, latched high (VREF near 820 mV).
      - Minor

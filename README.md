@@ -42,32 +42,39 @@ the trim regret and its mismatch rows, the headroom and gate-current budgets, an
 
 ## Results
 
-All figures come from the schematic (transistors with junction areas and estimated wire loads)
-in one `signoff run signoff/caelith.toml` of 2026-12-25, made by .ci/run on a clean clone, which
-ended SIGNOFF OPEN. Corners: tt (1.2 V, 27 C), slow (ss, 1.1 V, 0 C), fast (ff, 1.32 V, 70 C).
+The figures come from `signoff run signoff/caelith.toml` as .ci/run makes it on a clean clone
+(2026-12-25), with caelith_bmc and caelith_stack simulated from their extracted layouts
+(capacitance only) and caelith_ea, caelith_trim and caelith_startup from their schematics with
+junction areas and estimated wire loads. signoff labels such mixed rows "schematic". Corners: tt
+(1.2 V, 27 C), slow (ss, 1.1 V, 0 C), fast (ff, 1.32 V, 70 C). Rows marked as a signoff sim run
+come from one testbench at one corner on the same commit.
 
 | Figure | Condition | Value | Limit | Testbench |
 |---|---|---|---|---|
-| VREF | tt, code 0 / 15 | 448.8 / 496.3 mV | 400 to 520 mV | startup |
-| VREF | every corner, codes 0 and 15 | 366.8 to 587.5 mV | 350 to 600 mV | startup |
-| VREF at 27 C, code 8 | tt | 473.9 mV | | trim |
-| TC before trim, code 8 | tt | 28.5 ppm/C | | trim |
-| TC after trim | tt / slow / fast | 23.4 / 30.2 / 303.3 ppm/C (codes 10, 13, 6) | 150 ppm/C, **missed at fast** | trim |
-| TC after trim, 30 mismatch samples | tt | 19.7 to 38.4 ppm/C, 30 of 30 within the limit | 27 of 30 | trim |
-| Trim regret | tt / slow / fast | 0 / 6.4 / 31.3 ppm/C | 20 ppm/C, **missed at fast** | trim |
-| Trim regret, 30 mismatch samples | tt | 0 to 18.5 ppm/C | 20 ppm/C | trim |
-| Supply current | tt, code 0 / 15 | 144.6 / 218.3 nA | 800 nA (stretch 300 nA) | idd |
-| Start-up time, 10 µs and 1 ms ramps | tt, codes 0 and 15 | 258 to 305 µs | 500 µs | startup |
-| Start-up time | every corner | 188 to 375 µs | 500 µs | startup |
-| Phase margin | tt, code 0 / 15 | 75.1 / 77.3 degrees | 50 degrees | loop |
-| Phase margin | every corner | 61.6 to 103.6 degrees | 50 degrees | loop |
-| Supply rejection at 1 kHz | every corner | -0.4 to 1.8 dB | 26 dB, **missed** | psrr |
-| Noise, 0.1 to 10 Hz, estimate from .noise | tt, code 0 / 15 | 99.3 / 108.3 µVrms | project stretch 100 µVrms | noise |
+| VREF | tt, codes 0 / 15 | 422.8 / 446.5 mV | 400 to 520 mV | startup |
+| VREF | every corner, codes 0 and 15 | 404 to 464 mV | 350 to 600 mV | startup |
+| VREF at 27 C, code 8 | tt / slow / fast | 433.8 / 452.8 / 411.1 mV | | trim |
+| TC before trim, code 8 | tt / slow / fast | 33.1 / 31.9 / 65.5 ppm/C | | trim |
+| TC after trim | tt / slow / fast | 21.5 / 24.4 / 33.3 ppm/C (code 7 at each) | 150 ppm/C | trim |
+| TC after trim, 30 mismatch samples | tt | 30 of 30 within the limit | 27 of 30 | trim |
+| Trim regret | tt / slow / fast | 0 / 1.2 / 0 ppm/C | 20 ppm/C | trim |
+| Trim regret, 30 mismatch samples | tt | 0 to 30.6 ppm/C, **4 samples over the limit** | 20 ppm/C | trim |
+| Largest step between codes | tt / slow / fast | 19.8 / 15.6 / 32.2 ppm/C | design target 15 ppm/C | trim |
+| Worst B−A, 0 to 70 C | tt / slow / fast | 0.06 / 0.09 / 0.14 mV | design target 0.5 mV | trim |
+| Supply current | tt, codes 0 / 15 | 141.1 / 175.0 nA | 800 nA (stretch 300 nA) | idd |
+| Start-up time, 10 µs and 1 ms ramps | tt / fast | 161 to 231 / 0 to 216 µs (signoff sim) | 500 µs | startup |
+| Start-up time | slow | 433 to 589 µs, **10 µs ramps over the limit** (signoff sim) | 500 µs | startup |
+| Phase margin | every corner, codes 0 and 15 | 63.9 to 76.6 degrees (signoff sim) | 50 degrees | loop |
+| Supply rejection at 1 kHz | every corner, codes 0 and 15 | 32.4 to 37.8 dB (signoff sim) | 26 dB | psrr |
+| Noise, 0.1 to 10 Hz, estimate from .noise | every corner, codes 0 and 15 | 29.6 to 133.5 µVrms | project stretch 100 µVrms | noise |
 | Model against transistors | tt | not built | 2 mV, **open** | model |
+| Area, caelith_bmc / caelith_stack | drawn | 7473 / 10652 µm² | | layout |
+| Wiring capacitance, caelith_bmc / caelith_stack | extracted | 519 / 1074 fF | | layout |
 
 The open rows, with their figures and reasons, are listed in signoff/pending, which CI prints.
-The datasheet is doc/datasheet.rst, the design review table doc/design_review.rst, and the
-design failures met so far doc/design_notes.rst.
+The datasheet is doc/datasheet.rst, the design review table doc/design_review.rst, the design
+failures met so far doc/design_notes.rst, and the records of the crossings and mismatch runs
+doc/crossings.rst and doc/mismatch.rst.
 
 ## Getting started
 
@@ -86,7 +93,7 @@ Run the tests and the sign-off, as CI does:
     .ci/install && make check
 
 `make check` runs pytest and then `signoff run` on each configuration in signoff/. The whole
-run took about 5 minutes on 8 cores. While you work on one block, run one testbench at one
+run took about 10 minutes on 8 cores. While you work on one block, run one testbench at one
 corner, for example `signoff sim signoff/caelith.toml loop --corner slow`.
 
 Other targets:
