@@ -10,12 +10,12 @@ CASES = Path(__file__).resolve().parent / "cases"
 
 
 def test_walk_seeds_take_the_last_point():
-    seeds = bench_trim.read_walk(CASES / "walk_small.raw")
+    seeds = bench_trim.read_walk(CASES / "walk_small.txt")
     assert seeds == pytest.approx({"vref": 0.46, "xdut.pg": 0.91, "xdut.b": 0.9102, "xdut.ng": 0.21})
 
 
 def test_walk_seeds_skip_device_nodes():
-    seeds = bench_trim.read_walk(CASES / "walk_small.raw")
+    seeds = bench_trim.read_walk(CASES / "walk_small.txt")
     assert not any("#" in node or node.startswith("n.") for node in seeds)
 
 
@@ -40,7 +40,7 @@ def test_garbled_walk_fails(tmp_path):
 
 
 def test_short_walk_fails(tmp_path):
-    text = (CASES / "walk_small.raw").read_text().splitlines()
+    text = (CASES / "walk_small.txt").read_text().splitlines()
     path = tmp_path / "walk.raw"
     path.write_text("\n".join(text[:-3]) + "\n")
     with pytest.raises(bench_trim.BenchError):
@@ -48,7 +48,7 @@ def test_short_walk_fails(tmp_path):
 
 
 def test_walk_without_vref_fails(tmp_path):
-    text = (CASES / "walk_small.raw").read_text().replace("v(vref)", "v(vout)")
+    text = (CASES / "walk_small.txt").read_text().replace("v(vref)", "v(vout)")
     path = tmp_path / "walk.raw"
     path.write_text(text)
     with pytest.raises(bench_trim.BenchError):
