@@ -68,8 +68,11 @@ TRIM_GATES = "xdut.xtrim."
 def circuit_text(header, netlist, solver, seeds):
     """The testbench netlist; seeds maps each seeded node to its starting value."""
     if seeds is None:
-        # the walk starts from the fixed seeds of the AC testbenches
-        seed_text = f".include {ROOT}/benches/seed.spice\n.nodeset v(xdut.ng)={{seed_ng}}"
+        # The walk starts from the fixed seeds of the AC testbenches, with GB one VSG below A
+        # and the start-up latch released (D high, Y low). Without these three, the walk's first
+        # point failed in 13 of 30 mismatch samples at tt.
+        seed_text = (f".include {ROOT}/benches/seed.spice\n.nodeset v(xdut.ng)={{seed_ng}}\n"
+                     ".nodeset v(xdut.xbmc.gb)={seed_pg-0.3} v(xdut.xstartup.d)={vdd} v(xdut.xstartup.y)=0")
     else:
         seed_text = "\n".join(f".param seed_{k}={value:.9g}\n.nodeset v({node})={{seed_{k}}}"
                               for k, (node, value) in enumerate(seeds.items()))
