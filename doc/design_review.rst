@@ -141,9 +141,10 @@ on the commit that carries this table. "oplist" is ``make oplist`` (build/oplist
        current at balance. M2 is built as four strings like M1, so both answer the supply alike.
      - psrr testbench (100 Hz, 1 kHz, 10 kHz) and loop testbench (crossing, poles at B, PG and
        VREF) at every corner, codes 0 and 15.
-     - signoff sim, schematic core: 32.4 to 37.8 dB at 1 kHz at every corner; phase margin 69.7
-       to 76.6 degrees, crossing 0.6 to 1.1 kHz, poles at PG 8.2 to 13.7 kHz and at VREF 4.7 to
-       9.3 kHz, at least 7 times the crossing. R_BA·IP is about 2·n·UT·IP/IB, 0.3 to 0.6 V.
+     - signoff run (clean clone, extracted core and stack): 28.3 to 38.0 dB at 1 kHz at every
+       corner (28.3 at fast, code 15); phase margin 63.9 to 70.4 degrees. signoff sim of the loop
+       testbench at tt: crossing 1.2 to 1.3 kHz, poles at PG 13.7 to 14.2 kHz and at VREF 13.0 to
+       14.4 kHz. R_BA·IP is about 2·n·UT·IP/IB, 0.3 to 0.6 V.
    * - F2
      - tc_trimmed at fast: gate current drawn from B and a loop that lost the balance of A and
        B.
@@ -178,8 +179,9 @@ on the commit that carries this table. "oplist" is ``make oplist`` (build/oplist
        post script counts the pulses of the start-up current above 10 nA.
      - Start-up testbench at every corner, both ramps, codes 0 and 15 (pulses, ip_release_na,
        ip_final_na).
-     - One pulse in every run at tt, slow and fast. Settling 161 to 231 µs at tt, 0 to 216 µs at
-       fast, 435 to 594 µs at slow: the 10 µs ramps at slow miss 500 µs (signoff/pending).
+     - One pulse in every run at tt, slow and fast. signoff run: settling 118 to 231 µs at tt,
+       0 to 223 µs at fast, 433 to 589 µs at slow; the 10 µs ramps at slow miss 500 µs
+       (signoff/pending).
    * - F5
      - psrr, loop and noise started from a transient operating point.
      - Minor

@@ -42,17 +42,16 @@ the trim regret and its mismatch rows, the headroom and gate-current budgets, an
 
 ## Results
 
-The figures come from `signoff run signoff/caelith.toml` as .ci/run makes it on a clean clone
-(2026-12-25), with caelith_bmc and caelith_stack simulated from their extracted layouts
+The figures come from `signoff run signoff/caelith.toml` as .ci/run made it on a clean clone
+(2026-12-25, SIGNOFF OPEN), with caelith_bmc and caelith_stack simulated from their extracted layouts
 (capacitance only) and caelith_ea, caelith_trim and caelith_startup from their schematics with
 junction areas and estimated wire loads. signoff labels such mixed rows "schematic". Corners: tt
-(1.2 V, 27 C), slow (ss, 1.1 V, 0 C), fast (ff, 1.32 V, 70 C). Rows marked as a signoff sim run
-come from one testbench at one corner on the same commit.
+(1.2 V, 27 C), slow (ss, 1.1 V, 0 C), fast (ff, 1.32 V, 70 C).
 
 | Figure | Condition | Value | Limit | Testbench |
 |---|---|---|---|---|
 | VREF | tt, codes 0 / 15 | 422.8 / 446.5 mV | 400 to 520 mV | startup |
-| VREF | every corner, codes 0 and 15 | 404 to 464 mV | 350 to 600 mV | startup |
+| VREF | every corner, codes 0 and 15 | 401.8 to 463.9 mV | 350 to 600 mV | startup |
 | VREF at 27 C, code 8 | tt / slow / fast | 433.8 / 452.8 / 411.1 mV | | trim |
 | TC before trim, code 8 | tt / slow / fast | 33.1 / 31.9 / 65.5 ppm/C | | trim |
 | TC after trim | tt / slow / fast | 21.5 / 24.4 / 33.3 ppm/C (code 7 at each) | 150 ppm/C | trim |
@@ -62,13 +61,13 @@ come from one testbench at one corner on the same commit.
 | Largest step between codes | tt / slow / fast | 19.8 / 15.6 / 32.2 ppm/C | design target 15 ppm/C | trim |
 | Worst B−A, 0 to 70 C | tt / slow / fast | 0.06 / 0.09 / 0.14 mV | design target 0.5 mV | trim |
 | Supply current | tt, codes 0 / 15 | 141.1 / 175.0 nA | 800 nA (stretch 300 nA) | idd |
-| Start-up time, 10 µs and 1 ms ramps | tt / fast | 161 to 231 / 0 to 216 µs (signoff sim) | 500 µs | startup |
-| Start-up time | slow | 433 to 589 µs, **10 µs ramps over the limit** (signoff sim) | 500 µs | startup |
-| Phase margin | every corner, codes 0 and 15 | 63.9 to 76.6 degrees (signoff sim) | 50 degrees | loop |
-| Supply rejection at 1 kHz | every corner, codes 0 and 15 | 32.4 to 37.8 dB (signoff sim) | 26 dB | psrr |
-| Noise, 0.1 to 10 Hz, estimate from .noise | every corner, codes 0 and 15 | 29.6 to 133.5 µVrms | project stretch 100 µVrms | noise |
+| Start-up time, 10 µs and 1 ms ramps | tt / fast | 118 to 231 / 0 to 223 µs | 500 µs | startup |
+| Start-up time | slow | 433 to 589 µs, **10 µs ramps over the limit** | 500 µs | startup |
+| Phase margin | every corner, codes 0 and 15 | 63.9 to 70.4 degrees | 50 degrees | loop |
+| Supply rejection at 1 kHz | every corner, codes 0 and 15 | 28.3 to 38.0 dB (28.3 at fast, code 15) | 26 dB | psrr |
+| Noise, 0.1 to 10 Hz, estimate from .noise | every corner, codes 0 and 15 | 123.6 to 134.2 µVrms | project stretch 100 µVrms | noise |
 | Model against transistors | tt | not built | 2 mV, **open** | model |
-| Area, caelith_bmc / caelith_stack | drawn | 7473 / 10652 µm² | | layout |
+| Area, caelith_bmc / caelith_stack | drawn, signoff run of each block's configuration | 7473 / 10652 µm² | | layout |
 | Wiring capacitance, caelith_bmc / caelith_stack | extracted | 519 / 1074 fF | | layout |
 
 The open rows, with their figures and reasons, are listed in signoff/pending, which CI prints.
