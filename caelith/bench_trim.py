@@ -35,8 +35,8 @@ OPTRAN = "optran 1 0 0 1u 2m 0"
 # The retry leaves error lines of the failed sweep in the log; each code's sweep is
 # checked for its points instead.
 RECOVERED = ("transient op failed", "operating point could not be simulated", "simulation(s) aborted")
-SOLVERS = ("klu",)
-FALLBACK_SIGNS = ()
+# KLU converges at more points than Sparse here
+SOLVER = "klu"
 RUN_TIMEOUT_S = 1800
 
 
@@ -193,8 +193,8 @@ set wr_vecnames
     return path
 
 
-def simulate(folder, deck, give_up_on_fallback, log_name="trim.log"):
-    """Run the deck; False if it was given up at ngspice's first fallback."""
+def simulate(folder, deck, log_name="trim.log"):
+    """Run the deck, failing on a time-out, a non-zero exit or an error line."""
     log_path = folder / log_name
     for old in folder.glob("sweep_*.dat"):
         old.unlink()
@@ -204,11 +204,6 @@ def simulate(folder, deck, give_up_on_fallback, log_name="trim.log"):
         start = time.monotonic()
         while process.poll() is None:
             time.sleep(0.5)
-            if give_up_on_fallback and any(sign in log_path.read_text(errors="replace")
-                                           for sign in FALLBACK_SIGNS):
-                process.kill()
-                process.wait()
-                return False
             if time.monotonic() - start > RUN_TIMEOUT_S:
                 process.kill()
                 process.wait()
@@ -216,7 +211,6 @@ def simulate(folder, deck, give_up_on_fallback, log_name="trim.log"):
     if process.returncode != 0:
         raise BenchError(f"ngspice exited with {process.returncode}, see {log_path}")
     check_log(log_path.read_text(errors="replace"), log_path, recovered=log_name == "trim.log")
-    return True
 
 
 def check_log(text, where, recovered=False):
@@ -279,16 +273,9 @@ def main():
         print("trim: simulating 16 codes from 0 to 70 C", flush=True)
         write_spiceinit(folder, pdk_root)
         vdd = float(environment("SIGNOFF_VDD"))
-        for solver in SOLVERS:
-            walk = write_walk(folder, header, netlist, solver)
-            if not simulate(folder, walk, give_up_on_fallback=solver != SOLVERS[-1], log_name="walk.log"):
-                print(f"trim: Newton failed with {solver}, running again with the next solver", flush=True)
-                continue
-            seeds = read_walk(folder / WALK_RAW)
-            deck = write_deck(folder, header, netlist, vdd, solver, seeds)
-            if simulate(folder, deck, give_up_on_fallback=solver != SOLVERS[-1]):
-                break
-            print(f"trim: Newton failed with {solver}, running again with the next solver", flush=True)
+        simulate(folder, write_walk(folder, header, netlist, SOLVER), log_name="walk.log")
+        seeds = read_walk(folder / WALK_RAW)
+        simulate(folder, write_deck(folder, header, netlist, vdd, SOLVER, seeds))
 
         # Box TC of each code
         # A failed code fails the run, but every code that worked is reported as a note,
