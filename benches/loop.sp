@@ -3,6 +3,10 @@
 .include benches/fixture.spice
 .include benches/seed.spice
 
+* Use KLU. With Sparse, Newton fails at fast and code 15 even from the converged point, because
+* the push string of the start-up floats at femtoamperes, and the fallback then leaves it unsettled.
+.option klu
+
 .param vdd=1.2 code=0
 
 * caelith with NG cut between the amplifier output (NG, with the Miller network) and the gates (NGG)

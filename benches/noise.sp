@@ -3,6 +3,12 @@
 .include benches/fixture.spice
 .include benches/seed.spice
 
+* .noise needs Sparse, and with Sparse Newton fails at fast and code 15 even from the converged
+* point, because the push string of the start-up floats at femtoamperes. 100 Tohm on every node
+* lets it converge and moves VREF there by about 0.1 mV against the KLU point of the psrr
+* testbench. With 1 Tohm VREF moved by 2 mV.
+.option rshunt=1e14
+
 .param vdd=1.2 code=0
 
 * supply through 10 ohm, trim pins, next stage
@@ -15,7 +21,7 @@ Xload vref vdd 0 caelith_load
 .nodeset v(xdut.ng)={seed_ng}
 
 * The figures are an estimate from .noise: the small-signal noise of the models about the
-* operating point. Keep the default sparse solver; KLU breaks .noise in ngspice 45.
+* operating point.
 
 .control
 set seed_ng_node = xdut.ng

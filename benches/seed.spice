@@ -3,11 +3,27 @@
 * Newton fails from a fixed guess at ss and 0 C, so each testbench walks the operating point from 27 C
 * to its corner's temperature (benches/seed.control) and seeds these nodes with the last point.
 * Each testbench seeds NG itself and names it in the variable seed_ng_node.
+* Every named node of the circuit is seeded, so that neither the walk nor the operating point needs
+* gmin stepping at any corner. The drawn blocks keep these names in their extracted netlists. The
+* middle nodes of the M2 strings are renamed there and stay unseeded.
 
 .param seed_ng=0.17 seed_pg={vdd-0.24} seed_b={vdd-0.24} seed_vref=0.46 seed_xbmc_s2=0.042
 .param seed_itrim=0.13 seed_xstack_g4=0.33 seed_xstack_g6=0.42 seed_xstack_s5=0.21 seed_xea_tail={vdd-0.13}
 .param seed_xea_d1=0.175 seed_xtrim_g3={vdd-0.27*(floor(code/8)-2*floor(code/16))} seed_xtrim_g2={vdd-0.27*(floor(code/4)-2*floor(code/8))} seed_xtrim_g1={vdd-0.27*(floor(code/2)-2*floor(code/4))} seed_xtrim_g0={vdd-0.27*(code-2*floor(code/2))}
 .param seed_xtrim_t3b={vdd*(1-(floor(code/8)-2*floor(code/16)))} seed_xtrim_t2b={vdd*(1-(floor(code/4)-2*floor(code/8)))} seed_xtrim_t1b={vdd*(1-(floor(code/2)-2*floor(code/4)))} seed_xtrim_t0b={vdd*(1-(code-2*floor(code/2)))}
+
+* GB one VSG below A, the start-up latch released (D high, Y low), its push string off near A
+.param seed_xbmc_gb={seed_pg-0.3} seed_xstartup_d={vdd} seed_xstartup_y=0
+.param seed_xstartup_s1={vdd-0.04} seed_xstartup_s2={vdd-0.04} seed_xstartup_s3={vdd-0.04}
+
+* series strings: M1, MK and MR under NG and VREF, the stack's diodes and mirrors, the amplifier load
+.param seed_xbmc_m1s=0.028 seed_xbmc_k1=0.05 seed_xbmc_k2=0.025 seed_xbmc_k3=0.01
+.param seed_xbmc_r1=0.035 seed_xbmc_r2=0.027 seed_xbmc_r3=0.02 seed_xbmc_r4=0.013 seed_xbmc_r5=0.0065
+.param seed_xstack_n3a=0.14 seed_xstack_n4a=0.056 seed_xstack_n4b=0.024
+.param seed_xstack_n5a=0.245 seed_xstack_n6a=0.17 seed_xstack_n6b=0.14
+.param seed_xea_l1=0.05 seed_xea_l2=0.03 seed_xea_l3=0.017 seed_xea_l4=0.008
+.param seed_xea_l5=0.05 seed_xea_l6=0.03 seed_xea_l7=0.017 seed_xea_l8=0.008
+.param seed_xtrim_u0={vdd-0.016}
 
 .nodeset v(xdut.pg)={seed_pg}
 .nodeset v(xdut.b)={seed_b}
@@ -27,3 +43,33 @@
 .nodeset v(xdut.xtrim.t2b)={seed_xtrim_t2b}
 .nodeset v(xdut.xtrim.t1b)={seed_xtrim_t1b}
 .nodeset v(xdut.xtrim.t0b)={seed_xtrim_t0b}
+.nodeset v(xdut.xbmc.gb)={seed_xbmc_gb}
+.nodeset v(xdut.xstartup.d)={seed_xstartup_d}
+.nodeset v(xdut.xstartup.y)={seed_xstartup_y}
+.nodeset v(xdut.xstartup.s1)={seed_xstartup_s1}
+.nodeset v(xdut.xstartup.s2)={seed_xstartup_s2}
+.nodeset v(xdut.xstartup.s3)={seed_xstartup_s3}
+.nodeset v(xdut.xbmc.m1s)={seed_xbmc_m1s}
+.nodeset v(xdut.xbmc.k1)={seed_xbmc_k1}
+.nodeset v(xdut.xbmc.k2)={seed_xbmc_k2}
+.nodeset v(xdut.xbmc.k3)={seed_xbmc_k3}
+.nodeset v(xdut.xbmc.r1)={seed_xbmc_r1}
+.nodeset v(xdut.xbmc.r2)={seed_xbmc_r2}
+.nodeset v(xdut.xbmc.r3)={seed_xbmc_r3}
+.nodeset v(xdut.xbmc.r4)={seed_xbmc_r4}
+.nodeset v(xdut.xbmc.r5)={seed_xbmc_r5}
+.nodeset v(xdut.xstack.n3a)={seed_xstack_n3a}
+.nodeset v(xdut.xstack.n4a)={seed_xstack_n4a}
+.nodeset v(xdut.xstack.n4b)={seed_xstack_n4b}
+.nodeset v(xdut.xstack.n5a)={seed_xstack_n5a}
+.nodeset v(xdut.xstack.n6a)={seed_xstack_n6a}
+.nodeset v(xdut.xstack.n6b)={seed_xstack_n6b}
+.nodeset v(xdut.xea.l1)={seed_xea_l1}
+.nodeset v(xdut.xea.l2)={seed_xea_l2}
+.nodeset v(xdut.xea.l3)={seed_xea_l3}
+.nodeset v(xdut.xea.l4)={seed_xea_l4}
+.nodeset v(xdut.xea.l5)={seed_xea_l5}
+.nodeset v(xdut.xea.l6)={seed_xea_l6}
+.nodeset v(xdut.xea.l7)={seed_xea_l7}
+.nodeset v(xdut.xea.l8)={seed_xea_l8}
+.nodeset v(xdut.xtrim.u0)={seed_xtrim_u0}
