@@ -3,17 +3,17 @@
 .include benches/fixture.spice
 .include benches/seed.spice
 
+* Use KLU, as the loop and psrr testbenches do: with Sparse, Newton fails at fast and code 15.
+.option klu
+
 .param vdd=1.2 code=0
 
-* supply through 10 ohm with a 10 us ramp for the seed transient, trim pins, next stage
-Vsupply supply 0 DC {vdd} PWL(0 0 10u {vdd})
+* supply through 10 ohm, trim pins, next stage
+Vsupply supply 0 {vdd}
 Rsupply supply vdd 10
 Xpins trim3 trim2 trim1 trim0 caelith_pins_dc code={code} vdd={vdd}
 Xdut vdd 0 vref trim3 trim2 trim1 trim0 caelith
 Xload vref vdd 0 caelith_load
-
-* Use KLU: with the Sparse solver Newton fails from the seeded point at tt and code 0.
-.option klu
 .nodeset v(xdut.ng)={seed_ng}
 
 .control
@@ -29,11 +29,11 @@ let ut = boltz*($temp + 273.15)/echarge
 *   triode_ut_   device in triode by design, VDS over UT, no bar
 *   switch_ut_   logic switch, VDS over UT, no bar
 *   vsd_mv_      PMOS whose VSD has a bar: tail 120 mV, feeds 150 mV
-*   off_na_      device meant to be off, |ID|, bar 0.2 nA
+*   off_na_      device or string meant to be off, current at its drain terminal, bar 0.2 nA
 *   ig_a_pa_, ig_b_pa_, ig_ng_pa_, ig_s2_pa_   gate current into A (= PG), B, NG or S2, positive
 *                into the node, one contributor each; the node's total has a bar of 0.5% of IP
-* A group of parallel units or strings (M2) shares every terminal, so it is counted as its last
-* unit or string times the count; a unit removed from the circuit then fails the run.
+* A group of parallel units or strings shares every terminal, so it is counted as one named unit
+* or string times the count. A unit removed from the circuit then fails the run.
 setplot new
 let ut_mv = {$op}.ut*1000
 
@@ -63,7 +63,7 @@ let vds_ut_mz = ({$op}.v(xdut.xstartup.d) - {$op}.v(xdut.ng))/{$op}.ut
 let triode_ut_mr = {$op}.v(xdut.xbmc.s2)/{$op}.ut
 let triode_ut_mv = {$op}.v(xdut.xstartup.y)/{$op}.ut
 
-* inverter NMOS of the trim gate switches
+* inverter NMOS strings of the trim gate switches
 let switch_ut_in3 = {$op}.v(xdut.xtrim.t3b)/{$op}.ut
 let switch_ut_in2 = {$op}.v(xdut.xtrim.t2b)/{$op}.ut
 let switch_ut_in1 = {$op}.v(xdut.xtrim.t1b)/{$op}.ut
@@ -76,47 +76,47 @@ let vsd_mv_mf2 = ({$op}.v(vdd) - {$op}.v(xdut.xstack.g6))*1000
 let vsd_mv_mf3 = ({$op}.v(vdd) - {$op}.v(vref))*1000
 let vsd_mv_mf4 = ({$op}.v(vdd) - {$op}.v(xdut.itrim))*1000
 
-* devices meant to be off: the start-up's push string, latch set device and latch hold after hand-over
-let off_na_ms = abs(@n.xdut.xstartup.xms_1.nsg13_lv_pmos[ids])*1e9
-let off_na_mu = abs(@n.xdut.xstartup.xmu_1.nsg13_lv_pmos[ids])*1e9
-let off_na_mz = abs(@n.xdut.xstartup.xmz.nsg13_lv_nmos[ids])*1e9
+* devices meant to be off: the start-up's push string into NG, latch set device and latch hold
+let off_na_ms = abs(@n.xdut.xstartup.xms_1.nsg13_lv_pmos[ide])*1e9
+let off_na_mu = abs(@n.xdut.xstartup.xmu_1.nsg13_lv_pmos[ide])*1e9
+let off_na_mz = abs(@n.xdut.xstartup.xmz.nsg13_lv_nmos[ide])*1e9
 
-* trim bits: units, pass switch and inverter NMOS while low; pull-up and inverter PMOS while high
+* trim bits: units, pass switch and inverter string while low; pull-up and inverter PMOS while high
 if trim_bit3
-  let off_na_su3 = abs(@n.xdut.xtrim.xsu3.nsg13_lv_pmos[ids])*1e9
-  let off_na_ip3 = abs(@n.xdut.xtrim.xip3.nsg13_lv_pmos[ids])*1e9
+  let off_na_su3 = abs(@n.xdut.xtrim.xsu3.nsg13_lv_pmos[ide])*1e9
+  let off_na_ip3 = abs(@n.xdut.xtrim.xip3.nsg13_lv_pmos[ide])*1e9
 else
-  let off_na_mu3_1 = abs(@n.xdut.xtrim.xmu3_1.nsg13_lv_pmos[ids])*1e9
-  let off_na_mu3_2 = abs(@n.xdut.xtrim.xmu3_2.nsg13_lv_pmos[ids])*1e9
-  let off_na_mu3_3 = abs(@n.xdut.xtrim.xmu3_3.nsg13_lv_pmos[ids])*1e9
-  let off_na_mu3_4 = abs(@n.xdut.xtrim.xmu3_4.nsg13_lv_pmos[ids])*1e9
-  let off_na_sp3 = abs(@n.xdut.xtrim.xsp3.nsg13_lv_pmos[ids])*1e9
-  let off_na_in3 = abs(@n.xdut.xtrim.xin3.nsg13_lv_nmos[ids])*1e9
+  let off_na_mu3_1 = abs(@n.xdut.xtrim.xmu3_1.nsg13_lv_pmos[ide])*1e9
+  let off_na_mu3_2 = abs(@n.xdut.xtrim.xmu3_2.nsg13_lv_pmos[ide])*1e9
+  let off_na_mu3_3 = abs(@n.xdut.xtrim.xmu3_3.nsg13_lv_pmos[ide])*1e9
+  let off_na_mu3_4 = abs(@n.xdut.xtrim.xmu3_4.nsg13_lv_pmos[ide])*1e9
+  let off_na_sp3 = abs(@n.xdut.xtrim.xsp3.nsg13_lv_pmos[ide])*1e9
+  let off_na_in3 = abs(@n.xdut.xtrim.xin3_1.nsg13_lv_nmos[ide])*1e9
 end
 if trim_bit2
-  let off_na_su2 = abs(@n.xdut.xtrim.xsu2.nsg13_lv_pmos[ids])*1e9
-  let off_na_ip2 = abs(@n.xdut.xtrim.xip2.nsg13_lv_pmos[ids])*1e9
+  let off_na_su2 = abs(@n.xdut.xtrim.xsu2.nsg13_lv_pmos[ide])*1e9
+  let off_na_ip2 = abs(@n.xdut.xtrim.xip2.nsg13_lv_pmos[ide])*1e9
 else
-  let off_na_mu2_1 = abs(@n.xdut.xtrim.xmu2_1.nsg13_lv_pmos[ids])*1e9
-  let off_na_mu2_2 = abs(@n.xdut.xtrim.xmu2_2.nsg13_lv_pmos[ids])*1e9
-  let off_na_sp2 = abs(@n.xdut.xtrim.xsp2.nsg13_lv_pmos[ids])*1e9
-  let off_na_in2 = abs(@n.xdut.xtrim.xin2.nsg13_lv_nmos[ids])*1e9
+  let off_na_mu2_1 = abs(@n.xdut.xtrim.xmu2_1.nsg13_lv_pmos[ide])*1e9
+  let off_na_mu2_2 = abs(@n.xdut.xtrim.xmu2_2.nsg13_lv_pmos[ide])*1e9
+  let off_na_sp2 = abs(@n.xdut.xtrim.xsp2.nsg13_lv_pmos[ide])*1e9
+  let off_na_in2 = abs(@n.xdut.xtrim.xin2_1.nsg13_lv_nmos[ide])*1e9
 end
 if trim_bit1
-  let off_na_su1 = abs(@n.xdut.xtrim.xsu1.nsg13_lv_pmos[ids])*1e9
-  let off_na_ip1 = abs(@n.xdut.xtrim.xip1.nsg13_lv_pmos[ids])*1e9
+  let off_na_su1 = abs(@n.xdut.xtrim.xsu1.nsg13_lv_pmos[ide])*1e9
+  let off_na_ip1 = abs(@n.xdut.xtrim.xip1.nsg13_lv_pmos[ide])*1e9
 else
-  let off_na_mu1_1 = abs(@n.xdut.xtrim.xmu1_1.nsg13_lv_pmos[ids])*1e9
-  let off_na_sp1 = abs(@n.xdut.xtrim.xsp1.nsg13_lv_pmos[ids])*1e9
-  let off_na_in1 = abs(@n.xdut.xtrim.xin1.nsg13_lv_nmos[ids])*1e9
+  let off_na_mu1_1 = abs(@n.xdut.xtrim.xmu1_1.nsg13_lv_pmos[ide])*1e9
+  let off_na_sp1 = abs(@n.xdut.xtrim.xsp1.nsg13_lv_pmos[ide])*1e9
+  let off_na_in1 = abs(@n.xdut.xtrim.xin1_1.nsg13_lv_nmos[ide])*1e9
 end
 if trim_bit0
-  let off_na_su0 = abs(@n.xdut.xtrim.xsu0.nsg13_lv_pmos[ids])*1e9
-  let off_na_ip0 = abs(@n.xdut.xtrim.xip0.nsg13_lv_pmos[ids])*1e9
+  let off_na_su0 = abs(@n.xdut.xtrim.xsu0.nsg13_lv_pmos[ide])*1e9
+  let off_na_ip0 = abs(@n.xdut.xtrim.xip0.nsg13_lv_pmos[ide])*1e9
 else
-  let off_na_mu0 = abs(@n.xdut.xtrim.xmu0_1.nsg13_lv_pmos[ids])*1e9
-  let off_na_sp0 = abs(@n.xdut.xtrim.xsp0.nsg13_lv_pmos[ids])*1e9
-  let off_na_in0 = abs(@n.xdut.xtrim.xin0.nsg13_lv_nmos[ids])*1e9
+  let off_na_mu0 = abs(@n.xdut.xtrim.xmu0_1.nsg13_lv_pmos[ide])*1e9
+  let off_na_sp0 = abs(@n.xdut.xtrim.xsp0.nsg13_lv_pmos[ide])*1e9
+  let off_na_in0 = abs(@n.xdut.xtrim.xin0_1.nsg13_lv_nmos[ide])*1e9
 end
 
 * gate current into A (= PG)
@@ -132,7 +132,7 @@ let ig_a_pa_mt = -2*@n.xdut.xea.xmt_2.nsg13_lv_pmos[ige]*1e12
 let ig_a_pa_mi1 = -4*@n.xdut.xea.xmi1_4.nsg13_lv_pmos[ige]*1e12
 let ig_a_pa_mqa = @n.xdut.xbmc.xmqa.nsg13_lv_pmos[igs]*1e12
 let ig_a_pa_mc = -@n.xdut.xstartup.xmc_1.nsg13_lv_pmos[ige]*1e12
-let ig_a_pa_ms = @n.xdut.xstartup.xms_8.nsg13_lv_pmos[igs]*1e12
+let ig_a_pa_ms = @n.xdut.xstartup.xms_4.nsg13_lv_pmos[igs]*1e12
 let ig_a_pa_mu = @n.xdut.xstartup.xmu_1.nsg13_lv_pmos[igs]*1e12
 let ig_a_pa_sp3 = -@n.xdut.xtrim.xsp3.nsg13_lv_pmos[ise]*1e12
 let ig_a_pa_sp2 = -@n.xdut.xtrim.xsp2.nsg13_lv_pmos[ise]*1e12

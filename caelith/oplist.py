@@ -14,6 +14,9 @@ BENCH = "oplist"
 RUNS = (("slow", (0, 15)), ("fast", (0, 15)), ("tt", (8,)))
 RUN_FOLDER = re.compile(r"^(\w+)_code_([0-9.]+)$")
 CORES = 2
+# The deck names devices as the schematics do, and the extracted netlists of the drawn blocks
+# renumber them, so every block is simulated from its schematic.
+NETLISTS = "schematic of every block, extracted netlists not used (signoff sim --schematic)"
 
 # bars
 VDS_MIN_UT = 4.0
@@ -130,7 +133,7 @@ def listing(run, corner):
         out.append(f"  {name:<10}{value:9.1f} mV  {verdict}")
 
     # devices meant to be off
-    out.append(f"devices meant to be off, |ID|, bar {OFF_MAX_NA:g} nA")
+    out.append(f"devices meant to be off, current at the drain terminal, bar {OFF_MAX_NA:g} nA")
     for name, value in sorted(run.groups["off_na"].items()):
         verdict = judge(value <= OFF_MAX_NA, name, f"off current {value:.3f} nA")
         out.append(f"  {name:<10}{value:9.4f} nA  {verdict}")
@@ -152,7 +155,7 @@ def listing(run, corner):
 def simulate(outdir, corner, codes):
     """Run, or the error that voids it, of each code at one corner, through signoff sim."""
     folder = outdir / "signoff" / corner
-    command = ["signoff", "sim", CONFIG, BENCH, "--corner", corner,
+    command = ["signoff", "sim", CONFIG, BENCH, "--corner", corner, "--schematic",
                "--at", "code=" + ",".join(str(code) for code in codes),
                "-j", str(CORES), "--out", str(folder)]
     print("oplist: " + " ".join(command), flush=True)
@@ -185,7 +188,7 @@ def generate(outdir):
     corners = read_config()[0]
 
     # run and list each corner and code
-    texts, missed, refused = [], [], []
+    texts, missed, refused = [f"netlists: {NETLISTS}\n"], [], []
     for corner_name, codes in RUNS:
         if corner_name not in corners:
             raise OplistError(f"no corner {corner_name} in the project's corners")

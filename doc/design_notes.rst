@@ -295,3 +295,71 @@ where the old point was the unsettled transient, the rejection at 1 kHz rose by 
 phase margin fell by 0.10 degrees, the crossing rose from 1.457 to 1.492 kHz and the noise fell
 by 0.8 µVrms. VREF at that point depends by 2 mV on nodes that femtoamperes set, which the
 operating-point listing's off currents of MS cover.
+
+Operating-point listing on the present circuits
+-----------------------------------------------
+
+The listing deck (benches/oplist.sp) had been written for a seed from a power-up transient, which
+was taken back, and it named devices that no longer exist (the eighth unit of the push string).
+It now starts from the same walk and seeds as the AC testbenches, solves with KLU, and reads the
+named devices of the schematics, so ``make oplist`` runs every block from its schematic
+(``signoff sim --schematic``). The extracted netlists of the drawn blocks renumber the devices.
+An off current is the current at the device's drain terminal, so that junction, gate and GIDL
+currents count with the channel. The run takes about 5 s, and every point is a Newton solution.
+
+Figures from ``make oplist`` (build/oplist/oplist.txt):
+
+===============================================  ===========================  =========
+Bar                                              Worst                        Limit
+===============================================  ===========================  =========
+NMOS VDS/UT                                      M6 3.86 at slow, code 0      4
+Amplifier tail VSD                               126.9 mV at slow             120 mV
+Stack feed VSD                                   622 mV at slow (MF2)         150 mV
+Off device at fast                               0.127 nA (inverter strings)  0.2 nA
+Gate current into A at fast, codes 0 / 15        832 / 613 pA                 94 / 100 pA
+Gate current into B at fast                      118 / 117 pA                 94 / 100 pA
+Gate current into NG at fast                     -118 / -118 pA               94 / 100 pA
+Gate current into S2 at fast                     192 / 229 pA                 94 / 100 pA
+===============================================  ===========================  =========
+
+The largest contributors at fast are the stack feeds into A (MF4 312 pA, MF1 68 pA, MF3 53 pA
+and MF2 45 pA at code 0), the amplifier pair (MI1 130 pA into A, MI2 127 pA into B and
+-126 pA from NG) and the MR string into S2 (191 and 228 pA). At code 0 each off pass switch SP
+leaks 66 pA from its unit gates, held at VDD, into PG, 262 pA for the four. M4 at slow (4.05)
+and M6 and the amplifier load at fast (4.02 and 4.05) clear their bar by 2% or less.
+
+Inverter NMOS of the trim switches leaked 1.1 nA
+------------------------------------------------
+
+With a bit low, the inverter NMOS of its gate switch (one 0.15/10 µm unit, gate at VSS, drain at
+VDD through the inverter PMOS) drew 1.11 nA from VDD to VSS at fast (``make oplist``, code 0),
+against the 0.2 nA bar for an off device. Its terminal currents show that nearly all of it is
+channel current at VGS = 0: 1.109 nA of channel current, 1.6 pA of gate current, 0.02 pA of drain
+junction current and 0.01 pA of GIDL. The current does not reach ITRIM or the core. Single units
+at ff, 70 C and 1.32 V leaked 1.11 nA at 0.15/10 µm, 1.02 nA at 0.5/10 µm and 1.62 nA at 1/10 µm,
+so narrow units leak least. The leakage falls nearly as one over the length of a series string:
+0.52 nA for two 0.15/10 µm units, 0.25 nA for four, 0.17 nA for six and 0.125 nA for eight.
+
+Each inverter NMOS is now eight 0.15/10 µm units in series, and the listing gives 0.127 nA at
+fast and code 0. Every switch device then meets the bar at fast: inverter strings 0.127 nA, pass
+switches SP 0.066 nA (code 0), inverter PMOS 0.032 nA and pull-ups SU 0.031 nA (code 15). With
+the bit high the string still pulls T_nB to 2.1·UT (62 mV) at fast and 0.05·UT at slow, so SP
+passes PG to the unit gates. Against the listing with the old switch, the total gate current into
+A moved by 1.6 pA at fast and code 15 (the on switches SP by up to 2.8 pA each) and by 0.35 pA at
+code 0, and the totals into B, NG and S2 by 0.34 pA or less.
+
+The trim testbench at tt (``signoff sim signoff/caelith.toml trim --corner tt --samples 0 --out
+build/sim_trim_tt``) chose code 7 before and after the change, with the TC there at 21.75 and
+22.42 ppm/C and VREF at 27 C and code 8 at 433.79 and 433.83 mV. The TC of single codes moved by
+up to 3.7 ppm/C (code 3). The testbench scatters by more than that without any change to the
+circuit: the new seeds of the AC testbenches alone, which its first walk includes, moved single
+codes by up to 6.1 ppm/C and the chosen code's TC from 21.45 to 21.75 ppm/C. The run therefore
+cannot show the TC against code unchanged within 1 ppm/C.
+
+Zero-state runs after the new seeds
+-----------------------------------
+
+``make zero-state`` (tt, code 0, schematics) was run again with the seeds and solvers above. From
+the zero state the loop and psrr decks, which solve with KLU, ended at 68.9 and 52.7 mV through
+the transient fallback and so fail their vref_op rows. The noise deck, which solves with Sparse,
+climbed back to 422.5 mV through source stepping, as all three did before, and does not fail.

@@ -42,10 +42,9 @@ on the commit that carries this table. "oplist" is ``make oplist`` (build/oplist
      - Diodes at 170 nA per square or more (M1 at 250 nA per square, W/L 0.1), every NMOS VDS
        at 4·UT or more. Not yet met by the M6 stack and the amplifier load at fast.
      - oplist at slow and fast, codes 0 and 15; trim testbench at fast.
-     - oplist: M6 stack VDS/UT 2.95 to 3.07 at fast, 3.41 to 3.61 at slow and 3.23 at tt;
-       amplifier load stacks 3.09 to 3.67 at fast; the start-up sense stack MN 0.33 to 1.10
-       (it sits in triode when idle, by design). signoff run: TC after trim 303.3 ppm/C at
-       fast, and 272 to 357 ppm/C over the 16 codes. Both are listed in signoff/pending.
+     - oplist: M6 stack VDS/UT 3.86 at slow and code 0, under the bar of 4, 4.02 to 4.13 at
+       fast and 4.05 at tt; M4 4.05 at slow and the amplifier load 4.05 to 4.16 at fast; every
+       other NMOS 4.5 or more. Listed in signoff/pending.
    * - R3
      - Start-up at slow, 1 ms ramp, code 15: a start-up released on a VREF threshold hands
        over at picoamperes.
@@ -105,7 +104,7 @@ on the commit that carries this table. "oplist" is ``make oplist`` (build/oplist
      - Input pair in its own n-well tied to TAIL, 2 decades below MP1 (80 squares a side at
        5 nA).
      - oplist, tail VSD at slow.
-     - oplist: tail VSD 113.3 mV at slow, codes 0 and 15, short of the 120 mV budget.
+     - oplist: tail VSD 126.9 and 127.0 mV at slow, codes 0 and 15, above the 120 mV budget.
    * - R9
      - The model put the trim code in the wrong block law.
      - Minor
@@ -119,18 +118,20 @@ on the commit that carries this table. "oplist" is ``make oplist`` (build/oplist
        corner's temperature; vref_op_mv printed by every AC testbench and held to 350 to
        600 mV by the project's own rows.
      - ``make zero-state``: each AC deck run once with every seed at zero.
-     - ``make zero-state`` at tt, code 0: the loop, psrr and noise decks reach 448.8 mV from
-       the zero state through source stepping and do not fail (see the design notes), so this
-       case is shown but not caught. Listed in signoff/pending.
+     - ``make zero-state`` at tt, code 0 (schematics): from the zero state the loop and psrr
+       decks end at 68.9 and 52.7 mV through the transient fallback and fail the row, and the
+       noise deck climbs back to 422.5 mV through source stepping and does not fail. Listed in
+       signoff/pending.
    * - R11
      - Off devices leak enough at fast to move ITRIM by about 3 nA.
      - Minor
-     - Trim units switched off by their gates at VDD, inverter NMOS of 0.015 squares.
+     - Trim units switched off by their gates at VDD, each inverter NMOS eight 0.15/10 µm units
+       in series (design notes).
      - oplist off-device list at fast; trim testbench at fast with code 0. The run at ff, 70 C
        and 1.1 V outside CI is not done yet (listed in signoff/pending).
-     - oplist at fast, code 0: off trim units 0.035 nA each; the inverter NMOS of the gate
-       switches leak 1.11 nA each from VDD to VSS, above the 0.2 nA budget. That current does
-       not reach ITRIM.
+     - oplist at fast: off trim units 0.044 to 0.061 nA each, inverter strings 0.127 nA and
+       pass switches 0.066 nA at code 0, inverter PMOS 0.032 nA and pull-ups 0.031 nA at code
+       15, all under the 0.2 nA budget. A single inverter NMOS had leaked 1.11 nA.
 
    * - F1
      - psrr at every corner: the Miller capacitor from NG to B turned supply ripple into loop
@@ -154,11 +155,11 @@ on the commit that carries this table. "oplist" is ``make oplist`` (build/oplist
        fast (design notes).
      - Operating-point listing (make oplist) with every gate current into A, B, NG and S2; the
        trim testbench prints the worst B-A of each sweep.
-     - Trim testbench at fast: TC 33 to 69 ppm/C over all 16 codes, B-A within 0.14 mV. The
-       listing (on an earlier copy of the resized circuits) gave 0.8 to 1.0 nA into A at ff and
-       70 C, mostly from the gate-drain overlap of the stack feeds and the amplifier pair, and
-       120 to 130 pA into B and NG and 190 to 220 pA into S2, all over the 0.5% budget; open in
-       signoff/pending.
+     - Trim testbench at fast: TC 33 to 69 ppm/C over all 16 codes, B-A within 0.14 mV.
+       oplist at fast, codes 0 and 15: 832 and 613 pA into A, mostly the stack feeds (MF4
+       312 pA) and the amplifier pair (130 pA), with 66 pA from each off pass switch at code 0;
+       118 pA into B and NG from the amplifier pair; 192 and 229 pA into S2 from MR. All are
+       over the 0.5% budget of 94 and 100 pA and open in signoff/pending.
    * - F3
      - trim_regret_mismatch: the trim step and the procedure left no margin over mismatch.
      - Serious
@@ -185,13 +186,13 @@ on the commit that carries this table. "oplist" is ``make oplist`` (build/oplist
    * - F5
      - psrr, loop and noise started from a transient operating point.
      - Minor
-     - Not fixed. A seed made by a 2 ms transient from power-up gave Newton solutions within
-       95 µV of the transient on an earlier copy of the resized circuits, but with the start-up
-       latch it left the core off at tt and slow, so the testbenches went back to the walk from
-       27 C (benches/seed.control).
+     - The seed walk ends at the corner's temperature and seeds every named node, the loop and
+       psrr testbenches solve with KLU and the noise testbench with rshunt=1e14 (design notes).
      - Notes of the signoff run on the AC testbenches.
-     - Open in signoff/pending: psrr and noise still start from the transient fallback at some
-       corners.
+     - signoff sim of loop, psrr and noise at tt, slow and fast, codes 0 and 15: no transient
+       fallback and no gmin or source stepping in any run log. At fast and code 15 the old
+       point was unsettled, and VREF there rose from 421.3 to 423.4 mV. The signoff run has not
+       been repeated.
    * - F6
      - A third DC solution, latched high (VREF near 820 mV).
      - Minor
@@ -225,5 +226,4 @@ on the commit that carries this table. "oplist" is ``make oplist`` (build/oplist
      - Serious
      - The path's gates sit one VSG below their channels (GB), so their gate current is a few pA.
      - Operating-point listing, gate currents into A and B at fast.
-     - MQA and MQB draw 3 to 4 pA each at ff and 70 C (listing on an earlier copy of the resized
-       circuits).
+     - oplist: MQA and MQB draw 2.4 to 2.5 pA each at ff and 70 C.

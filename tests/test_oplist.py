@@ -1,5 +1,6 @@
 # Operating-point listing tests
 
+import subprocess
 from pathlib import Path
 
 import pytest
@@ -97,3 +98,20 @@ def test_operating_point_in_window_is_accepted(run):
 def test_zero_or_latched_state_is_refused(run, vref_mv, balance_mv, words):
     run.scalars.update(vref_mv=vref_mv, balance_mv=balance_mv)
     assert words in oplist.refusal(run)
+
+
+# Running the deck
+
+def test_listing_runs_on_the_schematics(monkeypatch, tmp_path):
+    commands = []
+
+    def failed_run(command, **_):
+        commands.append(command)
+        return subprocess.CompletedProcess(command, 1, stdout="signoff: no such bench\n")
+
+    monkeypatch.setattr(oplist.subprocess, "run", failed_run)
+    with pytest.raises(OplistError, match="exited with 1 at fast"):
+        oplist.simulate(tmp_path, "fast", (0, 15))
+    assert "--schematic" in commands[0]
+    assert commands[0][commands[0].index("--at") + 1] == "code=0,15"
+    assert (tmp_path / "signoff_fast.log").read_text() == "signoff: no such bench\n"

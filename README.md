@@ -104,7 +104,7 @@ Other targets:
 | `make mismatch` | the trim testbench on 100 mismatch samples of seed set 11, regret histogram and misses into build/mismatch |
 | `make crossings` | the shortest testbenches at the crossings of supply, temperature and passives, into build/crossings |
 | `make gmid` | gm/ID tables of sg13_lv_nmos and sg13_lv_pmos at tt, ss and ff, 0, 27 and 70 C, into build/gmid |
-| `make oplist` | operating-point listing from benches/oplist.sp at slow and fast, codes 0 and 15, and tt code 8: VDS/UT of every NMOS, tail and feed VSD, off currents, and every gate current into A, B, NG and S2 |
+| `make oplist` | operating-point listing from benches/oplist.sp on the schematics of every block at slow and fast, codes 0 and 15, and tt code 8: VDS/UT of every NMOS, tail and feed VSD, off currents, and every gate current into A, B, NG and S2 |
 | `make zero-state` | each AC testbench started once from the zero state |
 | `make calibrate` | trim constants from the slow corner and from 14 mismatch samples on seeds other than the 30 that the specification counts |
 | `make plots` | the datasheet's plots from the last `signoff run` |
