@@ -3,11 +3,12 @@
 .include benches/fixture.spice
 .include benches/seed.spice
 
-* .noise needs Sparse, and with Sparse Newton fails at fast and code 15 even from the converged
-* point, because the push string of the start-up floats at femtoamperes. 100 Tohm on every node
-* lets it converge and moves VREF there by about 0.1 mV against the KLU point of the psrr
-* testbench. With 1 Tohm VREF moved by 2 mV.
-.option rshunt=1e14
+* The walk runs with KLU, and the operating point and .noise with Sparse, because .noise refuses
+* KLU. With Sparse, Newton fails at fast and code 15 even from the converged point, because the
+* push string of the start-up floats at femtoamperes. 100 Tohm on every node lets it converge and
+* moves VREF there by about 0.1 mV against the KLU point of the psrr testbench. With 1 Tohm VREF
+* moved by 2 mV.
+.option klu rshunt=1e14
 
 .param vdd=1.2 code=0
 
@@ -26,6 +27,7 @@ Xload vref vdd 0 caelith_load
 .control
 set seed_ng_node = xdut.ng
 .include benches/seed.control
+option sparse
 
 * operating point
 op

@@ -265,35 +265,35 @@ code 15, and gmin stepping at slow and fast with code 0. Three causes were found
 - With the Sparse solver, Newton fails at fast and code 15 even when every named node is seeded
   with the converged point. The start-up's push string (MS_1 to MS_4) is off at balance, and its
   middle nodes S1 to S3 are set by femtoamperes. The fallback's 2 ms transient left them near
-  0.65 V, where the DC solution has them near 1.23 V, and VREF 2.0 mV lower (421.3 against
+  0.65 V, where the DC solution has them near 1.23 V, and VREF 2 mV lower (421.3 against
   423.4 mV). The loop and psrr testbenches now use KLU, which converges there. The noise
-  testbench must use Sparse and sets rshunt=1e14, which moves VREF by 0.05 to 0.07 mV against
-  the KLU point at fast and code 15. With rshunt=1e12, as the trim testbench uses, a single
-  operating point of the same circuit gave 421.45 mV, 2 mV off.
+  testbench walks with KLU and must take its operating point and .noise with Sparse, so it sets
+  rshunt=1e14, which moves VREF by about 0.1 mV against the KLU point. With rshunt=1e12, as the
+  trim testbench uses, a single operating point of the same circuit gave 421.45 mV, 2 mV off.
 - GB, the start-up latch (D and Y) and the inner nodes of every series string were not seeded.
   The walk now seeds 48 nodes, every named node except the middle nodes of the M2 strings, which
-  the extracted netlist renames. Neither the walk nor the operating point then needs gmin
-  stepping at any corner or code.
+  the extracted netlist renames, and of the trim inverter strings. Neither the walk nor the
+  operating point then needs gmin stepping at any corner or code.
 
 The figures before and after, from ``signoff sim signoff/caelith.toml BENCH --corner CORNER`` for
-each testbench at tt, slow and fast, codes 0 and 15:
+each testbench at tt, slow and fast, codes 0 and 15, the later run with the trim switches below:
 
 =================================  ===============  ===============
 Figure                             before           after
 =================================  ===============  ===============
-VREF at the operating point, fast  401.7 / 421.3    401.7 / 423.4
+VREF at the operating point, fast  401.7 / 421.3    401.8 / 423.6
 code 0 / 15, mV
-Supply rejection at 1 kHz, dB      28.35 to 37.98   28.58 to 38.01
+Supply rejection at 1 kHz, dB      28.35 to 37.98   28.30 to 38.01
 Phase margin, degrees              63.88 to 70.43   63.88 to 70.43
-Noise, 0.1 to 10 Hz, µVrms         123.6 to 134.2   123.6 to 133.4
+Noise, 0.1 to 10 Hz, µVrms         123.6 to 134.2   123.6 to 133.3
 =================================  ===============  ===============
 
-At every other corner and code the figures moved by no more than the scatter between Newton
-points reached from different seeds: 0.03 dB of rejection at 1 kHz (0.2 dB at 100 Hz), 0.01
-degrees of phase margin and 0.02 µVrms of noise, with VREF within 0.1 mV. At fast and code 15,
-where the old point was the unsettled transient, the rejection at 1 kHz rose by 0.23 dB, the
-phase margin fell by 0.10 degrees, the crossing rose from 1.457 to 1.492 kHz and the noise fell
-by 0.8 µVrms. VREF at that point depends by 2 mV on nodes that femtoamperes set, which the
+Four runs with Newton points reached from different seeds give the scatter: 0.08 dB of rejection
+at 1 kHz (0.28 dB at fast and code 15, and up to 0.6 dB at 100 Hz), 0.008 degrees of phase margin,
+3 Hz of crossing and 0.09 µVrms of noise, with VREF within 0.25 mV. Every figure moved by less
+than that, except at fast and code 15, where the old point was the unsettled transient: the phase
+margin fell by 0.11 degrees, the crossing rose from 1.457 to 1.495 kHz and the noise fell by
+0.9 µVrms. VREF at that point depends by 2 mV on nodes that femtoamperes set, which the
 operating-point listing's off currents of MS cover.
 
 Operating-point listing on the present circuits

@@ -186,12 +186,13 @@ on the commit that carries this table. "oplist" is ``make oplist`` (build/oplist
    * - F5
      - psrr, loop and noise started from a transient operating point.
      - Minor
-     - The seed walk ends at the corner's temperature and seeds every named node, the loop and
-       psrr testbenches solve with KLU and the noise testbench with rshunt=1e14 (design notes).
+     - The seed walk ends at the corner's temperature and seeds every named node. The loop and
+       psrr testbenches solve with KLU, and the noise testbench walks with KLU and takes its
+       operating point with Sparse and rshunt=1e14 (design notes).
      - Notes of the signoff run on the AC testbenches.
      - signoff sim of loop, psrr and noise at tt, slow and fast, codes 0 and 15: no transient
        fallback and no gmin or source stepping in any run log. At fast and code 15 the old
-       point was unsettled, and VREF there rose from 421.3 to 423.4 mV. The signoff run has not
+       point was unsettled, and VREF there rose from 421.3 to 423.6 mV. The signoff run has not
        been repeated.
    * - F6
      - A third DC solution, latched high (VREF near 820 mV).
