@@ -251,3 +251,115 @@ VSS and its channel at PG, and the 0.5/0.5 µm switches drew about 100 pA each f
 step that the units add. The switches are now 0.15/0.5 µm, and the TC at fast lies between 33 and
 69 ppm/C at all 16 codes (trim testbench, fast, extracted core and stack). The bits 0 and 1 still
 act against bits 2 and 3 there in a smaller way.
+
+AC testbenches started from the transient fallback
+--------------------------------------------------
+
+In the clean-clone sign-off run, signoff noted for the loop, psrr and noise testbenches that an
+operating point converged only by ngspice's transient fallback. The run logs show it at fast and
+code 15, and gmin stepping at slow and fast with code 0. Three causes were found:
+
+- The seed walk ran from 24 C in 3 C steps and ended at 69 C at the fast corner, so its last
+  point was not at the corner's temperature. It now runs from 27 C in equal steps of at most 3 C
+  and ends at the corner.
+- With the Sparse solver, Newton fails at fast and code 15 even when every named node is seeded
+  with the converged point. The start-up's push string (MS_1 to MS_4) is off at balance, and its
+  middle nodes S1 to S3 are set by femtoamperes. The fallback's 2 ms transient left them near
+  0.65 V, where the DC solution has them near 1.23 V, and VREF 2 mV lower (421.3 against
+  423.4 mV). The loop and psrr testbenches now use KLU, which converges there. The noise
+  testbench walks with KLU and must take its operating point and .noise with Sparse, so it sets
+  rshunt=1e14, which moves VREF by about 0.1 mV against the KLU point. With rshunt=1e12, as the
+  trim testbench uses, a single operating point of the same circuit gave 421.45 mV, 2 mV off.
+- GB, the start-up latch (D and Y) and the inner nodes of every series string were not seeded.
+  The walk now seeds 48 nodes, every named node except the middle nodes of the M2 strings, which
+  the extracted netlist renames, and of the trim inverter strings. Neither the walk nor the
+  operating point then needs gmin stepping at any corner or code.
+
+The figures before and after, from ``signoff sim signoff/caelith.toml BENCH --corner CORNER`` for
+each testbench at tt, slow and fast, codes 0 and 15, the later run with the trim switches below:
+
+=================================  ===============  ===============
+Figure                             before           after
+=================================  ===============  ===============
+VREF at the operating point, fast  401.7 / 421.3    401.8 / 423.6
+code 0 / 15, mV
+Supply rejection at 1 kHz, dB      28.35 to 37.98   28.30 to 38.01
+Phase margin, degrees              63.88 to 70.43   63.88 to 70.43
+Noise, 0.1 to 10 Hz, µVrms         123.6 to 134.2   123.6 to 133.3
+=================================  ===============  ===============
+
+Four runs with Newton points reached from different seeds give the scatter: 0.08 dB of rejection
+at 1 kHz (0.28 dB at fast and code 15, and up to 0.6 dB at 100 Hz), 0.008 degrees of phase margin,
+3 Hz of crossing and 0.09 µVrms of noise, with VREF within 0.25 mV. Every figure moved by less
+than that, except at fast and code 15, where the old point was the unsettled transient: the phase
+margin fell by 0.11 degrees, the crossing rose from 1.457 to 1.495 kHz and the noise fell by
+0.9 µVrms. VREF at that point depends by 2 mV on nodes that femtoamperes set, which the
+operating-point listing's off currents of MS cover.
+
+Operating-point listing on the present circuits
+-----------------------------------------------
+
+The listing deck (benches/oplist.sp) had been written for a seed from a power-up transient, which
+was taken back, and it named devices that no longer exist (the eighth unit of the push string).
+It now starts from the same walk and seeds as the AC testbenches, solves with KLU, and reads the
+named devices of the schematics, so ``make oplist`` runs every block from its schematic
+(``signoff sim --schematic``). The extracted netlists of the drawn blocks renumber the devices.
+An off current is the current at the device's drain terminal, so that junction, gate and GIDL
+currents count with the channel. The run takes about 5 s, and every point is a Newton solution.
+
+Figures from ``make oplist`` (build/oplist/oplist.txt):
+
+===============================================  ===========================  =========
+Bar                                              Worst                        Limit
+===============================================  ===========================  =========
+NMOS VDS/UT                                      M6 3.86 at slow, code 0      4
+Amplifier tail VSD                               126.9 mV at slow             120 mV
+Stack feed VSD                                   622 mV at slow (MF2)         150 mV
+Off device at fast                               0.127 nA (inverter strings)  0.2 nA
+Gate current into A at fast, codes 0 / 15        832 / 613 pA                 94 / 100 pA
+Gate current into B at fast                      118 / 117 pA                 94 / 100 pA
+Gate current into NG at fast                     -118 / -118 pA               94 / 100 pA
+Gate current into S2 at fast                     192 / 229 pA                 94 / 100 pA
+===============================================  ===========================  =========
+
+The largest contributors at fast are the stack feeds into A (MF4 312 pA, MF1 68 pA, MF3 53 pA
+and MF2 45 pA at code 0), the amplifier pair (MI1 130 pA into A, MI2 127 pA into B and
+-126 pA from NG) and the MR string into S2 (191 and 228 pA). At code 0 each off pass switch SP
+leaks 66 pA from its unit gates, held at VDD, into PG, 262 pA for the four. M4 at slow (4.05)
+and M6 and the amplifier load at fast (4.02 and 4.05) clear their bar by 2% or less.
+
+Inverter NMOS of the trim switches leaked 1.1 nA
+------------------------------------------------
+
+With a bit low, the inverter NMOS of its gate switch (one 0.15/10 µm unit, gate at VSS, drain at
+VDD through the inverter PMOS) drew 1.11 nA from VDD to VSS at fast (``make oplist``, code 0),
+against the 0.2 nA bar for an off device. Its terminal currents show that nearly all of it is
+channel current at VGS = 0: 1.109 nA of channel current, 1.6 pA of gate current, 0.02 pA of drain
+junction current and 0.01 pA of GIDL. The current does not reach ITRIM or the core. Single units
+at ff, 70 C and 1.32 V leaked 1.11 nA at 0.15/10 µm, 1.02 nA at 0.5/10 µm and 1.62 nA at 1/10 µm,
+so narrow units leak least. The leakage falls nearly as one over the length of a series string:
+0.52 nA for two 0.15/10 µm units, 0.25 nA for four, 0.17 nA for six and 0.125 nA for eight.
+
+Each inverter NMOS is now eight 0.15/10 µm units in series, and the listing gives 0.127 nA at
+fast and code 0. Every switch device then meets the bar at fast: inverter strings 0.127 nA, pass
+switches SP 0.066 nA (code 0), inverter PMOS 0.032 nA and pull-ups SU 0.031 nA (code 15). With
+the bit high the string still pulls T_nB to 2.1·UT (62 mV) at fast and 0.05·UT at slow, so SP
+passes PG to the unit gates. Against the listing with the old switch, the total gate current into
+A moved by 1.6 pA at fast and code 15 (the on switches SP by up to 2.8 pA each) and by 0.35 pA at
+code 0, and the totals into B, NG and S2 by 0.34 pA or less.
+
+The trim testbench at tt (``signoff sim signoff/caelith.toml trim --corner tt --samples 0 --out
+build/sim_trim_tt``) chose code 7 before and after the change, with the TC there at 21.75 and
+22.42 ppm/C and VREF at 27 C and code 8 at 433.79 and 433.83 mV. The TC of single codes moved by
+up to 3.7 ppm/C (code 3). The testbench scatters by more than that without any change to the
+circuit: the new seeds of the AC testbenches alone, which its first walk includes, moved single
+codes by up to 6.1 ppm/C and the chosen code's TC from 21.45 to 21.75 ppm/C. The run therefore
+cannot show the TC against code unchanged within 1 ppm/C.
+
+Zero-state runs after the new seeds
+-----------------------------------
+
+``make zero-state`` (tt, code 0, schematics) was run again with the seeds and solvers above. From
+the zero state the loop and psrr decks, which solve with KLU, ended at 68.9 and 52.7 mV through
+the transient fallback and so fail their vref_op rows. The noise deck, which solves with Sparse,
+climbed back to 422.5 mV through source stepping, as all three did before, and does not fail.
