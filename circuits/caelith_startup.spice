@@ -2,8 +2,15 @@
 
 .subckt caelith_startup VDD VSS NG A B VREF
 
-* release: one mirror unit from A pulls D up with IP/10 once the latch lets go
-XMC_1 D A VDD VDD sg13_lv_pmos w=4u l=10u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* release: one 1/1 um PMOS on A pulls D up with about IP/4 once the latch lets go
+* A mirror unit (4/10 um) would draw about 10 pA of gate current from A at ff 70 C; this one draws
+* 0.7 pA, and its ratio to MP1 needs no precision.
+XMC_1 D A VDD VDD sg13_lv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* power-up state: 96 fF from D to VSS, above the gate capacitance of the PMOS that D drives
+* Without it D coupled up with A to 0.78 V on a 10 us ramp and the latch came up released. With it
+* D stays under 90 mV through the ramp at every corner, and MZ then holds it at NG.
+XCD D VSS cap_cmim w=8u l=8u
 
 * push: four 0.15/10 PMOS in series from A into NG, W/L 1/267, a few hundred nA at most
 * Drawing the push from A runs it through MP1, so the mirror and the VREF feed carry it and VREF
@@ -14,18 +21,20 @@ XMS_3 S2 D S3 VDD sg13_lv_pmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.9
 XMS_4 S3 D A VDD sg13_lv_pmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
 * latch: MU sets Y while D is low, MZ holds D down while Y is high
-XMU_1 Y D A VDD sg13_lv_pmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+* MU is two 0.15/10 PMOS in series from VDD, so that its current stays out of MP1 while MV clears
+* the latch.
+XMU_1 Y D U1 VDD sg13_lv_pmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMU_2 U1 D VDD VDD sg13_lv_pmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
 * MZ: one M1 unit; its source on NG gives VGS = -NG once Y is low, so it leaks picoamperes at balance
-* In the zero state NG is at VSS and MZ leaks more than XMC_1 copies from MP1, so D falls and the latch sets.
 XMZ D Y NG VSS sg13_lv_nmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * VREF detector: one M1 unit, sinks MU's current once VREF passes its VGS, clearing the latch
 XMV_1 Y VREF VSS VSS sg13_lv_nmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * wire loads
-XCD D VSS cparasitic c=5f
 XCY Y VSS cparasitic c=2f
+XCU1 U1 VSS cparasitic c=1f
 XCS1 S1 VSS cparasitic c=1f
 XCS2 S2 VSS cparasitic c=1f
 XCS3 S3 VSS cparasitic c=1f

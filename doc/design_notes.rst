@@ -215,7 +215,101 @@ NG near its final value but could not be released cleanly. The replica current c
 the architecture proposes was tried first and failed, because the M2 to M1 current ratio moves
 only about 13% between 0.6 and 1.0 of the final IP, less than the replica's own spread over the
 corners. The latch's nodes also stopped Newton in the DC testbenches until D and Y were seeded.
-The start-up at slow stays open (signoff/pending).
+The start-up at slow was left open (signoff/pending), and the next section records what followed.
+
+Start-up power-up state and hand-over
+-------------------------------------
+
+The latch now comes up set at every corner. A 96 fF cap_cmim from D to VSS holds D under 90 mV
+through a 10 µs ramp, where it rose to 0.78 V before. MU is two 0.15/10 µm units from VDD instead
+of one from A, so its current no longer runs through MP1. XMC_1 is a 1/1 µm PMOS, which draws
+0.7 pA of gate current from A at ff and 70 C against about 10 pA for a mirror unit. The push string and the VREF detector are
+unchanged. The startup testbench (extracted core and stack) gave these figures:
+
+====== ==== ======== ========== ====== =============== ============ =====
+Corner Code Ramp, µs Settle, µs Pulses IP released, nA IP final, nA Share
+====== ==== ======== ========== ====== =============== ============ =====
+slow   0    10       178        1      21.3            10.7         1.98
+slow   0    1000     418        0      11.6            10.7         1.08
+slow   15   10       340        1      23.0            12.6         1.82
+slow   15   1000     380        0      12.1            12.7         0.96
+tt     0    10       207        1      73.1            17.1         4.28
+tt     0    1000     142        0      7.6             17.1         0.44
+tt     15   10       131        1      76.2            19.5         3.92
+tt     15   1000     132        0      7.9             19.4         0.41
+fast   0    10       154        1      135.9           23.6         5.75
+fast   0    1000     0          0      1.5             23.6         0.06
+fast   15   10       101        1      139.4           25.4         5.48
+fast   15   1000     223        0      1.5             25.4         0.06
+====== ==== ======== ========== ====== =============== ============ =====
+
+Every run settles within 500 µs and hands over once, against 433 to 589 µs at slow before. IP at
+hand-over is still 1.8 to 5.8 times its final value on the 10 µs ramps and 0.06 to 0.44 of it on
+the 1 ms ramps at tt and fast, so the target of at least 0.6 without overshoot is not met. On the
+10 µs ramps part of that figure is the push itself, because IP is read from the amplifier tail,
+which copies MP1, and MP1 carries the push from A as well as M1's current.
+
+The margin at slow on the 1 ms ramp is small. In that run the core starts only once the supply
+passes about 0.95 V. The push brings NG to 250 mV, above
+its final 238 mV, while VREF is still under 120 mV. When the latch lets go, VREF has reached only
+about 300 mV, M2 is starved and B rises 270 mV above A. The amplifier then pulls NG down to 223 mV
+and IP falls to 8.4 nA, 0.69 of its final value. From there the loop recovers at its own
+small-signal rate, and IP reaches 11.5 nA only 300 µs later.
+
+At ff, 70 C and 1.32 V (code 0, operating point seeded at the settled state, VREF 402.5 mV, IP
+23.8 nA) every start-up device carries 0.2 nA or less:
+
+======== ============= =====================================
+Device   Drain current Gate current
+======== ============= =====================================
+XMC_1    27 pA         0.67 pA from A
+XMS_1    0.15 pA       0.43 pA, 0.40 pA of it from NG
+XMS_2    0.05 pA       0.05 pA
+XMS_3    0.04 pA       0.05 pA
+XMS_4    0.14 pA       0.07 pA, 0.03 pA of it from A
+XMU_1    1.5 pA        0.52 pA
+XMU_2    1.5 pA        0.01 pA
+XMZ      20 pA         6.2 pA, 0.07 pA of it from NG
+XMV_1    0.07 nA       123 pA from VREF, most of it returning
+                       through the channel
+======== ============= =====================================
+
+The start-up's gate current is 0.5 pA into NG, 0.7 pA into A and none into B. D settles at 1.20 V,
+0.12 V under VDD, where XMC_1 balances the 20 pA that MZ leaks into NG. XMV_1, an M1 unit with its
+gate on VREF and its channel at VSS, draws 123 pA from VREF, which the budget tables do not count.
+
+Three other start-ups were tried and dropped:
+
+- A PMOS comparator of A and B that pushed NG through a PMOS diode while A − B was above an offset
+  of about 0.4·n·UT (a 3:2 load mirror) and let the latch go with VREF once A − B fell below it. Its
+  gates sit one VSG below VDD, so the pair had under 0.3 V to work with, and its tail (a 0.15/10 µm
+  PMOS on D) carried 0.9 nA at slow against 72 nA at fast. On its own it left the core near the zero
+  state at slow for about 1.2 ms. With the push string added it settled in 190 to 409 µs at slow,
+  0 to 194 µs at tt and 0 to 148 µs at fast (code 0 only at fast), but with 3 or 4 pulses on the
+  10 µs ramps at tt and fast, because its output toggled. At slow it gained little over the latch
+  alone (178 to 418 µs).
+- An eight-unit string from A into VREF while the latch is set, so that VREF would not lag NG. It
+  cut the slow run on the 1 ms ramp from 380 to 224 µs (code 15), but the latch then let go at 0.16
+  of the final IP. The slow run on the 10 µs ramp (code 0) rose from 178 to 290 µs and the tt run
+  from 206 to 240 µs.
+- Before these, the core was probed with NG held by a source and VREF left to settle (DC sweep,
+  code 0). B − A then follows IP's share of its final value in nearly the same way at every corner:
+
+  ====== ===== ===== ===== ===== =====
+  Share  0.9   0.75  0.6   0.5   0.4
+  ====== ===== ===== ===== ===== =====
+  slow   -2.8  -8.1  -15.2 -22.0 -32.2
+  tt     -3.5  -9.9  -18.7 -27.2 -40.8
+  fast   -4.7  -12.5 -23.5 -34.2 -52.0
+  ====== ===== ===== ===== ===== =====
+
+  (B − A in mV.) Below about 0.25 of the final IP the pair MQA and MQB runs out of current and B
+  falls 0.5 to 0.9 V below A, so B below A can be sensed there, which F7 feared it could not. A
+  comparator with an offset near 15 mV would hand over near 0.65 of the final IP. It did not work
+  in the attempt above for a second reason: a push from VDD runs NG ahead of PG, which carries the
+  gates of about 90 mirror units, and B then stays below A until IP has overshot (slow, 60 µs after
+  the start: NG at 259 mV against 233 mV final, B still 60 mV below A). Such a comparator needs an
+  input pair that works one VSG below VDD (NMOS) and a push no larger than about half of IP.
 
 Trim sweeps stopped by their own tolerances
 -------------------------------------------
