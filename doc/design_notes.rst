@@ -256,27 +256,27 @@ about 300 mV, M2 is starved and B rises 270 mV above A. The amplifier then pulls
 and IP falls to 8.4 nA, 0.69 of its final value. From there the loop recovers at its own
 small-signal rate, and IP reaches 11.5 nA only 300 µs later.
 
-At ff, 70 C and 1.32 V (code 0, operating point seeded at the settled state, VREF 402.5 mV, IP
-23.8 nA) every start-up device carries 0.2 nA or less:
+At ff, 70 C and 1.32 V (code 0, Newton operating point seeded at the settled state, VREF
+401.7 mV, IP 23.6 nA) every start-up device carries 0.2 nA or less:
 
 ======== ============= =====================================
 Device   Drain current Gate current
 ======== ============= =====================================
-XMC_1    27 pA         0.67 pA from A
-XMS_1    0.15 pA       0.43 pA, 0.40 pA of it from NG
+XMC_1    32 pA         0.67 pA from A
+XMS_1    0.15 pA       0.53 pA, 0.50 pA of it from NG
 XMS_2    0.05 pA       0.05 pA
 XMS_3    0.04 pA       0.05 pA
 XMS_4    0.14 pA       0.07 pA, 0.03 pA of it from A
-XMU_1    1.5 pA        0.52 pA
+XMU_1    1.6 pA        0.64 pA
 XMU_2    1.5 pA        0.01 pA
-XMZ      20 pA         6.2 pA, 0.07 pA of it from NG
-XMV_1    0.07 nA       123 pA from VREF, most of it returning
+XMZ      21 pA         9.0 pA, 0.07 pA of it from NG
+XMV_1    0.07 nA       122 pA from VREF, most of it returning
                        through the channel
 ======== ============= =====================================
 
-The start-up's gate current is 0.5 pA into NG, 0.7 pA into A and none into B. D settles at 1.20 V,
-0.12 V under VDD, where XMC_1 balances the 20 pA that MZ leaks into NG. XMV_1, an M1 unit with its
-gate on VREF and its channel at VSS, draws 123 pA from VREF, which the budget tables do not count.
+The start-up's gate current is 0.6 pA into NG, 0.7 pA into A and none into B, and MZ leaks 21 pA
+from D into NG. D settles 0.2 mV under VDD. XMV_1, an M1 unit with its gate on VREF and its channel
+at VSS, draws 122 pA from VREF, which the budget tables do not count.
 
 Three other start-ups were tried and dropped:
 
