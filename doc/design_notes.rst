@@ -278,6 +278,13 @@ The start-up's gate current is 0.6 pA into NG, 0.7 pA into A and none into B, an
 from D into NG. D settles 0.2 mV under VDD. XMV_1, an M1 unit with its gate on VREF and its channel
 at VSS, draws 122 pA from VREF, which the budget tables do not count.
 
+The DC testbenches still find the operating point with D seeded at VDD and Y at 0. The trim
+testbench at slow (no mismatch samples) gave a TC of 26.0 ppm/C at code 7, a regret of 5.4 ppm/C
+and a largest step of 14.6 ppm/C, but needed a transient operating point at 11 points. The previous
+start-up, run the same way, needed 4 and gave 24.4 ppm/C, 1.2 ppm/C and 15.6 ppm/C. The cause of
+the extra fallbacks was not looked into. The loop testbench at slow gave 70.7 and 68.0 degrees of
+phase margin at codes 0 and 15.
+
 Three other start-ups were tried and dropped:
 
 - A PMOS comparator of A and B that pushed NG through a PMOS diode while A − B was above an offset
