@@ -464,3 +464,75 @@ Zero-state runs after the new seeds
 the zero state the loop and psrr decks, which solve with KLU, ended at 68.9 and 52.7 mV through
 the transient fallback and so fail their vref_op rows. The noise deck, which solves with Sparse,
 climbed back to 422.5 mV through source stepping, as all three did before, and does not fail.
+
+Trim regret over mismatch set by MR's width
+-------------------------------------------
+
+The 30 counted samples of the last sign-off run have their best code spread over 3 to 11 (σ of
+2.1 codes), while VREF at 27 C and code 8 spreads by 12.6 mV with a correlation of -0.09 to the
+best code. The procedure can therefore do no better than the mean code, and 4 of the 30 samples
+miss 20 ppm/C of regret. To find the source, the trim testbench (``python3 -m
+caelith.bench_trim``) was run at tt on scratch copies of the schematic netlists, each with one
+device group moved by its own 1σ. A series gate source stood in for a threshold offset, and a
+wider MR unit for the width offset. The copies were not kept.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Offset (1σ of the group)
+     - Best code moves by
+     - VREF at 27 C, code 8, moves by
+   * - MR width, +1.1% (the kit's 4 nm on each 0.15 µm unit, six units)
+     - -2.0
+     - +3.2 mV
+   * - MR threshold, 1.7 mV
+     - +0.14
+     - -2.9 mV
+   * - Amplifier input offset, 1.15 mV
+     - +0.67
+     - -4.2 mV
+   * - M6 threshold, 1.13 mV
+     - +0.55
+     - +2.2 mV
+   * - M7 threshold, 2.9 mV
+     - +0.48
+     - +7.5 mV
+   * - M4 threshold, 0.71 mV
+     - +0.41
+     - +1.5 mV
+   * - M1 threshold against M2, 0.97 mV
+     - -0.34
+     - +7.2 mV
+   * - MQB against MQA, 0.49 mV
+     - -0.10
+     - +1.5 mV
+   * - M3 threshold, 0.87 mV
+     - 0.0
+     - -2.0 mV
+
+The runs for M5, MP2, MF1, MF2 and MF4 did not finish, because a transient operating point
+stalled, and MF3's run was too ragged to read. MR's width alone gives about 2 codes of σ, and the
+others add up to about 1.1 codes. MR's length moves the best code the other way and as steeply
+(+1.1% moved it by about 2.7 codes), so the whole conductance of MR sets the slope, through the
+positive feedback from VREF to MR's gate. Its threshold moves the best code far less, and these
+runs do not show why.
+
+Three changes to MR were tried, each at tt on the schematics:
+
+- Seven 0.3/8.5 µm units (half the relative width spread, 3.4 times the gate area). The TC at the
+  best code fell to 15 ppm/C, but VREF rose to 490 mV and, on 15 samples of seed set 5, the best
+  code still spread by σ 2.0 codes (4.9 to 11.8). The shorter string that the wider units need to
+  keep the flat code in range raises the loop gain, and every other offset moves the best code
+  further. With 0.3/10 µm and 0.5/9.75 µm units at the same squares the TC was 370 to 820 ppm/C at
+  every code, far outside the trim range.
+- Twelve 0.15/3.0 µm units (the same gate area, with the kit's width offset drawn per unit). The
+  best code sat near 7 but VREF fell to 384 to 408 mV over the codes, under the 400 mV of the
+  typical window, and the best code spread over 4.0 to 13.8 on 6 samples of seed set 5 (σ 3.9).
+  Twenty-four 0.15/1.46 µm units gave 653 ppm/C at the two codes that ran before the run was
+  stopped.
+- The recalibration of the trim constants on seed set 7, which gave the present 4 misses in 30.
+
+The spread comes from the loop gain of the reference itself, estimated near 0.7 from VREF through
+MR to IP and back, so any change of MR's conductance is multiplied about three times before it
+reaches the stack. Lowering that gain, for example with MR's gate on a node above VREF, would
+change the architecture and is not done here. The row stays open in signoff/pending.

@@ -119,9 +119,10 @@ on the commit that carries this table. "oplist" is ``make oplist`` (build/oplist
        600 mV by the project's own rows.
      - ``make zero-state``: each AC deck run once with every seed at zero.
      - ``make zero-state`` at tt, code 0 (schematics): from the zero state the loop and psrr
-       decks end at 68.9 and 52.7 mV through the transient fallback and fail the row, and the
-       noise deck climbs back to 422.5 mV through source stepping and does not fail. Listed in
-       signoff/pending.
+       decks end at 68.9 and 52.7 mV through the transient fallback and fail the row. The
+       noise deck climbs back to the operating point through source stepping (422.45 mV against
+       422.43 mV seeded), so it does not fail, but its figures are those of the
+       operating point. No deck passes from the zero state.
    * - R11
      - Off devices leak enough at fast to move ITRIM by about 3 nA.
      - Minor
