@@ -20,8 +20,10 @@ SWEEP_POINTS = 31
 BALANCE_LIMIT_V = measure.BALANCE_LIMIT_MV * 1e-3
 # Tighter tolerances than the defaults for the sweeps, with which VREF depends on
 # the sweep's path by up to 0.5 mV (15 ppm/C over the box). vntol below 1e-6 stops
-# Newton at single points. rshunt (1 Tohm on every node) removes the singular
-# matrices that floating gate nodes give at some points.
+# Newton at single points. rshunt (1e15 ohm on every node) removes the singular
+# matrices that floating gate nodes give at some points. It must stay that high: with
+# 1e12 ohm the shunts put about a picoampere on every node, and at tt VREF came out
+# 1.7 mV low and the best code two codes high.
 TOLERANCES = "reltol=1e-5 abstol=1e-14 vntol=1e-6"
 # A point where Newton fails goes straight to a transient of 2 ms from the last state,
 # which the core settles in. Gmin and source stepping are left out of the sweeps: they
@@ -81,7 +83,7 @@ def circuit_text(header, netlist, solver, seeds):
 .include {netlist}
 .include {ROOT}/circuits/caelith.spice
 .include {ROOT}/benches/fixture.spice
-.option itl2=500 rshunt=1e12 {solver}
+.option itl2=500 rshunt=1e15 {solver}
 
 .param code=0
 
