@@ -536,3 +536,75 @@ The spread comes from the loop gain of the reference itself, estimated near 0.7 
 MR to IP and back, so any change of MR's conductance is multiplied about three times before it
 reaches the stack. Lowering that gain, for example with MR's gate on a node above VREF, would
 change the architecture and is not done here. The row stays open in signoff/pending.
+
+Small trim bits weighed too little
+----------------------------------
+
+The TC against code at tt stepped by 13 to 20 ppm/C from code 3 to 4, 7 to 8 and 11 to 12, and by
+4 to 10 ppm/C within each group of four, and at fast the bits 0 and 1 lowered the TC. The trim
+current testbench (benches/trimcurrent.sp, run by ``signoff sim benches/trimcurrent.toml
+trimcurrent --corner CORNER --schematic --at code=0,...,15 -j 2``) prints the current that the
+trim puts into ITRIM and into PG, each bit's current as a ratio to IP (read from ten MF4 units),
+and VREF, at 0, 27 and 70 C. It places ammeters in the trim's PG and ITRIM pins and starts from
+the seeded operating point of the corner.
+
+The DAC was not the cause. With the gates switched between PG and VDD, every bit's current into
+ITRIM lay within 0.6% of its binary share of bit 3 at tt, slow and fast and at 0, 27 and 70 C.
+The switches on PG were. Each bit that turned on changed the current that the trim put into PG
+by about the same amount whatever its weight, because the off pass switch SP leaked from its unit
+gates at VDD into PG and the off pull-up SU leaked into the gates of a bit that was on:
+
+=====================  ====================  ====================
+Bit turned on          tt, 70 C              fast, 70 C
+=====================  ====================  ====================
+bit 0 (half a unit)    -6.8 to -6.5 pA       -52.1 to -51.4 pA
+bit 1                  -7.7 to -7.4 pA       -54.9 to -54.0 pA
+bit 2                  -9.5 to -9.0 pA       -65.0 to -63.5 pA
+bit 3                  -13.0 to -12.3 pA     -85.0 to -82.9 pA
+=====================  ====================  ====================
+
+PG is A, and A is about 15 times as sensitive as ITRIM. An ideal 50 pA drawn from PG at fast
+lowered VREF by 0.77 mV at 0 C and 0.92 mV at 70 C, while half a unit into ITRIM raises it by
+1.3 to 1.9 mV. The change is steep in temperature, so it subtracts a nearly fixed TC step from
+every bit, which at fast outweighed the half-unit LSB. Off-unit leakage, the series half unit and
+the on switches' drop each moved the bit ratios by under 1%.
+
+A current-steering trim was tried on a copy of the circuits. Every unit kept its gate on PG at
+every code, and two 0.5/0.5 µm PMOS switches at its drain steered its current into ITRIM (SI, gate
+on TnB) or to VSS (SO, gate on TRIMn). The units, their
+count and the MF4 base were unchanged, so the trim range against the base was the same. The current
+into PG still depended on the code through the units' drain voltage, by 0.7 pA a bit or less at
+tt and 5.3 pA for bit 3 at fast 70 C, nearly in proportion to the weight. The bit currents into
+ITRIM lay within 1.6% of binary at every corner and temperature (bit 0 heaviest, 1.1% at fast
+70 C), and the others within 0.3%. The units that were off drew their current to VSS, which added up
+to 0.75 IP to the supply current at code 0. At fast an off SI leaked 3.1 pA (code 0) and an off SO
+4.6 pA (code 15), against the 0.2 nA bar (operating-point listing, fast, codes 0 and 15).
+
+Trim testbench with the steering trim, schematics of every block but the drawn core and stack
+(``signoff sim signoff/caelith.toml trim --corner CORNER --samples 0``, with the node shunts of
+1e12 ohm that the testbench then used):
+
+======  =====================================================================  ============  =========
+Corner  TC at codes 0 to 15, ppm/C                                             Largest step  Best code
+======  =====================================================================  ============  =========
+tt      101.3 87.1 80.1 67.0 55.9 48.0 39.2 28.8 29.2 35.3 38.9 44.4 53.2       14.45         7
+        64.8 75.6 90.0
+fast    186.9 172.8 161.0 150.4 138.0 123.6 112.4 101.9 93.5 83.6 76.4 69.2     14.46         15
+        60.7 53.8 45.9 39.6
+======  =====================================================================  ============  =========
+
+The run at slow failed. The sweeps of codes 3 and 6 stopped short, and the retry with gmin and
+source stepping took 13 points from the transient operating point and left the operating point at
+code 6 (B and A 25.4 mV apart). The other codes gave 94.1 77.8 65.2 75.0 43.8 36.0 (code 6 missing)
+27.2 31.3 40.5 46.8 57.1 68.4 86.6 94.3 101.8 ppm/C, with code 3 off the curve. Whether the gates
+switched on PG converged there with the present core was not run, so the cause of the failure is
+open.
+
+The TC falls to the best code and rises after it at tt, and falls at every step at fast. Without
+the change of the injected current with the code, the trim acts at fast, but the best code there
+lies at the top of the range (39.6 ppm/C at code 15), so trim_regret at fast is missed (62.3 ppm/C
+with code 7 from the procedure). The leakage of the gate switches into PG had held the fast
+corner's flat code near that of tt. The steering trim was therefore not taken, and the gate
+switches stay. The largest step stays open in signoff/pending, because moving the fast corner's
+flat code back needs a change to the leakage and gate current into A, which sets the slope at
+fast.
