@@ -8,6 +8,7 @@ CALIBRATION_SAMPLES ?= 14
 CALIBRATION_SEED ?= 7
 MISMATCH_SAMPLES ?= 100
 MISMATCH_SEED ?= 11
+MISMATCH_JOBS ?= 2
 
 .PHONY: check test signoff layout rules typical gmid oplist zero-state calibrate mismatch crossings plots clean
 
@@ -61,7 +62,7 @@ calibrate:
 # A missed row does not stop the target; the script lists every failed sample.
 mismatch:
 	rm -rf build/mismatch && mkdir -p build/mismatch
-	-signoff sim signoff/caelith.toml trim --corner tt --samples $(MISMATCH_SAMPLES) --seed $(MISMATCH_SEED) -j 2 --out build/mismatch/signoff
+	-signoff sim signoff/caelith.toml trim --corner tt --samples $(MISMATCH_SAMPLES) --seed $(MISMATCH_SEED) -j $(MISMATCH_JOBS) --out build/mismatch/signoff
 	$(PYTHON) -m caelith.mismatch build/mismatch/signoff/spec/trim $(MISMATCH_SAMPLES) build/mismatch
 
 # each block's shortest testbench at the crossings of the specification's ranges, outside CI
