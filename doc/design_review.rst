@@ -144,7 +144,7 @@ on the commit that carries this table. "oplist" is ``make oplist`` (build/oplist
      - psrr testbench (100 Hz, 1 kHz, 10 kHz) and loop testbench (crossing, poles at B, PG and
        VREF) at every corner, codes 0 and 15.
      - signoff run (clean clone, extracted core and stack): 28.3 to 38.0 dB at 1 kHz at every
-       corner (28.3 at fast, code 15); phase margin 63.9 to 70.4 degrees. signoff sim of the loop
+       corner (28.3 at fast, code 15); phase margin 64.2 to 70.7 degrees. signoff sim of the loop
        testbench at tt: crossing 1.2 to 1.3 kHz, poles at PG 13.7 to 14.2 kHz and at VREF 13.0 to
        14.4 kHz. R_BA·IP is about 2·n·UT·IP/IB, 0.3 to 0.6 V.
    * - F2
@@ -156,8 +156,8 @@ on the commit that carries this table. "oplist" is ``make oplist`` (build/oplist
        fast (design notes).
      - Operating-point listing (make oplist) with every gate current into A, B, NG and S2; the
        trim testbench prints the worst B-A of each sweep.
-     - Trim testbench at fast: TC 33 to 69 ppm/C over all 16 codes, B-A within 0.14 mV.
-       oplist at fast, codes 0 and 15: 832 and 613 pA into A, mostly the stack feeds (MF4
+     - signoff run, trim testbench at fast: TC after trim 44.8 ppm/C, regret 13.8 ppm/C, TC 31
+       to 87 ppm/C over all 16 codes, B-A within 0.13 mV. oplist at fast, codes 0 and 15: 832 and 613 pA into A, mostly the stack feeds (MF4
        312 pA) and the amplifier pair (130 pA), with 66 pA from each off pass switch at code 0;
        118 pA into B and NG from the amplifier pair; 192 and 229 pA into S2 from MR. All are
        over the 0.5% budget of 94 and 100 pA and open in signoff/pending.
@@ -177,13 +177,14 @@ on the commit that carries this table. "oplist" is ``make oplist`` (build/oplist
      - Start-up and loop fired in bursts, and the ramp current of the Miller capacitor held the
        core off its point.
      - Minor
-     - The Miller capacitor is gone. The start-up is a latch cleared by VREF, and the start-up
-       post script counts the pulses of the start-up current above 10 nA.
+     - The Miller capacitor is gone. The start-up is a latch cleared by VREF, set at power-up
+       by a 96 fF capacitor on D, and the start-up post script counts the pulses of the
+       start-up current above 10 nA.
      - Start-up testbench at every corner, both ramps, codes 0 and 15 (pulses, ip_release_na,
        ip_final_na).
-     - One pulse in every run at tt, slow and fast. signoff run: settling 118 to 231 µs at tt,
-       0 to 223 µs at fast, 433 to 589 µs at slow; the 10 µs ramps at slow miss 500 µs
-       (signoff/pending).
+     - One pulse on every 10 µs ramp and none on every 1 ms ramp. signoff run (clean clone,
+       extracted core and stack): settling 131 to 207 µs at tt, 179 to 417 µs at slow and 0 to
+       223 µs at fast, all within 500 µs.
    * - F5
      - psrr, loop and noise started from a transient operating point.
      - Minor
@@ -213,8 +214,9 @@ on the commit that carries this table. "oplist" is ``make oplist`` (build/oplist
    * - F8
      - Handing over at a tenth of the final current is too slow.
      - Serious
-     - Not met: the latch releases on VREF, and IP at release is 0.8 to 1.6 of its final value
-       at slow but 4 to 7 times at tt and fast on the 10 µs ramp, and 0.3 on the 1 ms ramp at tt.
+     - Not met: the latch releases on VREF. signoff run: IP at release is 1.0 to 2.0 of its
+       final value at slow, 3.9 to 5.8 times at tt and fast on the 10 µs ramps, and 0.06 to 0.44
+       on the 1 ms ramps at tt and fast.
      - ip_release_share of the start-up testbench.
      - See F4; open in signoff/pending.
    * - F9

@@ -2,7 +2,7 @@
 
 Caelith is a trimmable, resistorless, sub-microwatt voltage reference for the always-on power
 domain of an SoC on IHP SG13G2. It uses sg13_lv devices only, runs from 1.1 to 1.32 V and gives
-a VREF near 474 mV at typical. VREF is a sum of NMOS gate-source voltages fed from a
+a VREF near 435 mV at typical and code 8. VREF is a sum of NMOS gate-source voltages fed from a
 beta-multiplier current source whose triode MOS resistor has its gate on VREF, after Ueno's
 subthreshold reference. A 4-bit code on TRIM3 to TRIM0 sets the PTAT slope, and a production
 tester chooses the code from one reading of VREF at 27 C with code 8.
@@ -11,8 +11,8 @@ The core (caelith_bmc) and the output stack (caelith_stack) are drawn as common-
 arrays by a short gdstk script, and every row of the specification simulates their extracted
 netlists. The loop is compensated by a capacitor from NG to VSS and a replica-biased path from B
 to A, so that every node of the loop is referred to the rail that it follows. Several rows are
-still open, listed in signoff/pending with their figures: the start-up time at the slow corner,
-the trim regret and its mismatch rows, the headroom and gate-current budgets, and the model.
+still open, listed in signoff/pending with their figures: the trim regret over mismatch, the
+trim step, the start-up hand-over, the headroom and gate-current budgets, and the model.
 
 ## Block diagram
 
@@ -43,29 +43,29 @@ the trim regret and its mismatch rows, the headroom and gate-current budgets, an
 ## Results
 
 The figures come from `signoff run signoff/caelith.toml` as .ci/run made it on a clean clone
-(2026-12-25, SIGNOFF OPEN), with caelith_bmc and caelith_stack simulated from their extracted layouts
+(2026-12-25, commit 90933c0, SIGNOFF OPEN), with caelith_bmc and caelith_stack simulated from their extracted layouts
 (capacitance only) and caelith_ea, caelith_trim and caelith_startup from their schematics with
 junction areas and estimated wire loads. signoff labels such mixed rows "schematic". Corners: tt
 (1.2 V, 27 C), slow (ss, 1.1 V, 0 C), fast (ff, 1.32 V, 70 C).
 
 | Figure | Condition | Value | Limit | Testbench |
 |---|---|---|---|---|
-| VREF | tt, codes 0 / 15 | 422.8 / 446.5 mV | 400 to 520 mV | startup |
-| VREF | every corner, codes 0 and 15 | 401.8 to 463.9 mV | 350 to 600 mV | startup |
-| VREF at 27 C, code 8 | tt / slow / fast | 433.8 / 452.8 / 411.1 mV | | trim |
-| TC before trim, code 8 | tt / slow / fast | 33.1 / 31.9 / 65.5 ppm/C | | trim |
-| TC after trim | tt / slow / fast | 21.5 / 24.4 / 33.3 ppm/C (code 7 at each) | 150 ppm/C | trim |
+| VREF | tt, codes 0 / 15 | 422.7 / 446.5 mV | 400 to 520 mV | startup |
+| VREF | every corner, codes 0 and 15 | 401.7 to 463.9 mV | 350 to 600 mV | startup |
+| VREF at 27 C, code 8 | tt / slow / fast | 435.6 / 454.8 / 412.7 mV | | trim |
+| TC before trim, code 8 | tt / slow / fast | 36.9 / 38.7 / 75.3 ppm/C | | trim |
+| TC after trim | tt / slow / fast | 23.2 / 22.8 / 44.8 ppm/C (code 6 at each) | 150 ppm/C | trim |
 | TC after trim, 30 mismatch samples | tt | 30 of 30 within the limit | 27 of 30 | trim |
-| Trim regret | tt / slow / fast | 0 / 1.2 / 0 ppm/C | 20 ppm/C | trim |
-| Trim regret, 30 mismatch samples | tt | 0 to 30.6 ppm/C, **4 samples over the limit** | 20 ppm/C | trim |
-| Largest step between codes | tt / slow / fast | 19.8 / 15.6 / 32.2 ppm/C | design target 15 ppm/C | trim |
-| Worst B−A, 0 to 70 C | tt / slow / fast | 0.06 / 0.09 / 0.14 mV | design target 0.5 mV | trim |
-| Supply current | tt, codes 0 / 15 | 141.1 / 175.0 nA | 800 nA (stretch 300 nA) | idd |
-| Start-up time, 10 µs and 1 ms ramps | tt / fast | 118 to 231 / 0 to 223 µs | 500 µs | startup |
-| Start-up time | slow | 433 to 589 µs, **10 µs ramps over the limit** | 500 µs | startup |
-| Phase margin | every corner, codes 0 and 15 | 63.9 to 70.4 degrees | 50 degrees | loop |
+| Trim regret | tt / slow / fast | 2.6 / 1.9 / 13.8 ppm/C | 20 ppm/C | trim |
+| Trim regret, 30 mismatch samples | tt | 0 to 30.8 ppm/C, **5 samples over the limit** | 20 ppm/C | trim |
+| Largest step between codes | tt / slow / fast | 17.5 / 16.2 / 44.3 ppm/C | design target 15 ppm/C | trim |
+| Worst B−A, 0 to 70 C | tt / slow / fast | 0.07 / 0.11 / 0.13 mV | design target 0.5 mV | trim |
+| Supply current | tt, codes 0 / 15 | 141.0 / 175.0 nA | 800 nA (stretch 300 nA) | idd |
+| Start-up time, 10 µs and 1 ms ramps | tt / slow / fast | 131 to 207 / 179 to 417 / 0 to 223 µs | 500 µs | startup |
+| Start-up, IP at hand-over against final | 10 µs / 1 ms ramps, every corner | 1.8 to 5.8 / 0.06 to 1.08, one pulse or none | design target 0.6 or more, once | startup |
+| Phase margin | every corner, codes 0 and 15 | 64.2 to 70.7 degrees | 50 degrees | loop |
 | Supply rejection at 1 kHz | every corner, codes 0 and 15 | 28.3 to 38.0 dB (28.3 at fast, code 15) | 26 dB | psrr |
-| Noise, 0.1 to 10 Hz, estimate from .noise | every corner, codes 0 and 15 | 123.6 to 134.2 µVrms | project stretch 100 µVrms | noise |
+| Noise, 0.1 to 10 Hz, estimate from .noise | every corner, codes 0 and 15 | 123.6 to 133.3 µVrms | project stretch 100 µVrms | noise |
 | Model against transistors | tt | not built | 2 mV, **open** | model |
 | Area, caelith_bmc / caelith_stack | drawn, signoff run of each block's configuration | 7473 / 10652 µm² | | layout |
 | Wiring capacitance, caelith_bmc / caelith_stack | extracted | 519 / 1074 fF | | layout |
@@ -92,7 +92,7 @@ Run the tests and the sign-off, as CI does:
     .ci/install && make check
 
 `make check` runs pytest and then `signoff run` on each configuration in signoff/. The whole
-run took about 10 minutes on 8 cores. While you work on one block, run one testbench at one
+run took about 7 minutes on 8 cores. While you work on one block, run one testbench at one
 corner, for example `signoff sim signoff/caelith.toml loop --corner slow`.
 
 Other targets:
