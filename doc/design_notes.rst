@@ -1,8 +1,10 @@
 Design notes
 ============
 
-Each entry is a failure met while the first cut was built, with its cause and the fix that the
-circuits and testbenches now carry. Figures are from the schematic at the corner named.
+Each entry is a failure met while the design was built, with its cause and the fix that the
+circuits and testbenches now carry, or the attempts that did not fix it. Figures are from the
+schematic at the corner named, except where an entry names a signoff run of signoff/caelith.toml,
+which simulates caelith_bmc and caelith_stack from their extracted layouts.
 
 VREF window and flat TC off centre
 ----------------------------------
@@ -608,3 +610,14 @@ corner's flat code near that of tt. The steering trim was therefore not taken, a
 switches stay. The largest step stays open in signoff/pending, because moving the fast corner's
 flat code back needs a change to the leakage and gate current into A, which sets the slope at
 fast.
+
+Node shunts of the trim testbench moved VREF
+--------------------------------------------
+
+The trim testbench put rshunt=1e12 on every node to keep the matrix regular at floating gate
+nodes. That is about a picoampere on every node at these voltages, and A, B and NG answer
+picoamperes: with 1e15 ohm instead, VREF at 27 C rose by 1.6 to 1.8 mV at every code, and the
+best code moved from 7 to 5 at tt and slow (``signoff sim signoff/caelith.toml trim --corner tt
+--samples 0``, extracted core and stack). At fast the TC against code stayed as ragged as before.
+The shunts are now 1e15 ohm, the sweeps still converge with 3 to 4 transient operating points a
+corner, and the trim constants were fitted again (``make calibrate``).
