@@ -11,10 +11,10 @@ temperature.
 Record
 ------
 
-The only run so far used a working copy of the resized circuits taken before the start-up latch,
-the half-unit trim LSB, the 4.8 pF compensation and the smaller trim switches were committed
-(between commits 3b2c490 and 9704c16), so these figures are not the final circuit's. Figures are
-from the schematic, codes 0 / 15.
+Run on commit 90933c0 plus documentation (the circuits and testbenches of the clean-clone signoff
+run that the README reports) with ``make crossings``. Every block is simulated from its
+schematic, because benches/crossings.toml lists no layout. Codes 0 / 15 where two figures are
+given, start-up on the 10 µs ramp.
 
 .. list-table::
    :header-rows: 1
@@ -24,29 +24,71 @@ from the schematic, codes 0 / 15.
      - slow_high
      - fast_wcs
      - slow_bcs
+   * - startup, settling (µs)
+     - 192 / 147
+     - 381 / 303
+     - 288 / 254
+     - 184 / 152
+   * - startup, pulses
+     - 1 / 1
+     - 2 / 2
+     - 1 / 1
+     - 1 / 1
+   * - startup, IP at hand-over against final
+     - 3.6 / 3.4
+     - 6.2 / 5.7
+     - 6.1 / 5.9
+     - 2.5 / 2.3
+   * - startup, final VREF (mV)
+     - 402.0 / 424.9
+     - 441.6 / 463.1
+     - 399.7 / 421.4
+     - 442.2 / 463.8
    * - loop, phase margin (degrees)
-     - 74.3 / 71.1
-     - 76.8 / 74.0
-     - 79.6 / 77.5
-     - 72.0 / 68.6
+     - 70.2 / 66.6
+     - 72.1 / 69.3
+     - 75.7 / 72.7
+     - 67.3 / 64.0
+   * - loop, crossing (kHz)
+     - 1.44 / 1.52
+     - 0.77 / 0.89
+     - 1.14 / 1.18
+     - 0.94 / 1.09
    * - psrr at 1 kHz (dB)
-     - 37.7 / 30.1
-     - 37.1 / 34.4
-     - 36.7 / 33.6
-     - 38.1 / 35.6
-   * - trim, TC / regret (ppm/C)
-     - 103.8 / 73.2
-     - failed
-     - 171.3 / 108.2
-     - 39.2 / 16.3
-   * - startup
-     - failed
-     - failed
-     - failed
-     - failed
+     - 37.6 / 28.4
+     - 36.5 / 34.2
+     - 36.6 / 29.4
+     - 37.7 / 35.5
+   * - trim, TC at the chosen code 6 (ppm/C)
+     - 25.6
+     - 16.7
+     - 45.5
+     - 21.0
+   * - trim, regret (ppm/C)
+     - 0
+     - 0
+     - 20.2
+     - 0
+   * - trim, best code
+     - 6
+     - 6
+     - 15
+     - 6
+   * - trim, largest step (ppm/C)
+     - 30.8
+     - 16.5
+     - 18.1
+     - 44.7
+   * - trim, points from a transient operating point
+     - 0
+     - 8
+     - 1
+     - 2
 
-Misses: the trim testbench at slow_high stayed in ngspice's transient fallback for 12 minutes and
-was stopped; the trim regret misses 20 ppm/C at fast_low and fast_wcs, and the TC misses
-150 ppm/C at fast_wcs; all eight start-up runs failed because that copy of the start-up
-testbench still probed a device of the first cut's core. The crossings stay open in
-signoff/pending until they are run on the final circuits.
+Every run finished. Misses: the trim regret at fast_wcs is 20.2 ppm/C, over the 20 ppm/C of
+the specification, because the TC there falls to code 15 (25.3 ppm/C) with steps of the size
+that the design notes trace to the gate switches' leakage into PG ("Small trim bits weighed too
+little"). The start-up fires twice at slow_high, and the largest trim step misses the 15 ppm/C
+budget at every crossing. At slow_bcs code 4 (72.2 ppm/C) lies off the curve of its neighbours.
+These stay open in signoff/pending. Every other figure meets its limit: settling within 500 µs,
+phase margin over 50 degrees, supply rejection over 26 dB and the TC after trim under 150 ppm/C.

@@ -128,11 +128,12 @@ on the commit that carries this table. "oplist" is ``make oplist`` (build/oplist
      - Minor
      - Trim units switched off by their gates at VDD, each inverter NMOS eight 0.15/10 µm units
        in series (design notes).
-     - oplist off-device list at fast; trim testbench at fast with code 0. The run at ff, 70 C
-       and 1.1 V outside CI is not done yet (listed in signoff/pending).
+     - oplist off-device list at fast; trim testbench at fast and at the crossing fast_low
+       (ff, 70 C, 1.1 V, make crossings).
      - oplist at fast: off trim units 0.044 to 0.061 nA each, inverter strings 0.127 nA and
        pass switches 0.066 nA at code 0, inverter PMOS 0.032 nA and pull-ups 0.031 nA at code
-       15, all under the 0.2 nA budget. A single inverter NMOS had leaked 1.11 nA.
+       15, all under the 0.2 nA budget. A single inverter NMOS had leaked 1.11 nA. Crossing
+       fast_low: TC after trim 25.6 ppm/C, regret 0.
 
    * - F1
      - psrr at every corner: the Miller capacitor from NG to B turned supply ripple into loop
@@ -165,14 +166,15 @@ on the commit that carries this table. "oplist" is ``make oplist`` (build/oplist
      - trim_regret_mismatch: the trim step and the procedure left no margin over mismatch.
      - Serious
      - LSB of half a mirror unit on an M4 current of 6 IP; Gray-order, fully seeded sweeps in
-       the trim testbench; procedure recalibrated with make calibrate (slow corner and 14 samples
-       of seed set 7).
+       the trim testbench with node shunts of 1e15 ohm; procedure recalibrated with make
+       calibrate (slow corner and 14 samples of seed set 7).
      - Trim testbench at every corner (largest_step_ppm), make mismatch on 100 samples of seed
        set 11.
-     - Largest step 32 ppm/C at fast and above 15 ppm/C at tt and slow, mostly from numerical
-       outliers of single sweep points (design notes); make mismatch, run on an earlier copy of
-       the resized circuits with stale constants, missed 20 ppm/C in 41 of 100 samples (see the
-       mismatch record). Open in signoff/pending.
+     - Not met. signoff run (clean clone): largest step 17.5 / 16.2 / 44.3 ppm/C at tt / slow /
+       fast; 5 of the 30 counted samples over 20 ppm/C of regret. make mismatch: 28 of 100 over
+       20 ppm/C, best code σ 2.6 codes with no correlation to VREF (mismatch record). A
+       sensitivity study traces the spread to MR's conductance, and three attempts on MR are in
+       the design notes. Open in signoff/pending.
    * - F4
      - Start-up and loop fired in bursts, and the ramp current of the Miller capacitor held the
        core off its point.
