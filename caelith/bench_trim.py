@@ -160,14 +160,14 @@ def seed_lines(seeds, code, vdd, index):
     return lines
 
 
-def write_deck(folder, header, netlist, vdd, solver, seeds):
+def write_deck(folder, header, netlist, vdd, solver, seeds, codes=SWEEP_ORDER, name="trim.sp"):
     # Sweep every code from 75 C down to 0 C, each seeded at every node from the
     # last sweep's 75 C point, one bit away, because Newton fails from a partial
     # guess. The 75 C point is dropped, so every point of the box is a
     # continuation point, reached downward like the others.
     steps = []
-    for code in SWEEP_ORDER:
-        if code:
+    for code in codes:
+        if code != codes[0]:
             steps.extend(seed_lines(seeds, code, vdd, index="0"))
         steps.extend(["destroy all", f"alterparam code = {code}", "reset",
                       f"option {TOLERANCES} {STEPPING_OFF}", "dc temp 75 0 -2.5",
@@ -190,7 +190,7 @@ set wr_vecnames
 .endc
 .end
 """
-    path = folder / "trim.sp"
+    path = folder / name
     path.write_text(deck)
     return path
 
@@ -212,7 +212,7 @@ def simulate(folder, deck, log_name="trim.log"):
                 raise BenchError(f"ngspice ran past {RUN_TIMEOUT_S} s, see {log_path}")
     if process.returncode != 0:
         raise BenchError(f"ngspice exited with {process.returncode}, see {log_path}")
-    check_log(log_path.read_text(errors="replace"), log_path, recovered=log_name == "trim.log")
+    check_log(log_path.read_text(errors="replace"), log_path, recovered=log_name != "walk.log")
 
 
 def check_log(text, where, recovered=False):

@@ -621,3 +621,12 @@ best code moved from 7 to 5 at tt and slow (``signoff sim signoff/caelith.toml t
 --samples 0``, extracted core and stack). At fast the TC against code stayed as ragged as before.
 The shunts are now 1e15 ohm, the sweeps still converge with 3 to 4 transient operating points a
 corner, and the trim constants were fitted again (``make calibrate``).
+
+A third attempt kept the gate switches and made them longer, to cut the off-state leakage into
+PG: pass switches SP of 0.15/2 µm and pull-ups SU of 0.15/4 µm (trim testbench, extracted core and
+stack, a copy of the circuits). At fast every odd code then lay above its even neighbours (94.6,
+105.4, 95.6, 100.7 ppm/C at codes 0 to 3), the best code moved to 12 and the regret to 39.6 ppm/C,
+with a largest step of 34.3 ppm/C. A longer SP has more gate area, and the gate current of an on
+switch from PG took the place of the off switch's channel leakage. At tt the step was 67.2 ppm/C
+at code 14, a single sweep that needed 7 transient operating points. The switches were left at
+0.15/0.5 and 0.15/1 µm.

@@ -1,0 +1,59 @@
+# Caelith model of VREF
+
+import numpy as np
+
+# VREF lies in this window at every corner and code; the solver brackets its root here
+VG_LOW_V = 0.30
+VG_HIGH_V = 0.65
+SOLVER_STEPS = 60
+
+
+class ModelError(RuntimeError):
+    pass
+
+
+class Model:
+    """VREF from the three block laws, solved together.
+
+    core.ip(vg, temp_c)            IP of caelith_bmc with caelith_ea, MR's gate at vg
+    trim.ratio(code, temp_c)       I_trim / IP of caelith_trim
+    stack.vref(ip, itrim, temp_c)  VREF of caelith_stack fed with IP and I_trim
+
+    VREF sets MR's gate, so the reference sits where the stack returns the voltage that
+    the core was given: VREF = stack(IP(VREF), ratio·IP(VREF)).
+    """
+
+    def __init__(self, core, trim, stack):
+        self.core = core
+        self.trim = trim
+        self.stack = stack
+
+    def stack_output(self, vg, code, temp_c):
+        ip = self.core.ip(vg, temp_c)
+        return self.stack.vref(ip, self.trim.ratio(code, temp_c) * ip, temp_c)
+
+    def vref(self, code, temp_c):
+        """VREF at one code and temperature, in volts."""
+        def gap(vg):
+            return self.stack_output(vg, code, temp_c) - vg
+
+        # Bisect: the loop gain from MR's gate back to VREF is below one at the solution,
+        # so the gap falls through zero once in the window
+        low, high = VG_LOW_V, VG_HIGH_V
+        gap_low, gap_high = gap(low), gap(high)
+        if not (np.isfinite(gap_low) and np.isfinite(gap_high)) or gap_low * gap_high > 0:
+            raise ModelError(f"no solution between {low} and {high} V at code {code}, {temp_c} C")
+        for _ in range(SOLVER_STEPS):
+            middle = 0.5 * (low + high)
+            gap_middle = gap(middle)
+            if gap_middle * gap_low > 0:
+                low, gap_low = middle, gap_middle
+            else:
+                high = middle
+        return 0.5 * (low + high)
+
+    def loop_gain(self, code, temp_c, step_v=1e-4):
+        """d VREF_stack / d VG at the solution: the positive feedback through MR."""
+        vg = self.vref(code, temp_c)
+        return (self.stack_output(vg + step_v, code, temp_c)
+                - self.stack_output(vg - step_v, code, temp_c)) / (2 * step_v)

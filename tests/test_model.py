@@ -1,0 +1,49 @@
+# Model solver
+
+import numpy as np
+import pytest
+
+from caelith.model import Model, ModelError
+
+
+class Core:
+    # IP of a triode resistor: linear in its gate voltage
+    def __init__(self, slope, threshold):
+        self.slope, self.threshold = slope, threshold
+
+    def ip(self, vg, temp_c):
+        return self.slope * (vg - self.threshold - 1e-4 * temp_c)
+
+
+class Trim:
+    def ratio(self, code, temp_c):
+        return 0.05 * code
+
+
+class Stack:
+    # VREF of a VGS stack: logarithmic in IP
+    def __init__(self, offset, swing):
+        self.offset, self.swing = offset, swing
+
+    def vref(self, ip, itrim, temp_c):
+        return self.offset + self.swing * np.log(ip / 1e-8) + 0.01 * itrim / ip
+
+
+def test_solution_satisfies_both_laws():
+    model = Model(Core(1e-7, 0.2), Trim(), Stack(0.4, 0.04))
+    for code in (0, 8, 15):
+        vref = model.vref(code, 27.0)
+        ip = model.core.ip(vref, 27.0)
+        assert model.stack.vref(ip, 0.05 * code * ip, 27.0) == pytest.approx(vref, abs=1e-9)
+
+
+def test_loop_gain_is_swing_over_overdrive():
+    model = Model(Core(1e-7, 0.2), Trim(), Stack(0.4, 0.04))
+    vref = model.vref(0, 0.0)
+    assert model.loop_gain(0, 0.0) == pytest.approx(0.04 / (vref - 0.2), rel=1e-3)
+
+
+def test_no_solution_fails():
+    model = Model(Core(1e-7, 0.2), Trim(), Stack(0.9, 0.04))
+    with pytest.raises(ModelError):
+        model.vref(0, 27.0)
