@@ -35,11 +35,40 @@ let vref_op_mv = v(vref)*1000
 echo "vref_op_mv = $&vref_op_mv"
 
 * integrate 0.1 to 10 Hz
-* The noise2 totals cover the run's own range, so the run spans exactly the band.
-noise v(vref) vsupply dec 20 0.1 10
+* The noise2 totals cover the run's own range, so the run spans exactly the band. The last
+* argument keeps each generator's band total in noise2 as well.
+noise v(vref) vsupply dec 20 0.1 10 1
 setplot noise2
 let vn_uvrms = onoise_total*1e6
 echo "vn_uvrms = $&vn_uvrms"
+
+* list the largest generators
+* The control language cannot list a plot's vectors, so every band total is printed to a file
+* and read back through sort. Generators are ranked rather than devices, because for the PSP
+* devices the device's own total vector is not the root sum of its generators.
+set width = 400
+print all > noise_generators.txt
+echo "noise estimate from .noise, 0.1 to 10 Hz, largest generators (uVrms, share of the power)"
+set names = ( `grep -e ^onoise_total_n noise_generators.txt | grep -e mos_ | sort -g -r -k3 | head -n 5 | cut -d' ' -f1 | cut -d. -f2-` )
+set values = ( `grep -e ^onoise_total_n noise_generators.txt | grep -e mos_ | sort -g -r -k3 | head -n 5 | cut -d' ' -f3` )
+let rank = 1
+foreach value $values
+  let microvolts = $value*1e6
+  let share = 100*$value*$value/(onoise_total*onoise_total)
+  echo "  $names[$&rank]  $&microvolts uVrms  $&share %"
+  let rank = rank + 1
+end
+
+* add the generators of each block
+echo "noise estimate from .noise, 0.1 to 10 Hz, share of the power by block"
+let counted = 0
+foreach block xdut.xbmc xdut.xea xdut.xstack xdut.xtrim xdut.xstartup xload
+  compose block_values values `grep -e ^onoise_total_n noise_generators.txt | grep -e $block | grep -e mos_ | grep -v -e 0.000000e+00 | cut -d' ' -f3`
+  let share = 100*mean(block_values*block_values)*length(block_values)/(onoise_total*onoise_total)
+  let counted = counted + share
+  echo "  $block  $&share %"
+end
+echo "  every block  $&counted %"
 
 * spot noise at 1 Hz and 1 kHz, one point each
 noise v(vref) vsupply lin 1 1 1
