@@ -32,5 +32,10 @@ let rejection_db = db(v(supply)) - db(v(vref))
 meas ac psrr_100hz_db find rejection_db at=100
 meas ac psrr_db find rejection_db at=1k
 meas ac psrr_10khz_db find rejection_db at=10k
+
+* write the rejection curve for the datasheet plot
+set wr_singlescale
+set wr_vecnames
+wrdata psrr.dat rejection_db
 .endc
 .end
