@@ -19,6 +19,9 @@ Rsupply supply vdd 10
 Xpins trim3 trim2 trim1 trim0 caelith_pins_dc code={code} vdd={vdd}
 Xdut vdd 0 vref trim3 trim2 trim1 trim0 caelith
 Xload vref vdd 0 caelith_load
+
+* test current drawn from VREF, off for the noise runs
+Iload vref 0 DC 0 AC 0
 .nodeset v(xdut.ng)={seed_ng}
 
 * The figures are an estimate from .noise: the small-signal noise of the models about the
@@ -77,5 +80,34 @@ echo "vn_1hz_nv = $&vn_1hz_nv"
 noise v(vref) vsupply lin 1 1k 1k
 let vn_1khz_nv = onoise_spectrum*1e9
 echo "vn_1khz_nv = $&vn_1khz_nv"
+
+* output impedance at 1 kHz from 1 A into VREF, with the supply quiet
+alter vsupply acmag=0
+alter iload acmag=1
+ac lin 1 1k 1k
+let zout_1khz_kohm = abs(v(vref))/1000
+echo "zout_1khz_kohm = $&zout_1khz_kohm"
+
+* sweep the load current each way from the operating point, 0.1 nA a step
+* The sweep stops at 2 nA, because the feed of M7 carries little more than IP and a larger drawn
+* current pulls VREF off its operating point.
+dc iload 0 2n 0.1n
+let vref_source_0na_mv = v(vref)[0]*1000
+let vref_source_100pa_mv = v(vref)[1]*1000
+let vref_source_1na_mv = v(vref)[10]*1000
+let vref_source_2na_mv = v(vref)[20]*1000
+echo "vref_source_0na_mv = $&vref_source_0na_mv"
+echo "vref_source_100pa_mv = $&vref_source_100pa_mv"
+echo "vref_source_1na_mv = $&vref_source_1na_mv"
+echo "vref_source_2na_mv = $&vref_source_2na_mv"
+dc iload 0 -2n -0.1n
+let vref_sink_0na_mv = v(vref)[0]*1000
+let vref_sink_100pa_mv = v(vref)[1]*1000
+let vref_sink_1na_mv = v(vref)[10]*1000
+let vref_sink_2na_mv = v(vref)[20]*1000
+echo "vref_sink_0na_mv = $&vref_sink_0na_mv"
+echo "vref_sink_100pa_mv = $&vref_sink_100pa_mv"
+echo "vref_sink_1na_mv = $&vref_sink_1na_mv"
+echo "vref_sink_2na_mv = $&vref_sink_2na_mv"
 .endc
 .end
