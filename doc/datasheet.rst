@@ -1,158 +1,287 @@
 Caelith voltage reference
 =========================
 
-Caelith is a resistorless subthreshold voltage reference for the always-on power domain of an
-SoC on IHP SG13G2. It runs from 1.1 to 1.32 V on sg13_lv devices and draws 0.15 to 0.22 µA at typical. VREF
-is the sum of NMOS gate-source voltages in a stack fed from a beta-multiplier current source,
-whose triode MOS resistor has its gate on VREF. A 4-bit code sets the PTAT slope of the stack,
-and a production tester picks the code from one reading of VREF at 27 C with code 8.
+Caelith is a resistorless, trimmable voltage reference of about 0.44 V for the always-on power
+domain of an SoC on IHP SG13G2. It uses sg13_lv devices only, runs from 1.1 to 1.32 V and draws
+141 to 175 nA at typical. VREF is a sum of NMOS gate-source voltages in a stack fed from a
+beta-multiplier current source whose triode MOS resistor has its gate on VREF, after Ueno's
+subthreshold reference. A 4-bit code on TRIM3 to TRIM0 sets the PTAT slope of the stack. The
+production tester chooses the code from one reading of VREF at 27 C with code 8.
 
-The figures in the tables below were measured on the first cut of the circuits, before the loop,
-the core, the stack and the trim were resized and the core and stack were drawn. The current
-figures, from the sign-off run on the extracted core and stack, are in the results table of the
-README until this datasheet is rewritten.
+Sources of the figures
+----------------------
 
-Every figure below comes from the schematic, with junction areas and estimated wire loads, in
-the run named beside it. No block is drawn yet, so there are no extracted figures, and the
-model is not built yet, so there are no model figures. Each TC says whether it is before or
-after trim.
+Every figure names its run. Unless a row says otherwise, it comes from the signoff run of
+signoff/caelith.toml on a clean clone at commit 90933c0, in which caelith_bmc and caelith_stack
+are simulated from their extracted layouts (capacitance only) and caelith_ea, caelith_trim and
+caelith_startup from their schematics with junction areas and estimated wire loads. This is
+written "extracted core and stack" below. signoff labels such runs "schematic" in its own table.
+Rows marked "branch datasheet" come from ``signoff sim`` runs of the same circuits with the
+testbenches of this document's commit, which add the supply-rejection curve, the output impedance
+and the load sweep.
+
+The Python model of VREF against temperature, code and mismatch is not built yet, so no figure
+comes from the model. Its column is kept in the tables and reads "not built".
+
+Corners:
+
+======  =======  ======  ===========
+Corner  Process  Supply  Temperature
+======  =======  ======  ===========
+tt      tt       1.2 V   27 C
+slow    ss       1.1 V   0 C
+fast    ff       1.32 V  70 C
+======  =======  ======  ===========
 
 Pins
 ----
 
-.. list-table::
-   :header-rows: 1
+=============  =============  ===========================================================
+Pin            Type           Description
+=============  =============  ===========================================================
+VDD            supply         1.1 to 1.32 V
+VSS            supply         ground
+VREF           analog output  reference voltage, for gates and capacitors only
+TRIM3..TRIM0   digital input  trim code, TRIM3 the most significant bit, static
+=============  =============  ===========================================================
 
-   * - Pin
-     - Type
-     - Description
-   * - VDD
-     - supply
-     - 1.1 to 1.32 V
-   * - VSS
-     - supply
-     - ground
-   * - VREF
-     - analog output
-     - reference voltage; the next stage may load it with 1 pF and two PMOS gates
-   * - TRIM3 to TRIM0
-     - digital input
-     - trim code, TRIM3 the most significant bit; a high pin turns its group on
+A high trim pin turns its group of trim units on. Code 8 (1000) is the untrimmed code at which the
+tester reads VREF.
 
-Operation
----------
+Operating conditions
+--------------------
 
-At power-up the start-up circuit pushes the shared NMOS gate NG while B sits below A, and stops
-once the error amplifier balances the two mirror drains. It draws no current afterwards. VREF
-reaches 1% of its final value within the start-up time given below, from a supply ramp of
-10 µs or 1 ms, and then holds it. The trim pins are static. Code 8 is the untrimmed code that
-the tester measures.
+=====================  ==========================================================================
+Condition              Range
+=====================  ==========================================================================
+Supply                 1.1 to 1.32 V, simulated with ramps of 10 µs and 1 ms
+Temperature            0 to 70 C
+Load on VREF           1 pF cap_cmim and the gates of two sg13_lv_pmos (W = 2 µm, L = 1 µm)
+DC current from VREF   none (see Output impedance and load)
+Trim pins              VSS or VDD, static after start-up, driven through 10 kΩ in the testbenches
+=====================  ==========================================================================
+
+Caelith carries its own 0.5 pF cap_cmim on VREF. Every figure below was simulated with the load
+in the table and a 10 Ω supply source.
+
+VREF
+----
+
+VREF at each corner's own supply and temperature. Codes 0 and 15 are the end values of the
+start-up testbench (10 µs ramp) and code 8 is read from the trim testbench's temperature sweep at
+the corner's temperature, both extracted core and stack.
+
+======  ===========  ===========  ===========  ==========
+Corner  Code 0       Code 8       Code 15      Model
+======  ===========  ===========  ===========  ==========
+tt      422.7 mV     435.6 mV     446.5 mV     not built
+slow    442.1 mV     453.7 mV     463.9 mV     not built
+fast    401.7 mV     414.3 mV     423.5 mV     not built
+======  ===========  ===========  ===========  ==========
+
+The specification's windows are 400 to 520 mV at tt and 350 to 600 mV at every corner.
+
+.. image:: vref_temperature.png
+
+Trim
+----
+
+The code moves VREF at 27 C by about 1.6 mV a step, from 422.8 mV at code 0 to 446.5 mV at
+code 15 at tt (trim testbench). Its real purpose is the PTAT slope. The TC by the box method
+(0 to 70 C, divided by VREF at 27 C) against code is shown below, and the TC at each code is
+printed in the trim testbench's log.
+
+.. image:: tc_code.png
+
+All four rows come from the trim testbench, extracted core and stack. The model's figures are not
+built.
+
+=============================================  ==========  ==========  ==========
+Figure, box method, 0 to 70 C                  tt          slow        fast
+=============================================  ==========  ==========  ==========
+TC before trim, code 8                         36.9 ppm/C  38.7 ppm/C  75.3 ppm/C
+TC after trim, code from the procedure         23.2 ppm/C  22.8 ppm/C  44.8 ppm/C
+Code from the procedure                        6           6           6
+Best code                                      5           5           7
+TC at the best code                            20.7 ppm/C  20.8 ppm/C  31.0 ppm/C
+Largest step between adjacent codes            17.5 ppm/C  16.2 ppm/C  44.3 ppm/C
+=============================================  ==========  ==========  ==========
+
+Over the 30 mismatch samples at tt that the specification counts, the TC after trim met
+150 ppm/C in all 30, and the chosen code's TC lay 0 to 30.8 ppm/C above the best code's, over
+20 ppm/C in 5 samples. The limit is 150 ppm/C after trim at every corner.
 
 Trim procedure
+~~~~~~~~~~~~~~
+
+The tester trims each part in one insertion:
+
+1. Set code 8 and measure VREF at 27 C.
+2. Call ``caelith.trim.choose_code(vref27_mv, caelith.trim.load_constants("caelith/trim_constants.json"))``.
+3. Drive TRIM3 to TRIM0 with the returned code from then on, for example from fuses or
+   non-volatile bits that the always-on domain holds static. Caelith has no code register, so
+   the pins must not change once the supply is up.
+
+The code is round(offset + slope · (VREF27 − centre)), limited to 0 to 15, with the constants in
+caelith/trim_constants.json that ``make calibrate`` fits to the best code of the slow corner and
+of 14 mismatch samples on seeds other than the 30 that the specification counts. The fitted slope
+is 0.011 codes per mV, so over the whole process spread the procedure returns code 6. One reading
+at 27 C does not see the mismatch that moves the slope, which is why the regret over mismatch is
+open (see Open items).
+
+Supply current
 --------------
 
-Measure VREF at 27 C with code 8, then call ``caelith.trim.choose_code(vref27_mv, constants)``
-with the constants in caelith/trim_constants.json. The code is
+=================  =================  ========================  ==========
+Condition          Value              Source                    Model
+=================  =================  ========================  ==========
+tt, code 0 / 15    141.0 / 175.0 nA   extracted core and stack  not built
+=================  =================  ========================  ==========
 
-    code = round(offset + slope · (VREF27 − centre)), limited to 0 to 15,
+The current is the mean over the last 100 µs of a settled transient. The limit is 800 nA, and
+the stretch goal of 300 nA is met.
 
-with the offset, slope and centre that ``make calibrate`` fits to the best code of the slow
-corner and of 14 mismatch samples at tt that are not among the 30 samples the specification
-counts. The fit is a straight line, so it holds only as well as the best code follows the
-reading. One reading cannot see the mismatch that moves the slope without moving VREF.
+Supply rejection
+----------------
 
-Electrical characteristics
---------------------------
+=================  ============================  ============================  ============================
+Corner             code 0, 100 Hz / 1 k / 10 k   code 15, 100 Hz / 1 k / 10 k  Source
+=================  ============================  ============================  ============================
+tt                 47.0 / 36.5 / 18.8 dB         45.4 / 34.7 / 17.9 dB         extracted core and stack
+slow               52.4 / 34.7 / 19.5 dB         49.7 / 33.4 / 18.6 dB         extracted core and stack
+fast               44.7 / 38.0 / 18.7 dB         27.2 / 28.3 / 18.0 dB         extracted core and stack
+=================  ============================  ============================  ============================
 
-All figures are from the schematic, in the ``signoff run signoff/caelith.toml`` of
-2026-12-25 made by .ci/run on a clean clone. Corners are tt (1.2 V, 27 C), slow (ss, 1.1 V,
-0 C) and fast (ff, 1.32 V, 70 C).
+The rejection is 20·log10 of the supply ripple over the ripple on VREF. The limit is 26 dB at
+1 kHz at every corner. At fast and code 15 the rejection is flat near 27 dB below 1 kHz, so the
+margin there is 1.2 dB at low frequency as well. The model's figures are not built. The curves
+below come from ``signoff sim signoff/caelith.toml psrr`` on branch datasheet, whose values at
+100 Hz, 1 kHz and 10 kHz equal those of the clean-clone run in the table.
 
-.. list-table::
-   :header-rows: 1
+.. image:: psrr.png
 
-   * - Parameter
-     - Condition
-     - Value
-     - Source
-   * - Supply voltage
-     -
-     - 1.1 to 1.32 V
-     - specification
-   * - VREF
-     - tt, code 0 / 8 / 15
-     - 448.8 / 473.9 / 496.3 mV
-     - schematic, startup (codes 0, 15) and trim (code 8, 27 C)
-   * - VREF
-     - slow, code 0 / 15
-     - 541.9 / 587.5 mV
-     - schematic, startup
-   * - VREF
-     - fast, code 0 / 15
-     - 366.8 / 408.6 mV
-     - schematic, startup
-   * - Trim range of VREF at 27 C
-     - tt, code 0 to 15
-     - 448.1 to 495.6 mV, about 3.2 mV a code
-     - schematic, trim
-   * - TC before trim, box method, 0 to 70 C
-     - tt, code 8
-     - 28.5 ppm/C
-     - schematic, trim
-   * - TC after trim
-     - tt / slow / fast
-     - 23.4 / 30.2 / 303.3 ppm/C
-     - schematic, trim
-   * - TC after trim, 30 mismatch samples
-     - tt
-     - 19.7 to 38.4 ppm/C
-     - schematic, trim
-   * - Trim code chosen
-     - tt / slow / fast
-     - 10 / 13 / 6 (best 10 / 12 / 7)
-     - schematic, trim
-   * - Supply current
-     - tt, code 0 / 15
-     - 144.6 / 218.3 nA
-     - schematic, idd
-   * - Start-up time to 1% from the supply crossing 1.1 V
-     - every corner, 10 µs and 1 ms ramps, codes 0 and 15
-     - 188 to 375 µs
-     - schematic, startup
-   * - Loop phase margin
-     - every corner, codes 0 and 15
-     - 61.6 to 103.6 degrees, crossing 2.4 to 6.2 kHz
-     - schematic, loop
-   * - Supply rejection
-     - every corner, 100 Hz / 1 kHz
-     - 17.3 to 21.1 dB / -0.4 to 1.8 dB
-     - schematic, psrr
-   * - Output noise, 0.1 to 10 Hz
-     - tt, code 0 / 15
-     - 99.3 / 108.3 µVrms, an estimate from .noise
-     - schematic, noise
-   * - Output noise, 0.1 to 10 Hz
-     - every corner
-     - 93.3 to 108.3 µVrms, an estimate from .noise
-     - schematic, noise
-   * - Load on VREF
-     -
-     - 1 pF and two PMOS gates (W = 2 µm, L = 1 µm); 2 pF filter capacitor inside
-     - testbench fixture
+Start-up
+--------
+
+The start-up time runs from the supply crossing 1.1 V (or reaching its final value at slow) to
+the last time VREF is outside 1% of its final value.
+
+======  ========================  ========================  ========================
+Corner  10 µs ramp, code 0 / 15   1 ms ramp, code 0 / 15    Source
+======  ========================  ========================  ========================
+tt      207 / 131 µs              142 / 135 µs              extracted core and stack
+slow    179 / 342 µs              417 / 379 µs              extracted core and stack
+fast    154 / 101 µs              0 / 223 µs                extracted core and stack
+======  ========================  ========================  ========================
+
+The limit is 500 µs. A time of 0 means that VREF settled before the supply crossed 1.1 V. The
+start-up circuit fires once or not at all in every run.
+
+.. image:: startup.png
+
+Loop stability
+--------------
+
+======  ==========================  ======================  ========================
+Corner  Phase margin, code 0 / 15   Crossing, code 0 / 15   Source
+======  ==========================  ======================  ========================
+tt      67.1 / 64.2 degrees         1.21 / 1.35 kHz         extracted core and stack
+slow    70.7 / 68.0 degrees         0.76 / 0.88 kHz         extracted core and stack
+fast    69.0 / 65.5 degrees         1.43 / 1.49 kHz         extracted core and stack
+======  ==========================  ======================  ========================
+
+The margin is measured by Tian's method on the error-amplifier loop. The limit is 50 degrees.
+
+Noise
+-----
+
+The noise figures are an estimate from .noise, the small-signal noise of the device models about
+the operating point. ngspice's devices are silent in a transient, so no transient noise was run.
+
+======  ===========================  ===============================  ========================  ==========
+Corner  0.1 to 10 Hz, code 0 / 15    Density at 1 Hz / 1 kHz, code 0  Source                    Model
+======  ===========================  ===============================  ========================  ==========
+tt      124.3 / 132.0 µVrms          57.5 µV/√Hz / 6.1 µV/√Hz         extracted core and stack  not built
+slow    124.5 / 130.9 µVrms          57.6 µV/√Hz / 5.5 µV/√Hz         extracted core and stack  not built
+fast    123.6 / 133.3 µVrms          57.2 µV/√Hz / 6.4 µV/√Hz         extracted core and stack  not built
+======  ===========================  ===============================  ========================  ==========
+
+The project's stretch goal of 100 µVrms is missed. Flicker noise makes up 97% of the band's
+power, mostly from M7, the mirror, M1 and the amplifier's input pair. The design notes (Output
+noise set by flicker noise of M7, M1 and the mirror) list the contributors and what a lower
+figure would cost. If your next stage needs less, filter VREF at its input.
+
+Output impedance and load
+-------------------------
+
+VREF is the diode M7 at the top of the stack, fed with a copy of IP near 17 nA at tt, so it is a
+high-impedance node meant for gates and capacitors. The figures come from the noise testbench on
+branch datasheet (``signoff sim signoff/caelith.toml noise --corner CORNER``), extracted core and
+stack. The model's figures are not built.
+
+======  ================================
+Corner  Output impedance at 1 kHz
+======  ================================
+tt      11.1 / 10.3 MΩ (code 0 / 15)
+slow    14.4 / 13.4 MΩ
+fast    8.9 / 8.6 MΩ
+======  ================================
+
+VREF against a DC current drawn from VREF (positive) or pushed into it (negative), tt, from a DC
+sweep that starts at the operating point:
+
+==============  ==============  ==============
+Load current    Code 0          Code 15
+==============  ==============  ==============
+−2 nA           444.1 mV        464.6 mV
+−1 nA           434.2 mV        455.1 mV
+0               422.8 mV        446.4 mV
+0.1 nA          421.5 mV        445.3 mV
+1 nA            409.3 mV        432.5 mV
+2 nA            392.0 mV        417.8 mV
+==============  ==============  ==============
+
+A drawn current of 0.1 nA moves VREF by about 1.2 mV, so every DC path from VREF must stay in
+the picoampere range, gate leakage of the next stage included. At slow and code 0, 2 nA drawn
+pulls VREF down to 120 mV. At tt and code 15 the sweep of pushed current began at 444.6 mV,
+1.8 mV below the operating point, so the two negative entries of that column carry that offset.
+
+Area
+----
+
+=============  ================  =========  ===================
+Block          Size              Area       Wiring capacitance
+=============  ================  =========  ===================
+caelith_bmc    186.5 × 40.1 µm   7473 µm²   519 fF
+caelith_stack  141.0 × 75.6 µm   10652 µm²  1074 fF
+=============  ================  =========  ===================
+
+The sizes are those of the drawn GDS, and the wiring capacitance is that of the extracted
+netlists in the clean-clone signoff run.
+
+caelith_ea, caelith_trim, caelith_startup and the capacitors of the top cell are not drawn yet,
+so the area of the whole reference is not known.
+
+.. image:: layout.png
 
 Plots
 -----
 
-.. image:: vref_temperature.png
+The plots are written by ``make plots`` (caelith/plots.py) from a signoff run folder and the GDS
+of ``make layout``. The plots in this document were made with::
 
-.. image:: tc_code.png
+    make plots PLOTS_RUN=/path/to/clean-clone/build/signoff/caelith \
+        PLOTS_SOURCE="signoff run, clean clone, commit 90933c0" \
+        PLOTS_PSRR_RUN=build/sim_psrr PLOTS_PSRR_SOURCE="signoff sim psrr at every corner, commit e678ff0"
 
-Both plots are generated by ``make plots`` (caelith/plots.py) from the trim testbench of the
-signoff run.
+because the clean-clone run predates the supply-rejection curve. Each plot's footnote names its
+run and whether its blocks are extracted or schematic.
 
 Open items
 ----------
 
-The rows that are not met yet stand in signoff/pending with their figures. The main ones are
-the supply rejection at 1 kHz, which is near 0 dB at every corner, and the TC at fast, where
-the TC lies between 272 and 357 ppm/C at every code.
+The rows that are not met stand in signoff/pending with their figures, and CI prints them. They
+are the trim regret over mismatch (5 of 30 samples over 20 ppm/C), the model and its agreement
+with the transistors, the headroom and gate-current budgets, the largest trim step, the start-up
+hand-over and the records of the crossings and mismatch runs. The noise stretch goal is missed
+as well.

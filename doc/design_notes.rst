@@ -621,3 +621,64 @@ best code moved from 7 to 5 at tt and slow (``signoff sim signoff/caelith.toml t
 --samples 0``, extracted core and stack). At fast the TC against code stayed as ragged as before.
 The shunts are now 1e15 ohm, the sweeps still converge with 3 to 4 transient operating points a
 corner, and the trim constants were fitted again (``make calibrate``).
+
+Output noise set by flicker noise of M7, M1 and the mirror
+----------------------------------------------------------
+
+The 0.1 to 10 Hz noise on VREF is 123.6 to 133.3 µVrms over tt, slow and fast at codes 0 and 15,
+against the project's stretch row of 100 µVrms. These figures and the shares below are an
+estimate from .noise, the small-signal noise of the models about the operating point. The noise
+testbench now lists the five largest noise generators and the share of each block in its log,
+from the band totals of every generator in ngspice's noise2 plot (``signoff sim
+signoff/caelith.toml noise --corner CORNER --out build/sim_noise_CORNER`` at tt, slow and fast,
+extracted core and stack). The log names the extracted devices, which are renumbered, so the
+table groups them by the schematic device whose terminals each one shares in the extracted
+netlist.
+
+Flicker noise makes up 96.9 to 97.5% of the power in every run. The largest single generator is
+M7 (``xstack.x45``), the 0.6/3 µm diode on VREF, whose gate area is 1.8 µm² against 40 µm² for a
+mirror unit. The mirror, M1, the path from B to A and the amplifier's input pair follow, because
+their noise moves IP and IP sets every VGS of the stack.
+
+==============================  ==========  ===========  ============  ============
+Share of the power, %           tt, code 0  tt, code 15  slow, code 0  fast, code 15
+==============================  ==========  ===========  ============  ============
+M7 (stack diode on VREF)        21.2        18.7         25.8          16.0
+MP2 (10 units)                  17.3        18.3         15.2          19.1
+M1 (2 units)                    15.2        16.0         13.6          16.0
+Amplifier input pair (8 units)  12.6        13.6         10.6          15.0
+MQA and MQB (path from B to A)  6.8         7.2          5.8           7.5
+Amplifier load (10 units)       6.5         6.6          5.9           8.0
+MP1 (10 units)                  5.0         5.5          4.1           5.9
+MR (6 units)                    3.8         3.5          5.1           3.0
+caelith_bmc, whole block        51.0        53.5         46.3          54.6
+caelith_ea, whole block         19.2        20.1         16.6          23.0
+caelith_stack, whole block      29.8        26.4         37.1          22.3
+Total noise, µVrms              124.3       132.0        124.5         133.3
+==============================  ==========  ===========  ============  ============
+
+caelith_trim, caelith_startup and the next stage add under 1% of the power at every corner.
+
+To reach 100 µVrms at fast and code 15, 44% of the power must go. A larger gate area at the same
+W/L and current divides a device's flicker power by the area ratio. Scaling the shares of the
+runs above (not simulated) gives the following:
+
+- Four times the area of M7, M1, the input pair, the path from B to A and the amplifier load gives
+  90.0 to 97.2 µVrms over the six runs. M2 must grow with M1 to keep K = 4, so caelith_bmc gains
+  36 units (M1, M2, MQA and MQB) and caelith_stack three small units of M7. At the present pitch
+  (about 144 µm² a unit in caelith_bmc) that is near 5,600 µm², about 30% of the 18,125 µm² of
+  the two drawn blocks. The amplifier's pair and load add 270 µm² of gate, and the amplifier is
+  not drawn yet.
+- The same without the path and the load gives 98.4 to 107.3 µVrms, which misses at code 15.
+- Four times every group in the table, with M2 and M6, gives 67 to 72 µVrms, and the mirror
+  alone then adds 60 units.
+
+Every one of these moves the operating point or a pole. M7's short channel sets the CTAT share,
+so a larger M7 must be a series-parallel group of 0.6/3 µm units, and the best code will move. A
+longer input pair keeps its overlap current but adds gate capacitance on A and B, and the loop,
+trim and start-up rows must be run again after each change.
+
+A low-pass filter on VREF was considered and not pursued. A single pole halves the band's
+flicker power at 1 Hz, which needs near 16 GΩ with 10 pF (6,700 µm² of cap_cmim). Its time
+constant of 0.16 s is far beyond the 500 µs start-up limit, and the next stage's gate current
+through that resistance would appear as a DC error on VREF.
