@@ -125,7 +125,8 @@ The tester trims each part in one insertion:
 The code is round(offset + slope · (VREF27 − centre)), limited to 0 to 15, with the constants in
 caelith/trim_constants.json that ``make calibrate`` fits to the best code of the slow corner and
 of 14 mismatch samples on seeds other than the 30 that the specification counts. The fitted slope
-is 0.011 codes per mV, so over the whole process spread the procedure returns code 6. One reading
+is 0.011 codes per mV, so the procedure returns code 6 at every corner, and a reading moves the
+code by one only 45 mV away from the centre of 434.5 mV. One reading
 at 27 C does not see the mismatch that moves the slope, which is why the regret over mismatch is
 open (see Open items).
 
