@@ -126,7 +126,7 @@ The code is round(offset + slope · (VREF27 − centre)), limited to 0 to 15, wi
 caelith/trim_constants.json that ``make calibrate`` fits to the best code of the slow corner and
 of 14 mismatch samples on seeds other than the 30 that the specification counts. The fitted slope
 is 0.011 codes per mV, so the procedure returns code 6 at every corner, and a reading moves the
-code by one only 45 mV away from the centre of 434.5 mV. One reading
+code by one only beyond 41 mV below or 50 mV above the centre of 434.5 mV. One reading
 at 27 C does not see the mismatch that moves the slope, which is why the regret over mismatch is
 open (see Open items).
 
