@@ -107,7 +107,7 @@ Other targets:
 | `make oplist` | operating-point listing from benches/oplist.sp on the schematics of every block at slow and fast, codes 0 and 15, and tt code 8: VDS/UT of every NMOS, tail and feed VSD, off currents, and every gate current into A, B, NG and S2 |
 | `make zero-state` | each AC testbench started once from the zero state |
 | `make calibrate` | trim constants from the slow corner and from 14 mismatch samples on seeds other than the 30 that the specification counts |
-| `make plots` | the datasheet's plots from the last `signoff run` |
+| `make plots` | the datasheet's PNG plots from a signoff run folder (`PLOTS_RUN`, default build/signoff/caelith; `PLOTS_PSRR_RUN` for the supply-rejection curve), after `make layout` |
 
 ## Packages
 
