@@ -16,7 +16,7 @@ signoff/caelith.toml on a clean clone at commit 90933c0, in which caelith_bmc an
 are simulated from their extracted layouts (capacitance only) and caelith_ea, caelith_trim and
 caelith_startup from their schematics with junction areas and estimated wire loads. This is
 written "extracted core and stack" below. signoff labels such runs "schematic" in its own table.
-Rows marked "branch datasheet" come from ``signoff sim`` runs of the same circuits with the
+Rows marked "signoff sim" come from ``signoff sim`` runs of the same circuits with the
 testbenches of this document's commit, which add the supply-rejection curve, the output impedance
 and the load sweep.
 
@@ -156,7 +156,7 @@ fast               44.7 / 38.0 / 18.7 dB         27.2 / 28.3 / 18.0 dB         e
 The rejection is 20·log10 of the supply ripple over the ripple on VREF. The limit is 26 dB at
 1 kHz at every corner. At fast and code 15 the rejection is flat near 27 dB below 1 kHz, so the
 margin there is 1.2 dB at low frequency as well. The model's figures are not built. The curves
-below come from ``signoff sim signoff/caelith.toml psrr`` on branch datasheet, whose values at
+below come from ``signoff sim signoff/caelith.toml psrr``, whose values at
 100 Hz, 1 kHz and 10 kHz equal those of the clean-clone run in the table.
 
 .. image:: psrr.png
@@ -216,8 +216,8 @@ Output impedance and load
 -------------------------
 
 VREF is the diode M7 at the top of the stack, fed with a copy of IP near 17 nA at tt, so it is a
-high-impedance node meant for gates and capacitors. The figures come from the noise testbench on
-branch datasheet (``signoff sim signoff/caelith.toml noise --corner CORNER``), extracted core and
+high-impedance node meant for gates and capacitors. The figures come from the noise testbench
+(``signoff sim signoff/caelith.toml noise --corner CORNER``), extracted core and
 stack. The model's figures are not built.
 
 ======  ================================
