@@ -197,6 +197,9 @@ def simulate(folder, header, netlist, vdd):
 # (whose temperature exponent takes the linear term in temperature)
 # Degree 3 left 0.106% at fast, at the corners of the grid (70 C with VG 360 mV).
 CORRECTION_TERMS = tuple((i, j) for i in range(5) for j in range(5) if 0 < i + j <= 4 and (i, j) != (0, 1))
+# Terms of ln(MR's gate current) in normalized VG and temperature
+GATE_TERMS = tuple((i, j) for i in range(3) for j in range(3) if i + j <= 2)
+
 # Search box of the threshold fit: V0 at 35 C and its fall per kelvin
 THRESHOLD_RANGE_V = (0.0, 0.34)
 THRESHOLD_TC_RANGE_V_PER_K = (-1e-3, 4e-3)
@@ -214,6 +217,8 @@ class CoreLaw:
     threshold_tc_v_per_k: float
     correction: np.ndarray
     residual: float = 0.0
+    gate: np.ndarray = field(default_factory=lambda: np.zeros(len(GATE_TERMS)))
+    gate_residual: float = 0.0
     vg_range_v: tuple = VG_RANGE_V
     temp_range_c: tuple = TEMP_RANGE_C
     terms: tuple = field(default=CORRECTION_TERMS)
@@ -236,6 +241,10 @@ class CoreLaw:
     def ip(self, vg, temp):
         """IP in amperes: the current of MP1 less its gate currents."""
         return np.exp(self.log_ip(vg, temp))
+
+    def gate_current(self, vg, temp):
+        """Current that MR's gates draw from VREF, in amperes: tunnelling, a smooth log law."""
+        return np.exp(correction_value(self.gate, GATE_TERMS, vg, temp))
 
     def gain(self, vg, temp):
         """d ln(IP)/dVG in 1/V, the core's share of the loop gain through MR."""
@@ -309,6 +318,15 @@ def fit(data):
                   correction=np.array(coefficients[2:]), terms=CORRECTION_TERMS,
                   vg_range_v=(float(vgs[0]), float(vgs[-1])), temp_range_c=(float(temps[0]), float(temps[-1])))
     law.residual = float(np.max(np.abs(law.ip(vg, temp) / ip.ravel() - 1.0)))
+
+    # Fit MR's gate current where the data carry it
+    if "vg_gate" in data:
+        gate = np.asarray(data["vg_gate"], dtype=float).ravel()
+        if gate.shape != vg.shape or np.any(gate <= 0):
+            raise LawError("MR's gate current is not positive at every point")
+        columns = correction_columns(GATE_TERMS, vg, temp)
+        law.gate = np.linalg.lstsq(columns, np.log(gate), rcond=None)[0]
+        law.gate_residual = float(np.max(np.abs(law.gate_current(vg, temp) / gate - 1.0)))
     return law
 
 
@@ -316,6 +334,8 @@ def report(data, law):
     """Print the fit and the law's gain at the operating points."""
     print(f"law_core: IP {data['ip'].min() * 1e9:.2f} to {data['ip'].max() * 1e9:.2f} nA, "
           f"worst fit error {law.residual * 100:.4f}%")
+    print(f"law_core: MR gate current {data['vg_gate'].min() * 1e12:.1f} to {data['vg_gate'].max() * 1e12:.1f} pA, "
+          f"worst fit error {law.gate_residual * 100:.2f}%")
     print(f"law_core: VT(35 C) {law.threshold_v * 1e3:.1f} mV, falling {law.threshold_tc_v_per_k * 1e3:.3f} mV/K, "
           f"temperature exponent {law.mobility_exponent:.3f}")
     for temp in (0.0, 27.0, 70.0):

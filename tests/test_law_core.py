@@ -117,3 +117,20 @@ def test_point_off_the_operating_point_fails(tmp_path, column, value, message):
 def test_law_refuses_vg_below_threshold():
     with pytest.raises(ValueError):
         known_law().ip(0.1, 35.0)
+
+
+def test_gate_current_law_recovers_an_exponential():
+    # Tunnelling current doubling every 100 mV of VG and rising 1% a kelvin
+    data = known_grid()
+    vg, temp = np.meshgrid(VGS, TEMPS)
+    data["vg_gate"] = 5e-11 * np.exp((vg - 0.435) * np.log(2) / 0.1 + 0.01 * (temp - 35.0))
+    law = law_core.fit(data)
+    assert law.gate_residual < 1e-9
+    assert law.gate_current(0.535, 35.0) == pytest.approx(1e-10, rel=1e-6)
+
+
+def test_negative_gate_current_fails():
+    data = known_grid()
+    data["vg_gate"] = np.full((TEMPS.size, VGS.size), -1e-11)
+    with pytest.raises(law_core.LawError):
+        law_core.fit(data)
