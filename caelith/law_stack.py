@@ -18,6 +18,10 @@ IP_LOW_A = 5e-9
 IP_POINTS = 25
 IP_SPAN = np.log(8.0)
 TRIM_RATIOS = np.round(np.arange(0.0, 0.801, 0.05), 3)
+# A load of 2% of IP drawn from VREF at three trim ratios gives the stack's output resistance,
+# through which MR's gate current, drawn from VREF, lowers VREF
+LOAD_FRACTION = 0.02
+LOAD_RATIOS = (0, 8, 16)
 TEMPS_C = np.arange(0.0, 70.1, 5.0)
 # The tolerances of the trim testbench. VREF must come out to a few microvolts, because the
 # law is carried into VREF three times over by the loop through MR.
@@ -59,6 +63,12 @@ def deck_text(header, netlist, vdd):
                    "let ip = " + " + ".join(f"@n.xmb_{unit}.nsg13_lv_pmos[ids]" for unit in range(1, 11)),
                    f"wrdata sweep_{index:02d}.dat v(vref) v(itrim) ip i(vpg)",
                    "destroy all"]
+    sweeps += [f"alter vload dc = {LOAD_FRACTION:g}"]
+    for index in LOAD_RATIOS:
+        sweeps += [f"alter vratio dc = {TRIM_RATIOS[index]:g}",
+                   f"dc vlog 0 {IP_SPAN + step / 10:.9g} {step:.9g} temp {TEMPS_C[0]:g} {TEMPS_C[-1]:g} {TEMPS_C[1] - TEMPS_C[0]:g}",
+                   f"wrdata load_{index:02d}.dat v(vref)",
+                   "destroy all"]
     diodes = "\n".join(f"XMB_{unit} pg pg vdd vdd sg13_lv_pmos w=4u l=10u as=1.36p ad=1.36p ps=8.68u pd=8.68u"
                        for unit in range(1, 11))
     saves = " ".join(f"@n.xmb_{unit}.nsg13_lv_pmos[ids]" for unit in range(1, 11))
@@ -78,6 +88,8 @@ Vlog lnip 0 0
 Vratio ratio 0 0
 Bbias pg 0 I = {IP_LOW_A:.9g}*exp(v(lnip))
 Btrim vdd itrim I = v(ratio)*{IP_LOW_A:.9g}*exp(v(lnip))
+Vload load 0 0
+Bload vref 0 I = v(load)*{IP_LOW_A:.9g}*exp(v(lnip))
 
 * PG from ten diode units as MP1, IP being their channel current
 {diodes}
@@ -86,6 +98,9 @@ Btrim vdd itrim I = v(ratio)*{IP_LOW_A:.9g}*exp(v(lnip))
 Vpg pg pgs 0
 Xstack vdd 0 pgs itrim vref caelith_stack
 Xload vref vdd 0 caelith_load
+
+* the start-up's VREF detector, an M1 unit with its gate on VREF and its channel at VSS once released
+XMV 0 vref 0 0 sg13_lv_nmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 .nodeset v(pg)={{vdd-0.25}} v(pgs)={{vdd-0.25}} v(itrim)=0.13 v(vref)=0.45
 
 .control
@@ -149,7 +164,32 @@ def read_sweeps(folder):
         columns["vref"].append(sweep["v(vref)"])
         columns["v_itrim"].append(sweep["v(itrim)"])
         columns["pg_pin"].append(sweep["i(vpg)"])
-    return {name: np.concatenate(values) for name, values in columns.items()}
+    data = {name: np.concatenate(values) for name, values in columns.items()}
+
+    # Output resistance from the loaded sweeps
+    resistance = {"temp_c": [], "ip": [], "i_trim": [], "r_out": []}
+    size = log_grid.size
+    for index in LOAD_RATIOS:
+        path = folder / f"load_{index:02d}.dat"
+        if not path.is_file():
+            raise LawError(f"missing {path}")
+        try:
+            loaded = measure.read_wrdata(path, ["v-sweep", "v(vref)"])
+        except ValueError as error:
+            raise LawError(str(error)) from None
+        if loaded["v-sweep"].size != size or not np.allclose(loaded["v-sweep"], log_grid, atol=1e-6):
+            raise LawError(f"{path} holds {loaded['v-sweep'].size} points, not the {size} of the grid")
+        unloaded = slice(index * size, (index + 1) * size)
+        drop = data["vref"][unloaded] - loaded["v(vref)"]
+        load = LOAD_FRACTION * IP_LOW_A * np.exp(log_grid)
+        if np.any(drop <= 0):
+            raise LawError(f"{path}: VREF does not fall under load at every point")
+        resistance["temp_c"].append(temps)
+        resistance["ip"].append(data["ip"][unloaded])
+        resistance["i_trim"].append(data["i_trim"][unloaded])
+        resistance["r_out"].append(drop / load)
+    data.update({f"load_{name}": np.concatenate(values) for name, values in resistance.items()})
+    return data
 
 
 def simulate(folder, header, netlist, vdd):
@@ -160,7 +200,7 @@ def simulate(folder, header, netlist, vdd):
     for name in (header, netlist):
         if not name.is_file():
             raise LawError(f"missing {name}")
-    for old in folder.glob("sweep_*.dat"):
+    for old in list(folder.glob("sweep_*.dat")) + list(folder.glob("load_*.dat")):
         old.unlink()
 
     # Sweep IP and temperature at each trim ratio
@@ -181,6 +221,8 @@ class StackLaw:
     diode: np.ndarray
     ratio: np.ndarray
     residual: float
+    resistance: np.ndarray = None
+    resistance_residual: float = 0.0
 
     def vref(self, ip, i_trim, temp_c):
         """VREF in volts for IP and I_trim in amperes at temp_c."""
@@ -199,6 +241,18 @@ class StackLaw:
         ratio = sum(np.dot(coefficients, powers) * x ** i * u ** j
                     for (i, j), coefficients in zip(RATIO_TERMS, self.ratio))
         return np.dot(self.offset, powers) + thermal_voltage(temp_c) * (diode + ratio)
+
+
+    def output_resistance(self, ip, i_trim, temp_c):
+        """dVREF/dI drawn from VREF, in ohms: about n UT over IP, from M7 and the stack below it."""
+        return np.exp(resistance_columns(ip, i_trim, temp_c) @ self.resistance)
+
+
+def resistance_columns(ip, i_trim, temp_c):
+    x = np.log(np.asarray(ip, dtype=float) / REFERENCE_IP_A)
+    u = np.log1p(np.asarray(i_trim, dtype=float) / (ITRIM_BRANCH_IP * np.asarray(ip, dtype=float)))
+    tau = (np.asarray(temp_c, dtype=float) - REFERENCE_C) / TEMP_SCALE_C
+    return np.stack([np.ones_like(x), x, x ** 2, tau, tau ** 2, x * tau, u, u * x], axis=-1)
 
 
 def temp_powers(temp_c):
@@ -248,4 +302,15 @@ def fit(data):
                    ratio=blocks[1 + len(DIODE_TERMS):], residual=0.0)
     law.residual = float(np.max(np.abs(law.vref(arrays["ip"], arrays["i_trim"], arrays["temp_c"])
                                        - arrays["vref"])))
+
+    # Output resistance, where the data carry the loaded sweeps
+    if "load_r_out" in data:
+        load = check_data({name: data[f"load_{name}"] for name in ("temp_c", "ip", "i_trim", "r_out")},
+                          ("temp_c", "ip", "i_trim", "r_out"))
+        if np.any(load["r_out"] <= 0):
+            raise LawError("the output resistance is not positive at every point")
+        columns = resistance_columns(load["ip"], load["i_trim"], load["temp_c"])
+        law.resistance = np.linalg.lstsq(columns, np.log(load["r_out"]), rcond=None)[0]
+        law.resistance_residual = float(np.max(np.abs(
+            law.output_resistance(load["ip"], load["i_trim"], load["temp_c"]) / load["r_out"] - 1.0)))
     return law

@@ -15,12 +15,14 @@ class ModelError(RuntimeError):
 class Model:
     """VREF from the three block laws, solved together.
 
-    core.ip(vg, temp_c)            IP of caelith_bmc with caelith_ea, MR's gate at vg
-    trim.ratio(code, temp_c)       I_trim / IP of caelith_trim
-    stack.vref(ip, itrim, temp_c)  VREF of caelith_stack fed with IP and I_trim
+    core.ip(vg, temp_c)                         IP of caelith_bmc with caelith_ea, MR's gate at vg
+    core.gate_current(vg, temp_c)               current that MR's gates draw from VREF
+    trim.ratio(code, temp_c)                    I_trim / IP of caelith_trim
+    stack.vref(ip, itrim, temp_c)               VREF of caelith_stack fed with IP and I_trim
+    stack.output_resistance(ip, itrim, temp_c)  dVREF / dI drawn from VREF
 
     VREF sets MR's gate, so the reference sits where the stack returns the voltage that
-    the core was given: VREF = stack(IP(VREF), ratio·IP(VREF)).
+    the core was given: VREF = stack(IP(VREF), ratio·IP(VREF)) - R_out·I_gate(VREF).
     """
 
     def __init__(self, core, trim, stack):
@@ -30,7 +32,9 @@ class Model:
 
     def stack_output(self, vg, code, temp_c):
         ip = self.core.ip(vg, temp_c)
-        return self.stack.vref(ip, self.trim.ratio(code, temp_c) * ip, temp_c)
+        itrim = self.trim.ratio(code, temp_c) * ip
+        drop = self.stack.output_resistance(ip, itrim, temp_c) * self.core.gate_current(vg, temp_c)
+        return self.stack.vref(ip, itrim, temp_c) - drop
 
     def vref(self, code, temp_c):
         """VREF at one code and temperature, in volts."""

@@ -50,6 +50,12 @@ def write_sweeps(folder, law):
         rows += [f" {x:.10e} {v:.10e} 1.3e-01 {i:.10e} 2.0e-11" for x, v, i in zip(log_grid, vref, ip)]
         (folder / f"sweep_{index:02d}.dat").write_text("\n".join(rows) + "\n")
 
+        # Loaded sweeps: a resistance of 0.08 V over IP, so the 2% load drops VREF by 1.6 mV
+        if index in law_stack.LOAD_RATIOS:
+            loaded = vref - 0.08 / ip * law_stack.LOAD_FRACTION * ip
+            rows = [" v-sweep v(vref)"] + [f" {x:.10e} {v:.10e}" for x, v in zip(log_grid, loaded)]
+            (folder / f"load_{index:02d}.dat").write_text("\n".join(rows) + "\n")
+
 
 # Fit
 
@@ -107,7 +113,16 @@ def test_sweeps_read_back(tmp_path):
     data = law_stack.read_sweeps(tmp_path)
     assert data["vref"].size == law_stack.IP_POINTS * law_stack.TEMPS_C.size * law_stack.TRIM_RATIOS.size
     assert data["vref"] == pytest.approx(law.vref(data["ip"], data["i_trim"], data["temp_c"]))
-    assert law_stack.fit(data).residual < 1e-6
+    fitted = law_stack.fit(data)
+    assert fitted.residual < 1e-6
+    assert fitted.output_resistance(2e-8, 4e-9, 27.0) == pytest.approx(0.08 / 2e-8, rel=1e-4)
+
+
+def test_missing_load_sweep_fails(tmp_path):
+    write_sweeps(tmp_path, known_law())
+    (tmp_path / f"load_{law_stack.LOAD_RATIOS[1]:02d}.dat").unlink()
+    with pytest.raises(law_stack.LawError):
+        law_stack.read_sweeps(tmp_path)
 
 
 def test_missing_sweep_fails(tmp_path):
