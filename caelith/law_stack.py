@@ -1,0 +1,251 @@
+"""Stack law VREF(IP, I_trim, T)"""
+
+import subprocess
+import time
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from caelith import measure, ngspice
+
+ROOT = Path(__file__).resolve().parent.parent
+DECK = "law_stack.sp"
+LOG = "law_stack.log"
+
+# sample grid
+IP_LOW_A = 5e-9
+IP_POINTS = 25
+IP_SPAN = np.log(8.0)
+TRIM_RATIOS = np.round(np.arange(0.0, 0.801, 0.05), 3)
+TEMPS_C = np.arange(0.0, 70.1, 5.0)
+# The tolerances of the trim testbench. VREF must come out to a few microvolts, because the
+# law is carried into VREF three times over by the loop through MR.
+TOLERANCES = "reltol=1e-5 abstol=1e-14 vntol=1e-6"
+RUN_TIMEOUT_S = 900
+
+# law form
+# Every coefficient is a quartic in (T - 27 C)/70 C. A cubic left 0.11 mV at fast.
+REFERENCE_C = 27.0
+TEMP_SCALE_C = 70.0
+REFERENCE_IP_A = 20e-9
+BOLTZMANN_OVER_Q = 8.617333262e-5
+TEMP_ORDER = 4
+# The ITRIM branch carries M3's IP, the MF4 base of 3 IP and M6's 2 IP before the trim current joins
+ITRIM_BRANCH_IP = 6.0
+# Powers (i, j) of x = ln(IP/20 nA) and u = ln(1 + I_trim/(6 IP)) in the terms that scale with UT:
+# the diodes' VGS against ln IP, curved by moderate inversion, and the ITRIM branch ratio, whose
+# slope follows the inversion level of M4 and so IP.
+DIODE_TERMS = ((1, 0), (2, 0), (3, 0), (4, 0), (5, 0))
+RATIO_TERMS = ((0, 1), (0, 2), (1, 1), (2, 1), (3, 1))
+DATA_NAMES = ("temp_c", "ip", "i_trim", "vref")
+
+
+class LawError(RuntimeError):
+    pass
+
+
+def thermal_voltage(temp_c):
+    return BOLTZMANN_OVER_Q * (np.asarray(temp_c, dtype=float) + 273.15)
+
+
+def deck_text(header, netlist, vdd):
+    # Each sweep stops a tenth of a step past the grid, so that rounding keeps its last point
+    step = IP_SPAN / (IP_POINTS - 1)
+    sweeps = []
+    for index, ratio in enumerate(TRIM_RATIOS):
+        sweeps += [f"alter vratio dc = {ratio:g}",
+                   f"dc vlog 0 {IP_SPAN + step / 10:.9g} {step:.9g} temp {TEMPS_C[0]:g} {TEMPS_C[-1]:g} {TEMPS_C[1] - TEMPS_C[0]:g}",
+                   "let ip = " + " + ".join(f"@n.xmb_{unit}.nsg13_lv_pmos[ids]" for unit in range(1, 11)),
+                   f"wrdata sweep_{index:02d}.dat v(vref) v(itrim) ip i(vpg)",
+                   "destroy all"]
+    diodes = "\n".join(f"XMB_{unit} pg pg vdd vdd sg13_lv_pmos w=4u l=10u as=1.36p ad=1.36p ps=8.68u pd=8.68u"
+                       for unit in range(1, 11))
+    saves = " ".join(f"@n.xmb_{unit}.nsg13_lv_pmos[ids]" for unit in range(1, 11))
+    return f"""* Caelith stack law
+.include {header}
+.include {netlist}
+.include {ROOT}/benches/fixture.spice
+.option klu rshunt=1e15 {TOLERANCES}
+.param vdd={vdd:.9g}
+
+* supply through 10 ohm
+Vsupply supply 0 {{vdd}}
+Rsupply supply vdd 10
+
+* IP and the trim current, both following exp(v(lnip)) so one sweep covers the log grid
+Vlog lnip 0 0
+Vratio ratio 0 0
+Bbias pg 0 I = {IP_LOW_A:.9g}*exp(v(lnip))
+Btrim vdd itrim I = v(ratio)*{IP_LOW_A:.9g}*exp(v(lnip))
+
+* PG from ten diode units as MP1, IP being their channel current
+{diodes}
+
+* stack with an ammeter in its PG pin, next stage on VREF
+Vpg pg pgs 0
+Xstack vdd 0 pgs itrim vref caelith_stack
+Xload vref vdd 0 caelith_load
+.nodeset v(pg)={{vdd-0.25}} v(pgs)={{vdd-0.25}} v(itrim)=0.13 v(vref)=0.45
+
+.control
+set wr_singlescale
+set wr_vecnames
+save v(vref) v(itrim) i(vpg) {saves}
+{chr(10).join(sweeps)}
+.endc
+.end
+"""
+
+
+def run_deck(folder, deck, log_name, timeout_s=RUN_TIMEOUT_S):
+    """Run one deck in its folder, failing on a time-out, a non-zero exit or an error line."""
+    folder = Path(folder)
+    (folder / ".spiceinit").write_text(ngspice.spiceinit_text(ngspice.pdk_root()))
+    log_path = folder / log_name
+    try:
+        with open(log_path, "w") as log:
+            result = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=log,
+                                    stderr=subprocess.STDOUT, timeout=timeout_s)
+    except FileNotFoundError:
+        raise LawError("ngspice is not on PATH") from None
+    except subprocess.TimeoutExpired:
+        raise LawError(f"ngspice ran past {timeout_s} s, see {log_path}") from None
+    text = log_path.read_text(errors="replace")
+    if result.returncode != 0:
+        raise LawError(f"ngspice exited with {result.returncode}, see {log_path}")
+
+    # A DC sweep that fails at one point stops there and batch mode still exits 0
+    for line in text.splitlines():
+        if ngspice.ERROR_LINE.search(line) or "aborted" in line.lower():
+            raise LawError(f"ngspice reported {line.strip()!r}, see {log_path}")
+    return text
+
+
+def read_sweeps(folder):
+    """Samples of every sweep file as flat arrays: temp_c, ip, i_trim, vref, v_itrim, pg_pin."""
+    folder = Path(folder)
+    columns = {name: [] for name in ("temp_c", "ip", "i_trim", "vref", "v_itrim", "pg_pin")}
+    step = IP_SPAN / (IP_POINTS - 1)
+    log_grid = np.tile(np.arange(IP_POINTS) * step, TEMPS_C.size)
+    temps = np.repeat(TEMPS_C, IP_POINTS)
+    for index, ratio in enumerate(TRIM_RATIOS):
+        path = folder / f"sweep_{index:02d}.dat"
+        if not path.is_file():
+            raise LawError(f"missing {path}")
+        try:
+            sweep = measure.read_wrdata(path, ["v-sweep", "v(vref)", "v(itrim)", "ip", "i(vpg)"])
+        except ValueError as error:
+            raise LawError(str(error)) from None
+
+        # Check that the sweep holds every point of the grid, temperature outermost
+        if sweep["v-sweep"].size != log_grid.size or not np.allclose(sweep["v-sweep"], log_grid, atol=1e-6):
+            raise LawError(f"{path} holds {sweep['v-sweep'].size} points, not the {log_grid.size} of the grid")
+        if np.any(sweep["ip"] <= 0):
+            raise LawError(f"{path}: the diode units carry no current")
+        columns["temp_c"].append(temps)
+        columns["ip"].append(sweep["ip"])
+        columns["i_trim"].append(ratio * IP_LOW_A * np.exp(log_grid))
+        columns["vref"].append(sweep["v(vref)"])
+        columns["v_itrim"].append(sweep["v(itrim)"])
+        columns["pg_pin"].append(sweep["i(vpg)"])
+    return {name: np.concatenate(values) for name, values in columns.items()}
+
+
+def simulate(folder, header, netlist, vdd):
+    """Stack samples over IP, the trim ratio and temperature, as flat numpy arrays."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    header, netlist = Path(header).resolve(), Path(netlist).resolve()
+    for name in (header, netlist):
+        if not name.is_file():
+            raise LawError(f"missing {name}")
+    for old in folder.glob("sweep_*.dat"):
+        old.unlink()
+
+    # Sweep IP and temperature at each trim ratio
+    start = time.monotonic()
+    print(f"law_stack: sweeping {IP_POINTS} currents, {TRIM_RATIOS.size} trim ratios and "
+          f"{TEMPS_C.size} temperatures", flush=True)
+    (folder / DECK).write_text(deck_text(header, netlist, float(vdd)))
+    run_deck(folder, DECK, LOG)
+    data = read_sweeps(folder)
+    print(f"law_stack: {data['vref'].size} points in {time.monotonic() - start:.1f} s", flush=True)
+    return data
+
+
+@dataclass
+class StackLaw:
+    """VREF = V0(T) + UT(T) * (diode terms in x + ratio terms in u and x), each coefficient a polynomial in T."""
+    offset: np.ndarray
+    diode: np.ndarray
+    ratio: np.ndarray
+    residual: float
+
+    def vref(self, ip, i_trim, temp_c):
+        """VREF in volts for IP and I_trim in amperes at temp_c."""
+        ip = np.asarray(ip, dtype=float)
+        if np.any(ip <= 0):
+            raise ValueError("IP must be positive")
+        x = np.log(ip / REFERENCE_IP_A)
+        u = np.log1p(np.asarray(i_trim, dtype=float) / (ITRIM_BRANCH_IP * ip))
+        powers = temp_powers(temp_c)
+
+        # Gate-source sum against ln IP
+        diode = sum(np.dot(coefficients, powers) * x ** i
+                    for (i, _), coefficients in zip(DIODE_TERMS, self.diode))
+
+        # ITRIM branch ratio
+        ratio = sum(np.dot(coefficients, powers) * x ** i * u ** j
+                    for (i, j), coefficients in zip(RATIO_TERMS, self.ratio))
+        return np.dot(self.offset, powers) + thermal_voltage(temp_c) * (diode + ratio)
+
+
+def temp_powers(temp_c):
+    tau = (np.asarray(temp_c, dtype=float) - REFERENCE_C) / TEMP_SCALE_C
+    return np.array([tau ** k for k in range(TEMP_ORDER + 1)])
+
+
+def design_matrix(ip, i_trim, temp_c):
+    x = np.log(ip / REFERENCE_IP_A)
+    u = np.log1p(i_trim / (ITRIM_BRANCH_IP * ip))
+    powers = temp_powers(temp_c)
+    thermal = thermal_voltage(temp_c)
+    columns = list(powers)
+    for i, j in DIODE_TERMS + RATIO_TERMS:
+        columns.extend(thermal * x ** i * u ** j * power for power in powers)
+    return np.array(columns).T
+
+
+def check_data(data, names):
+    """The named arrays of data, finite and of one length."""
+    missing = [name for name in names if name not in data]
+    if missing:
+        raise LawError(f"the data has no {', '.join(missing)}")
+    arrays = {name: np.asarray(data[name], dtype=float) for name in names}
+    sizes = {array.size for array in arrays.values()}
+    if len(sizes) != 1 or any(array.ndim != 1 for array in arrays.values()):
+        raise LawError("the data arrays differ in shape")
+    if not all(np.all(np.isfinite(array)) for array in arrays.values()):
+        raise LawError("the data holds NaN or inf")
+    return arrays
+
+
+def fit(data):
+    """Least-squares stack law over every sample, with its worst error in volts."""
+    arrays = check_data(data, DATA_NAMES)
+    if np.any(arrays["ip"] <= 0) or np.any(arrays["i_trim"] < 0):
+        raise LawError("IP must be positive and I_trim not negative")
+    matrix = design_matrix(arrays["ip"], arrays["i_trim"], arrays["temp_c"])
+    if matrix.shape[0] < 2 * matrix.shape[1]:
+        raise LawError(f"{matrix.shape[0]} samples are too few for {matrix.shape[1]} coefficients")
+    solution, *_ = np.linalg.lstsq(matrix, arrays["vref"], rcond=None)
+
+    # Split the coefficients into the offset and the two groups of terms
+    width = TEMP_ORDER + 1
+    blocks = solution.reshape(-1, width)
+    law = StackLaw(offset=blocks[0], diode=blocks[1:1 + len(DIODE_TERMS)],
+                   ratio=blocks[1 + len(DIODE_TERMS):], residual=0.0)
+    law.residual = float(np.max(np.abs(law.vref(arrays["ip"], arrays["i_trim"], arrays["temp_c"])
+                                       - arrays["vref"])))
+    return law
