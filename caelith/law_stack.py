@@ -23,6 +23,7 @@ TEMPS_C = np.arange(0.0, 70.1, 5.0)
 # law is carried into VREF three times over by the loop through MR.
 TOLERANCES = "reltol=1e-5 abstol=1e-14 vntol=1e-6"
 RUN_TIMEOUT_S = 900
+FALLBACK_NOTE = "Transient op started"
 
 # law form
 # Every coefficient is a quartic in (T - 27 C)/70 C. A cubic left 0.11 mV at fast.
@@ -114,12 +115,23 @@ def run_deck(folder, deck, log_name, timeout_s=RUN_TIMEOUT_S):
     text = log_path.read_text(errors="replace")
     if result.returncode != 0:
         raise LawError(f"ngspice exited with {result.returncode}, see {log_path}")
+    check_log(text, log_path)
+    return text
 
+
+def check_log(text, where):
+    """Fail on an error line, an aborted sweep or a point that Newton did not solve."""
     # A DC sweep that fails at one point stops there and batch mode still exits 0
     for line in text.splitlines():
         if ngspice.ERROR_LINE.search(line) or "aborted" in line.lower():
-            raise LawError(f"ngspice reported {line.strip()!r}, see {log_path}")
-    return text
+            raise LawError(f"ngspice reported {line.strip()!r}, see {where}")
+
+    # Refuse points that Newton did not solve. ngspice's transient fallback ends after 10 us,
+    # far from settled at nanoamperes, and in the trim sweeps at fast it gave DAC currents up to
+    # 80% off. Lengthened to 2 ms it took the trim sweeps past 15 minutes.
+    fallbacks = text.count(FALLBACK_NOTE)
+    if fallbacks:
+        raise LawError(f"{fallbacks} points fell back to a transient operating point, see {where}")
 
 
 def read_sweeps(folder):

@@ -135,3 +135,22 @@ def test_short_sweep_fails(tmp_path):
 def test_missing_header_fails(tmp_path):
     with pytest.raises(law_stack.LawError):
         law_stack.simulate(tmp_path, tmp_path / "header.spice", tmp_path / "cells.spice", 1.2)
+
+
+# Logs
+
+def test_clean_log_passes():
+    law_stack.check_log((CASES / "law_run.log").read_text(), "law_run.log")
+
+
+def test_transient_fallback_fails():
+    text = (CASES / "law_run.log").read_text().replace("No. of Data Rows : 375",
+                                                       "Note: Transient op started\nNo. of Data Rows : 375", 1)
+    with pytest.raises(law_stack.LawError):
+        law_stack.check_log(text, "law_run.log")
+
+
+def test_aborted_sweep_fails():
+    text = (CASES / "law_run.log").read_text() + "\ndc simulation(s) aborted\n"
+    with pytest.raises(law_stack.LawError):
+        law_stack.check_log(text, "law_run.log")

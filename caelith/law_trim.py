@@ -1,0 +1,256 @@
+"""Trim law I_trim(code)/IP"""
+
+import time
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from caelith import measure
+from caelith.law_stack import LawError, check_data, run_deck
+
+ROOT = Path(__file__).resolve().parent.parent
+DECK = "law_trim.sp"
+LOG = "law_trim.log"
+
+# sample grid
+CODES = np.arange(16)
+IP_LOW_A = 7e-9
+IP_POINTS = 5
+IP_SPAN = np.log(5.0)
+TEMPS_C = np.arange(0.0, 70.1, 5.0)
+TOLERANCES = "reltol=1e-5 abstol=1e-14 vntol=1e-6"
+
+# law form
+REFERENCE_C = 27.0
+TEMP_SCALE_C = 70.0
+TEMP_ORDER = 3
+REFERENCE_IP_A = 15e-9
+BITS = 4
+DATA_NAMES = ("temp_c", "code", "ip", "i_dac", "pg_current")
+
+
+def sweep_name(code):
+    return f"sweep_{code:02d}.dat"
+
+
+def deck_text(header, netlist, vdd):
+    # Each sweep stops a tenth of a step past the grid, so that rounding keeps its last point.
+    # The save list is given again after each reset, which clears it, or the device currents
+    # come back as one operating-point value.
+    step = IP_SPAN / (IP_POINTS - 1)
+    saves = "v(itrim) i(vdac) i(vpgt) " + " ".join(f"@n.xmb_{unit}.nsg13_lv_pmos[ids]" for unit in range(1, 11))
+    sweeps = []
+    for code in CODES:
+        sweeps += [f"alterparam code = {code}", "reset", f"save {saves}",
+                   f"dc vlog 0 {IP_SPAN + step / 10:.9g} {step:.9g} temp {TEMPS_C[0]:g} {TEMPS_C[-1]:g} {TEMPS_C[1] - TEMPS_C[0]:g}",
+                   "let ip = " + " + ".join(f"@n.xmb_{unit}.nsg13_lv_pmos[ids]" for unit in range(1, 11)),
+                   "let i_dac = i(vdac)",
+                   "let pg_current = -i(vpgt)",
+                   f"wrdata {sweep_name(code)} ip i_dac pg_current v(itrim)",
+                   "destroy all"]
+    diodes = "\n".join(f"XMB_{unit} pg pg vdd vdd sg13_lv_pmos w=4u l=10u as=1.36p ad=1.36p ps=8.68u pd=8.68u"
+                       for unit in range(1, 11))
+    return f"""* Caelith trim law
+.include {header}
+.include {netlist}
+.include {ROOT}/benches/fixture.spice
+.option klu rshunt=1e15 itl1=500 itl2=500 {TOLERANCES}
+.param vdd={vdd:.9g} code=0
+
+* supply through 10 ohm, trim pins from the code
+Vsupply supply 0 {{vdd}}
+Rsupply supply vdd 10
+Xpins trim3 trim2 trim1 trim0 caelith_pins_dc code={{code}} vdd={{vdd}}
+
+* IP on a log grid from the sweep of v(lnip)
+Vlog lnip 0 0
+Bbias pg 0 I = {IP_LOW_A:.9g}*exp(v(lnip))
+
+* PG from ten diode units as MP1, IP being their channel current
+{diodes}
+
+* trim with ammeters in its PG and ITRIM pins, ITRIM held by the stack as in the whole circuit
+Vpgt pg pgt 0
+Vdac itrimt itrim 0
+Xtrim vdd 0 pgt trim3 trim2 trim1 trim0 itrimt caelith_trim
+Xstack vdd 0 pg itrim vref caelith_stack
+Xload vref vdd 0 caelith_load
+.nodeset v(pg)={{vdd-0.25}} v(pgt)={{vdd-0.25}} v(itrim)=0.13 v(itrimt)=0.13 v(vref)=0.45
+
+.control
+set wr_singlescale
+set wr_vecnames
+{chr(10).join(sweeps)}
+.endc
+.end
+"""
+
+
+def read_sweeps(folder):
+    """Samples of every code's sweep as flat arrays: temp_c, code, ip, i_dac, pg_current, v_itrim."""
+    folder = Path(folder)
+    names = ("temp_c", "code", "ip", "i_dac", "pg_current", "v_itrim")
+    columns = {name: [] for name in names}
+    step = IP_SPAN / (IP_POINTS - 1)
+    log_grid = np.tile(np.arange(IP_POINTS) * step, TEMPS_C.size)
+    for code in CODES:
+        path = folder / sweep_name(code)
+        if not path.is_file():
+            raise LawError(f"missing {path}")
+        try:
+            sweep = measure.read_wrdata(path, ["v-sweep", "ip", "i_dac", "pg_current", "v(itrim)"])
+        except ValueError as error:
+            raise LawError(str(error)) from None
+
+        # Check that the sweep holds every point of the grid, temperature outermost
+        if sweep["v-sweep"].size != log_grid.size or not np.allclose(sweep["v-sweep"], log_grid, atol=1e-6):
+            raise LawError(f"{path} holds {sweep['v-sweep'].size} points, not the {log_grid.size} of the grid")
+        if np.any(sweep["ip"] <= 0):
+            raise LawError(f"{path}: the diode units carry no current")
+        columns["temp_c"].append(np.repeat(TEMPS_C, IP_POINTS))
+        columns["code"].append(np.full(log_grid.size, float(code)))
+        columns["ip"].append(sweep["ip"])
+        columns["i_dac"].append(sweep["i_dac"])
+        columns["pg_current"].append(sweep["pg_current"])
+        columns["v_itrim"].append(sweep["v(itrim)"])
+    return {name: np.concatenate(values) for name, values in columns.items()}
+
+
+def simulate(folder, header, netlist, vdd):
+    """Trim samples over code, IP and temperature, as flat numpy arrays."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    header, netlist = Path(header).resolve(), Path(netlist).resolve()
+    for name in (header, netlist):
+        if not name.is_file():
+            raise LawError(f"missing {name}")
+    for old in folder.glob("sweep_*.dat"):
+        old.unlink()
+
+    # Sweep IP and temperature at each code
+    start = time.monotonic()
+    print(f"law_trim: sweeping {CODES.size} codes, {IP_POINTS} currents and {TEMPS_C.size} temperatures",
+          flush=True)
+    (folder / DECK).write_text(deck_text(header, netlist, float(vdd)))
+    run_deck(folder, DECK, LOG)
+    data = read_sweeps(folder)
+    print(f"law_trim: {data['ip'].size} points in {time.monotonic() - start:.1f} s", flush=True)
+    return data
+
+
+def code_bits(code):
+    """Bits of each code, bit 0 first, as an array of 0 and 1 with the bit on the first axis."""
+    code = np.asarray(code)
+    if np.any(code != np.round(code)) or np.any(code < 0) or np.any(code > 15):
+        raise ValueError("codes run from 0 to 15")
+    code = np.round(code).astype(int)
+    return np.array([(code >> bit) & 1 for bit in range(BITS)], dtype=float)
+
+
+def temp_powers(temp_c, order=TEMP_ORDER):
+    tau = (np.asarray(temp_c, dtype=float) - REFERENCE_C) / TEMP_SCALE_C
+    return np.array([tau ** k for k in range(order + 1)])
+
+
+@dataclass
+class TrimLaw:
+    """DAC current into ITRIM over IP, and the trim's current into PG, each a sum over the bits."""
+    weight: np.ndarray
+    on_offset: np.ndarray
+    leak: np.ndarray
+    pg_base: np.ndarray
+    pg_base_slope: np.ndarray
+    pg_step: np.ndarray
+    pg_step_slope: np.ndarray
+    residual: float
+    pg_residual: float
+
+    def ratio(self, code, temp_c, ip):
+        """I_trim/IP, without the MF4 base, for IP in amperes."""
+        bits = code_bits(code)
+        ip = np.asarray(ip, dtype=float)
+        powers = temp_powers(temp_c)
+
+        # Leakage of every unit at zero VSG, code 0
+        total = np.dot(self.leak, powers) / ip
+
+        # Each bit that turns on adds its copy of IP and a fixed current: its own units' leakage
+        # given up, and the gate switch's leakage that lifts the units' gates off PG
+        for bit in range(BITS):
+            total = total + bits[bit] * (np.dot(self.weight[bit], powers)
+                                         + np.dot(self.on_offset[bit], powers) / ip)
+        return total
+
+    def pg_current(self, code, temp_c, ip):
+        """Current in amperes that the trim delivers into PG, the gate line of the mirror."""
+        bits = code_bits(code)
+        x = np.log(np.asarray(ip, dtype=float) / REFERENCE_IP_A)
+        powers = temp_powers(temp_c)
+        slope_powers = temp_powers(temp_c, 1)
+
+        # Leakage of the off gate switches and the on units' gate current, bit by bit
+        total = np.dot(self.pg_base, powers) + np.dot(self.pg_base_slope, powers) * x
+        for bit in range(BITS):
+            step = np.dot(self.pg_step[bit], powers) + np.dot(self.pg_step_slope[bit], slope_powers) * x
+            total = total + bits[bit] * step
+        return total
+
+
+def ratio_matrix(code, temp_c, ip):
+    bits = code_bits(code)
+    powers = temp_powers(temp_c)
+    # The fixed-current columns go as IP_ref/IP, so that every column is near unity
+    relative = REFERENCE_IP_A / ip
+    columns = [power * relative for power in powers]
+    for bit in range(BITS):
+        columns.extend(bits[bit] * power for power in powers)
+        columns.extend(bits[bit] * power * relative for power in powers)
+    return np.array(columns).T
+
+
+def pg_matrix(code, temp_c, ip):
+    bits = code_bits(code)
+    x = np.log(ip / REFERENCE_IP_A)
+    powers = temp_powers(temp_c)
+    slope_powers = temp_powers(temp_c, 1)
+    columns = list(powers) + [x * power for power in powers]
+    for bit in range(BITS):
+        columns.extend(bits[bit] * power for power in powers)
+        columns.extend(bits[bit] * x * power for power in slope_powers)
+    return np.array(columns).T
+
+
+def fit(data):
+    """Least-squares trim law over every sample, with its worst errors (ratio, and amperes into PG)."""
+    arrays = check_data(data, DATA_NAMES)
+    if np.any(arrays["ip"] <= 0):
+        raise LawError("IP must be positive")
+    try:
+        bits = code_bits(arrays["code"])
+    except ValueError as error:
+        raise LawError(str(error)) from None
+    if np.any(bits.min(axis=1) == bits.max(axis=1)):
+        raise LawError("every bit must be sampled both on and off")
+    code, temp_c, ip = arrays["code"], arrays["temp_c"], arrays["ip"]
+    ratio = arrays["i_dac"] / ip
+
+    # DAC current over IP
+    matrix = ratio_matrix(code, temp_c, ip)
+    if matrix.shape[0] < 2 * matrix.shape[1]:
+        raise LawError(f"{matrix.shape[0]} samples are too few for {matrix.shape[1]} coefficients")
+    solution, *_ = np.linalg.lstsq(matrix, ratio, rcond=None)
+    width = TEMP_ORDER + 1
+    blocks = solution[width:].reshape(BITS, 2, width)
+
+    # Current into PG
+    pg_solution, *_ = np.linalg.lstsq(pg_matrix(code, temp_c, ip), arrays["pg_current"], rcond=None)
+    steps = pg_solution[2 * width:].reshape(BITS, width + 2)
+
+    law = TrimLaw(weight=blocks[:, 0], on_offset=blocks[:, 1] * REFERENCE_IP_A, leak=solution[:width] * REFERENCE_IP_A,
+                  pg_base=pg_solution[:width], pg_base_slope=pg_solution[width:2 * width],
+                  pg_step=steps[:, :width], pg_step_slope=steps[:, width:],
+                  residual=0.0, pg_residual=0.0)
+    law.residual = float(np.max(np.abs(law.ratio(code, temp_c, ip) - ratio)))
+    law.pg_residual = float(np.max(np.abs(law.pg_current(code, temp_c, ip) - arrays["pg_current"])))
+    return law
