@@ -72,8 +72,10 @@ def main():
     for code in CODES:
         worst = max(abs(errors[code, temp]) for temp in TEMPS)
         print(f"error_code{code:02d}_mv = {worst * 1e3:.6g}")
-    print(f"itrim_ratio_code08 = {laws['trim'].ratio(8, 27.0):.6g}")
-    print(f"itrim_ratio_code15 = {laws['trim'].ratio(15, 27.0):.6g}")
+    # Trim law at IP of the solved reference, code 8 and 27 C
+    ip = laws["core"].ip(model.vref(8, 27.0), 27.0)
+    print(f"itrim_ratio_code08 = {laws['trim'].ratio(8, 27.0, ip):.6g}")
+    print(f"itrim_ratio_code15 = {laws['trim'].ratio(15, 27.0, ip):.6g}")
     print(f"loop_gain = {gain:.6g}")
     for name in ("core", "trim", "stack"):
         print(f"residual_{name} = {laws[name].residual:.6g}")

@@ -17,7 +17,7 @@ class Model:
 
     core.ip(vg, temp_c)                         IP of caelith_bmc with caelith_ea, MR's gate at vg
     core.gate_current(vg, temp_c)               current that MR's gates draw from VREF
-    trim.ratio(code, temp_c)                    I_trim / IP of caelith_trim
+    trim.ratio(code, temp_c, ip)                I_trim / IP of caelith_trim
     stack.vref(ip, itrim, temp_c)               VREF of caelith_stack fed with IP and I_trim
     stack.output_resistance(ip, itrim, temp_c)  dVREF / dI drawn from VREF
 
@@ -32,7 +32,7 @@ class Model:
 
     def stack_output(self, vg, code, temp_c):
         ip = self.core.ip(vg, temp_c)
-        itrim = self.trim.ratio(code, temp_c) * ip
+        itrim = self.trim.ratio(code, temp_c, ip) * ip
         drop = self.stack.output_resistance(ip, itrim, temp_c) * self.core.gate_current(vg, temp_c)
         return self.stack.vref(ip, itrim, temp_c) - drop
 

@@ -19,7 +19,7 @@ class Core:
 
 
 class Trim:
-    def ratio(self, code, temp_c):
+    def ratio(self, code, temp_c, ip):
         return 0.05 * code
 
 
