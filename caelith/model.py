@@ -2,6 +2,12 @@
 
 import numpy as np
 
+# The core law is taken at code 8. The trim's gate switches put a current into A (PG) that
+# changes with the code, and a current into A that M1 carries but M2's mirror does not moves the
+# core's density ratio K = 4: d ln(IP) = dI_A / (IP ln K).
+CORE_CODE = 8
+DENSITY_RATIO = 4.0
+
 # VREF lies in this window at every corner and code; the solver brackets its root here
 VG_LOW_V = 0.30
 VG_HIGH_V = 0.65
@@ -18,6 +24,7 @@ class Model:
     core.ip(vg, temp_c)                         IP of caelith_bmc with caelith_ea, MR's gate at vg
     core.gate_current(vg, temp_c)               current that MR's gates draw from VREF
     trim.ratio(code, temp_c, ip)                I_trim / IP of caelith_trim
+    trim.pg_current(code, temp_c, ip)           current that caelith_trim puts into PG
     stack.vref(ip, itrim, temp_c)               VREF of caelith_stack fed with IP and I_trim
     stack.output_resistance(ip, itrim, temp_c)  dVREF / dI drawn from VREF
 
@@ -30,8 +37,14 @@ class Model:
         self.trim = trim
         self.stack = stack
 
-    def stack_output(self, vg, code, temp_c):
+    def ip(self, vg, code, temp_c):
+        """IP at MR's gate voltage vg, with the trim's current into A at this code."""
         ip = self.core.ip(vg, temp_c)
+        extra = self.trim.pg_current(code, temp_c, ip) - self.trim.pg_current(CORE_CODE, temp_c, ip)
+        return ip * np.exp(extra / (ip * np.log(DENSITY_RATIO)))
+
+    def stack_output(self, vg, code, temp_c):
+        ip = self.ip(vg, code, temp_c)
         itrim = self.trim.ratio(code, temp_c, ip) * ip
         drop = self.stack.output_resistance(ip, itrim, temp_c) * self.core.gate_current(vg, temp_c)
         return self.stack.vref(ip, itrim, temp_c) - drop

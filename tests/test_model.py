@@ -22,6 +22,9 @@ class Trim:
     def ratio(self, code, temp_c, ip):
         return 0.05 * code
 
+    def pg_current(self, code, temp_c, ip):
+        return 0.0
+
 
 class Stack:
     # VREF of a VGS stack: logarithmic in IP
@@ -54,3 +57,14 @@ def test_no_solution_fails():
     model = Model(Core(1e-7, 0.2), Trim(), Stack(0.9, 0.04))
     with pytest.raises(ModelError):
         model.vref(0, 27.0)
+
+
+def test_current_into_a_raises_ip():
+    class LeakyTrim(Trim):
+        def pg_current(self, code, temp_c, ip):
+            return 1e-11 * code
+    model = Model(Core(1e-7, 0.2), LeakyTrim(), Stack(0.4, 0.04))
+    plain = model.core.ip(0.45, 27.0)
+    # 70 pA more into A at code 15 than at code 8
+    assert model.ip(0.45, 15, 27.0) == pytest.approx(plain * np.exp(7e-11 / (plain * np.log(4.0))))
+    assert model.ip(0.45, 8, 27.0) == pytest.approx(plain)
