@@ -534,8 +534,8 @@ Three changes to MR were tried, each at tt on the schematics:
   stopped.
 - The recalibration of the trim constants on seed set 7, which gave the present 4 misses in 30.
 
-The spread comes from the loop gain of the reference itself, estimated near 0.7 from VREF through
-MR to IP and back, so any change of MR's conductance is multiplied about three times before it
+The spread comes from the loop gain of the reference itself, 0.58 to 0.67 from VREF through MR
+to IP and back by the model (Model of VREF from three block laws), so any change of MR's conductance is multiplied about three times before it
 reaches the stack. Lowering that gain, for example with MR's gate on a node above VREF, would
 change the architecture and is not done here. The row stays open in signoff/pending.
 
@@ -691,3 +691,28 @@ A low-pass filter on VREF was considered and not pursued. A single pole halves t
 flicker power at 1 Hz, which needs near 16 GΩ with 10 pF (6,700 µm² of cap_cmim). Its time
 constant of 0.16 s is far beyond the 500 µs start-up limit, and the next stage's gate current
 through that resistance would appear as a DC error on VREF.
+
+Model of VREF from three block laws
+-----------------------------------
+
+caelith/model.py solves VREF = VREF_stack(IP, I_trim, T) - R_out·I_gate with IP = IP_core(VREF, T),
+from three laws that the model testbench (caelith/bench_model.py) simulates and fits at the row's
+corner: the core with MR's gate driven (caelith/law_core.py), the trim DAC (caelith/law_trim.py)
+and the stack with PG and ITRIM driven (caelith/law_stack.py). The fits leave 0.03 to 0.05% in
+IP, 0.04 to 0.15% of IP in the trim ratio and 0.04 mV in the stack. Three causes of error were
+found while the model was joined, each in ``signoff sim signoff/caelith.toml model``:
+
+- The stack law's testbench had only the next stage on VREF, while in the whole circuit MR's
+  gates and the start-up's VREF detector draw 20 to 450 pA from it. The detector is now copied
+  into the stack law's testbench, and MR's gate current is fitted in the core law and taken
+  through the stack's output resistance (about 4.6 MΩ at tt, from a sweep loaded with 2% of IP).
+- The core law is taken at code 8, but the trim's gate switches put a current into A that
+  changes with the code by 7 to 13 pA a bit at tt and 50 to 85 pA at fast. The model carries the
+  difference to the core as a change of its density ratio, d ln(IP) = dI_A/(IP·ln 4). At fast
+  this took the worst error from 3.03 to 1.36 mV, and at tt from 0.83 to 0.53 mV.
+- The trim law's testbench held ITRIM with a stack instance, and at fast 14 of its 1200 points
+  fell to the transient operating point, whose 10 µs end is not settled (DAC ratios up to 80%
+  off). ITRIM is now held by a source at 0.14 V, and the run takes 5 s without a fallback.
+
+The remaining error is largest at code 15 and 70 C (1.36 mV at fast), over the 0.5 mV design
+target, and the loop gain from MR's gate back to VREF that the model gives is 0.58 to 0.67.

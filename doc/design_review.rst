@@ -108,9 +108,13 @@ on the commit that carries this table. "oplist" is ``make oplist`` (build/oplist
    * - R9
      - The model put the trim code in the wrong block law.
      - Minor
-     - Three laws in the plan. The model is not built yet.
-     - The model testbench, once it exists (listed in signoff/pending).
-     - None.
+     - Three laws: IP(VG, T) of caelith_bmc with caelith_ea, I_trim(code)/IP of caelith_trim,
+       and VREF(IP, I_trim, T) of caelith_stack with ITRIM driven, solved together in
+       caelith/model.py. The code enters only the trim law, and the trim's current into A.
+     - The model testbench at tt, slow and fast, codes 0, 8 and 15, 0, 27 and 70 C, and its
+       trim-law row, which the planted TRIM3/TRIM2 swap fails.
+     - signoff sim model: worst error 0.53 mV at tt, 0.58 mV at slow and 1.36 mV at fast
+       (code 15 at 70 C); I_trim/IP at code 8 is 0.403 at tt.
    * - R10
      - An AC or DC testbench started in the zero state passes falsely.
      - Minor
