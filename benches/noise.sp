@@ -88,26 +88,5 @@ ac lin 1 1k 1k
 let zout_1khz_kohm = abs(v(vref))/1000
 echo "zout_1khz_kohm = $&zout_1khz_kohm"
 
-* sweep the load current each way from the operating point, 0.1 nA a step
-* The sweep stops at 2 nA, because the feed of M7 carries little more than IP and a larger drawn
-* current pulls VREF off its operating point.
-dc iload 0 2n 0.1n
-let vref_source_0na_mv = v(vref)[0]*1000
-let vref_source_100pa_mv = v(vref)[1]*1000
-let vref_source_1na_mv = v(vref)[10]*1000
-let vref_source_2na_mv = v(vref)[20]*1000
-echo "vref_source_0na_mv = $&vref_source_0na_mv"
-echo "vref_source_100pa_mv = $&vref_source_100pa_mv"
-echo "vref_source_1na_mv = $&vref_source_1na_mv"
-echo "vref_source_2na_mv = $&vref_source_2na_mv"
-dc iload 0 -2n -0.1n
-let vref_sink_0na_mv = v(vref)[0]*1000
-let vref_sink_100pa_mv = v(vref)[1]*1000
-let vref_sink_1na_mv = v(vref)[10]*1000
-let vref_sink_2na_mv = v(vref)[20]*1000
-echo "vref_sink_0na_mv = $&vref_sink_0na_mv"
-echo "vref_sink_100pa_mv = $&vref_sink_100pa_mv"
-echo "vref_sink_1na_mv = $&vref_sink_1na_mv"
-echo "vref_sink_2na_mv = $&vref_sink_2na_mv"
 .endc
 .end

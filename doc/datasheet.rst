@@ -17,11 +17,14 @@ are simulated from their extracted layouts (capacitance only) and caelith_ea, ca
 caelith_startup from their schematics with junction areas and estimated wire loads. This is
 written "extracted core and stack" below. signoff labels such runs "schematic" in its own table.
 Rows marked "signoff sim" come from ``signoff sim`` runs of the same circuits with the
-testbenches of this document's commit, which add the supply-rejection curve, the output impedance
-and the load sweep.
+testbenches of this document's commit, which add the supply-rejection curve and the output
+impedance, and from the load testbench (``signoff sim benches/load.toml load``).
 
-The Python model of VREF against temperature, code and mismatch is not built yet, so no figure
-comes from the model. Its column is kept in the tables and reads "not built".
+The Python model (caelith/model.py) gives VREF against temperature and code from three block
+laws that the model testbench fits at each corner to the same extracted core and stack, and
+compares with the whole circuit (``signoff sim signoff/caelith.toml model``, in the same signoff
+run). Its figures are marked "model". It predicts VREF only, so other tables read "not
+modelled". Mismatch is not in the model yet.
 
 Corners:
 
@@ -74,9 +77,9 @@ the corner's temperature, both extracted core and stack.
 ======  ===========  ===========  ===========  ==========
 Corner  Code 0       Code 8       Code 15      Model
 ======  ===========  ===========  ===========  ==========
-tt      422.7 mV     435.6 mV     446.5 mV     not built
-slow    442.1 mV     453.7 mV     463.9 mV     not built
-fast    401.7 mV     414.3 mV     423.5 mV     not built
+tt      422.7 mV     435.6 mV     446.5 mV     422.7 / 435.6 / 446.6 mV
+slow    442.1 mV     453.7 mV     463.9 mV     442.2 / 453.8 / 463.9 mV
+fast    401.7 mV     414.3 mV     423.5 mV     401.4 / 414.5 / 424.9 mV
 ======  ===========  ===========  ===========  ==========
 
 The specification's windows are 400 to 520 mV at tt and 350 to 600 mV at every corner.
@@ -93,8 +96,9 @@ printed in the trim testbench's log.
 
 .. image:: tc_code.png
 
-All four rows come from the trim testbench, extracted core and stack. The model's figures are not
-built.
+All four rows come from the trim testbench, extracted core and stack. The model is compared with
+the circuit at codes 0, 8 and 15 and 0, 27 and 70 C at every corner: its worst error is 0.53 mV at
+tt, 0.53 mV at slow and 1.36 mV at fast (code 15, 70 C), against a limit of 2 mV.
 
 =============================================  ==========  ==========  ==========
 Figure, box method, 0 to 70 C                  tt          slow        fast
@@ -136,7 +140,7 @@ Supply current
 =================  =================  ========================  ==========
 Condition          Value              Source                    Model
 =================  =================  ========================  ==========
-tt, code 0 / 15    141.0 / 175.0 nA   extracted core and stack  not built
+tt, code 0 / 15    141.0 / 175.0 nA   extracted core and stack  not modelled
 =================  =================  ========================  ==========
 
 The current is the mean over the last 100 µs of a settled transient. The limit is 800 nA, and
@@ -155,7 +159,7 @@ fast               44.7 / 38.0 / 18.7 dB         27.2 / 28.3 / 18.0 dB         e
 
 The rejection is 20·log10 of the supply ripple over the ripple on VREF. The limit is 26 dB at
 1 kHz at every corner. At fast and code 15 the rejection is flat near 27 dB below 1 kHz, so the
-margin there is 1.2 dB at low frequency as well. The model's figures are not built. The curves
+margin there is 1.2 dB at low frequency as well. The model does not cover this figure. The curves
 below come from ``signoff sim signoff/caelith.toml psrr``, whose values at
 100 Hz, 1 kHz and 10 kHz equal those of the clean-clone run in the table.
 
@@ -202,9 +206,9 @@ the operating point. ngspice's devices are silent in a transient, so no transien
 ======  ===========================  ===============================  ========================  ==========
 Corner  0.1 to 10 Hz, code 0 / 15    Density at 1 Hz / 1 kHz, code 0  Source                    Model
 ======  ===========================  ===============================  ========================  ==========
-tt      124.3 / 132.0 µVrms          57.5 µV/√Hz / 6.1 µV/√Hz         extracted core and stack  not built
-slow    124.5 / 130.9 µVrms          57.6 µV/√Hz / 5.5 µV/√Hz         extracted core and stack  not built
-fast    123.6 / 133.3 µVrms          57.2 µV/√Hz / 6.4 µV/√Hz         extracted core and stack  not built
+tt      124.3 / 132.0 µVrms          57.5 µV/√Hz / 6.1 µV/√Hz         extracted core and stack  not modelled
+slow    124.5 / 130.9 µVrms          57.6 µV/√Hz / 5.5 µV/√Hz         extracted core and stack  not modelled
+fast    123.6 / 133.3 µVrms          57.2 µV/√Hz / 6.4 µV/√Hz         extracted core and stack  not modelled
 ======  ===========================  ===============================  ========================  ==========
 
 The project's stretch goal of 100 µVrms is missed. Flicker noise makes up 97% of the band's
@@ -218,7 +222,7 @@ Output impedance and load
 VREF is the diode M7 at the top of the stack, fed with a copy of IP near 17 nA at tt, so it is a
 high-impedance node meant for gates and capacitors. The figures come from the noise testbench
 (``signoff sim signoff/caelith.toml noise --corner CORNER``), extracted core and
-stack. The model's figures are not built.
+stack. The model does not cover this figure.
 
 ======  ================================
 Corner  Output impedance at 1 kHz
@@ -229,23 +233,25 @@ fast    8.9 / 8.6 MΩ
 ======  ================================
 
 VREF against a DC current drawn from VREF (positive) or pushed into it (negative), tt, from a DC
-sweep that starts at the operating point:
+sweep that starts at the operating point (``signoff sim benches/load.toml load --corner tt --at
+code=0,15``, extracted core and stack):
 
 ==============  ==============  ==============
 Load current    Code 0          Code 15
 ==============  ==============  ==============
-−2 nA           444.1 mV        464.6 mV
-−1 nA           434.2 mV        455.1 mV
-0               422.8 mV        446.4 mV
-0.1 nA          421.5 mV        445.3 mV
-1 nA            409.3 mV        432.5 mV
-2 nA            392.0 mV        417.8 mV
+−2 nA           444.2 mV        466.1 mV
+−1 nA           434.1 mV        456.9 mV
+0               422.7 mV        446.6 mV
+0.1 nA          421.6 mV        445.4 mV
+1 nA            409.3 mV        434.7 mV
+2 nA            392.2 mV        420.5 mV
 ==============  ==============  ==============
 
 A drawn current of 0.1 nA moves VREF by about 1.2 mV, so every DC path from VREF must stay in
 the picoampere range, gate leakage of the next stage included. At slow and code 0, 2 nA drawn
-pulls VREF down to 120 mV. At tt and code 15 the sweep of pushed current began at 444.6 mV,
-1.8 mV below the operating point, so the two negative entries of that column carry that offset.
+pulls VREF down to 120 mV (noise testbench of the same commit, before the sweeps moved to the
+load testbench). Both sweeps start from the operating point of the load testbench, which lies
+within 0.1 mV of that of the start-up testbench.
 
 Area
 ----
@@ -282,7 +288,7 @@ Open items
 ----------
 
 The rows that are not met stand in signoff/pending with their figures, and CI prints them. They
-are the trim regret over mismatch (5 of 30 samples over 20 ppm/C), the model and its agreement
-with the transistors, the headroom and gate-current budgets, the largest trim step, the start-up
+are the trim regret over mismatch (5 of 30 samples over 20 ppm/C), mismatch in the model and the
+calibration of the trim procedure on it, the headroom and gate-current budgets, the largest trim step, the start-up
 hand-over and the records of the crossings and mismatch runs. The noise stretch goal is missed
 as well.
