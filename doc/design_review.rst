@@ -113,8 +113,9 @@ on the commit that carries this table. "oplist" is ``make oplist`` (build/oplist
        caelith/model.py. The code enters only the trim law, and the trim's current into A.
      - The model testbench at tt, slow and fast, codes 0, 8 and 15, 0, 27 and 70 C, and its
        trim-law row, which the planted TRIM3/TRIM2 swap fails.
-     - signoff sim model: worst error 0.53 mV at tt, 0.58 mV at slow and 1.36 mV at fast
-       (code 15 at 70 C); I_trim/IP at code 8 is 0.403 at tt.
+     - signoff run (clean clone, commit 5e79afe): worst error 0.53 mV at tt, 0.53 mV at slow
+       and 1.36 mV at fast (code 15 at 70 C); I_trim/IP at code 8 is 0.403 at tt. The faults
+       check passes the planted TRIM3/TRIM2 swap on the trim-law row.
    * - R10
      - An AC or DC testbench started in the zero state passes falsely.
      - Minor

@@ -12,7 +12,8 @@ arrays by a short gdstk script, and every row of the specification simulates the
 netlists. The loop is compensated by a capacitor from NG to VSS and a replica-biased path from B
 to A, so that every node of the loop is referred to the rail that it follows. Several rows are
 still open, listed in signoff/pending with their figures: the trim regret over mismatch, the
-trim step, the start-up hand-over, the headroom and gate-current budgets, and the model.
+trim step, the start-up hand-over, the headroom and gate-current budgets, and mismatch in the
+model with the trim calibration on it.
 
 ## Block diagram
 
@@ -43,7 +44,7 @@ trim step, the start-up hand-over, the headroom and gate-current budgets, and th
 ## Results
 
 The figures come from `signoff run signoff/caelith.toml` as .ci/run made it on a clean clone
-(2026-12-25, commit 90933c0, SIGNOFF OPEN), with caelith_bmc and caelith_stack simulated from their extracted layouts
+(2026-12-26, commit 5e79afe, SIGNOFF OPEN), with caelith_bmc and caelith_stack simulated from their extracted layouts
 (capacitance only) and caelith_ea, caelith_trim and caelith_startup from their schematics with
 junction areas and estimated wire loads. signoff labels such mixed rows "schematic". Corners: tt
 (1.2 V, 27 C), slow (ss, 1.1 V, 0 C), fast (ff, 1.32 V, 70 C).
@@ -66,7 +67,8 @@ junction areas and estimated wire loads. signoff labels such mixed rows "schemat
 | Phase margin | every corner, codes 0 and 15 | 64.2 to 70.7 degrees | 50 degrees | loop |
 | Supply rejection at 1 kHz | every corner, codes 0 and 15 | 28.3 to 38.0 dB (28.3 at fast, code 15) | 26 dB | psrr |
 | Noise, 0.1 to 10 Hz, estimate from .noise | every corner, codes 0 and 15 | 123.6 to 133.3 µVrms | project stretch 100 µVrms | noise |
-| Model against transistors | tt | not built | 2 mV, **open** | model |
+| Model against transistors, worst of codes 0, 8, 15 and 0, 27, 70 C | tt / slow / fast | 0.53 / 0.53 / 1.36 mV (model against extracted core and stack) | 2 mV (design target 0.5 mV) | model |
+| Trim law, I_trim/IP at codes 8 / 15 | tt | 0.403 / 0.754 (model) | 0.38 to 0.42 at code 8 (project row) | model |
 | Area, caelith_bmc / caelith_stack | drawn, signoff run of each block's configuration | 7473 / 10652 µm² | | layout |
 | Wiring capacitance, caelith_bmc / caelith_stack | extracted | 519 / 1074 fF | | layout |
 
@@ -92,7 +94,7 @@ Run the tests and the sign-off, as CI does:
     .ci/install && make check
 
 `make check` runs pytest and then `signoff run` on each configuration in signoff/. The whole
-run took about 7 minutes on 8 cores. While you work on one block, run one testbench at one
+run took about 10 minutes on 8 cores. While you work on one block, run one testbench at one
 corner, for example `signoff sim signoff/caelith.toml loop --corner slow`.
 
 Other targets:
@@ -124,7 +126,7 @@ runs KLayout's DRC, Magic's extraction and netgen's LVS on the drawn blocks.
 | circuits | one subcircuit a file: caelith (top), caelith_bmc, caelith_ea, caelith_stack, caelith_trim, caelith_startup |
 | layout | gdstk script of the drawn blocks, rule measurements |
 | benches | ngspice testbenches and the start-up post script |
-| caelith | TC and settling measurements, trim procedure and calibration, trim testbench, operating-point listing, gm/ID generator, plots |
+| caelith | TC and settling measurements, trim procedure and calibration, trim testbench, model of VREF with its three block laws and testbench, operating-point listing, gm/ID generator, plots |
 | signoff | sign-off configuration, the copy of the locked limits, pending list |
 | tests | pytest, with the project's own inputs in tests/cases |
 | doc | datasheet, design review, design notes, plots |
