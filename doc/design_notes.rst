@@ -717,7 +717,8 @@ found while the model was joined, each in ``signoff sim signoff/caelith.toml mod
 The remaining error is largest at code 15 and 70 C (1.36 mV at fast), over the 0.5 mV design
 target, and the loop gain from MR's gate back to VREF that the model gives is 0.58 to 0.67.
 
-The model shows the same sensitivity. Refitted from the block data of the clean-clone signoff run
+The model shows the sensitivity of the best code to MR that "Trim regret over mismatch set by
+MR's width" found in the trim testbench. Refitted from the block data of the clean-clone signoff run
 at tt (commit 5e79afe), it gives a TC against code of 49 to 19 to 118 ppm/C with the best code
 at 4.5 (5.1 in the trim testbench), and with its core law scaled by 1.011, as a 1.1% wider MR
 would scale it, the best code moves to 2.3, by 2.1 codes.
