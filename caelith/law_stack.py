@@ -149,6 +149,22 @@ def check_log(text, where):
         raise LawError(f"{fallbacks} points fell back to a transient operating point, see {where}")
 
 
+def read_grid_sweep(path, names, log_grid):
+    """One sweep file's columns, checked to hold every point of the log grid, temperature outermost."""
+    path = Path(path)
+    if not path.is_file():
+        raise LawError(f"missing {path}")
+    try:
+        sweep = measure.read_wrdata(path, ["v-sweep", *names])
+    except ValueError as error:
+        raise LawError(str(error)) from None
+    if sweep["v-sweep"].size != log_grid.size or not np.allclose(sweep["v-sweep"], log_grid, atol=1e-6):
+        raise LawError(f"{path} holds {sweep['v-sweep'].size} points, not the {log_grid.size} of the grid")
+    if "ip" in sweep and np.any(sweep["ip"] <= 0):
+        raise LawError(f"{path}: the diode units carry no current")
+    return sweep
+
+
 def read_sweeps(folder):
     """Samples of every sweep file as flat arrays: temp_c, ip, i_trim, vref, v_itrim, pg_pin."""
     folder = Path(folder)
@@ -157,19 +173,7 @@ def read_sweeps(folder):
     log_grid = np.tile(np.arange(IP_POINTS) * step, TEMPS_C.size)
     temps = np.repeat(TEMPS_C, IP_POINTS)
     for index, ratio in enumerate(TRIM_RATIOS):
-        path = folder / f"sweep_{index:02d}.dat"
-        if not path.is_file():
-            raise LawError(f"missing {path}")
-        try:
-            sweep = measure.read_wrdata(path, ["v-sweep", "v(vref)", "v(itrim)", "ip", "i(vpg)"])
-        except ValueError as error:
-            raise LawError(str(error)) from None
-
-        # Check that the sweep holds every point of the grid, temperature outermost
-        if sweep["v-sweep"].size != log_grid.size or not np.allclose(sweep["v-sweep"], log_grid, atol=1e-6):
-            raise LawError(f"{path} holds {sweep['v-sweep'].size} points, not the {log_grid.size} of the grid")
-        if np.any(sweep["ip"] <= 0):
-            raise LawError(f"{path}: the diode units carry no current")
+        sweep = read_grid_sweep(folder / f"sweep_{index:02d}.dat", ["v(vref)", "v(itrim)", "ip", "i(vpg)"], log_grid)
         columns["temp_c"].append(temps)
         columns["ip"].append(sweep["ip"])
         columns["i_trim"].append(ratio * IP_LOW_A * np.exp(log_grid))
@@ -183,14 +187,7 @@ def read_sweeps(folder):
     size = log_grid.size
     for index in LOAD_RATIOS:
         path = folder / f"load_{index:02d}.dat"
-        if not path.is_file():
-            raise LawError(f"missing {path}")
-        try:
-            loaded = measure.read_wrdata(path, ["v-sweep", "v(vref)"])
-        except ValueError as error:
-            raise LawError(str(error)) from None
-        if loaded["v-sweep"].size != size or not np.allclose(loaded["v-sweep"], log_grid, atol=1e-6):
-            raise LawError(f"{path} holds {loaded['v-sweep'].size} points, not the {size} of the grid")
+        loaded = read_grid_sweep(path, ["v(vref)"], log_grid)
         unloaded = slice(index * size, (index + 1) * size)
         drop = data["vref"][unloaded] - loaded["v(vref)"]
         load = LOAD_FRACTION * IP_LOW_A * np.exp(log_grid)

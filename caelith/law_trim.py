@@ -6,8 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from caelith import measure
-from caelith.law_stack import LawError, check_data, run_deck
+from caelith.law_stack import LawError, check_data, read_grid_sweep, run_deck
 
 ROOT = Path(__file__).resolve().parent.parent
 DECK = "law_trim.sp"
@@ -98,19 +97,7 @@ def read_sweeps(folder):
     step = IP_SPAN / (IP_POINTS - 1)
     log_grid = np.tile(np.arange(IP_POINTS) * step, TEMPS_C.size)
     for code in CODES:
-        path = folder / sweep_name(code)
-        if not path.is_file():
-            raise LawError(f"missing {path}")
-        try:
-            sweep = measure.read_wrdata(path, ["v-sweep", "ip", "i_dac", "pg_current", "v(itrim)"])
-        except ValueError as error:
-            raise LawError(str(error)) from None
-
-        # Check that the sweep holds every point of the grid, temperature outermost
-        if sweep["v-sweep"].size != log_grid.size or not np.allclose(sweep["v-sweep"], log_grid, atol=1e-6):
-            raise LawError(f"{path} holds {sweep['v-sweep'].size} points, not the {log_grid.size} of the grid")
-        if np.any(sweep["ip"] <= 0):
-            raise LawError(f"{path}: the diode units carry no current")
+        sweep = read_grid_sweep(folder / sweep_name(code), ["ip", "i_dac", "pg_current", "v(itrim)"], log_grid)
         columns["temp_c"].append(np.repeat(TEMPS_C, IP_POINTS))
         columns["code"].append(np.full(log_grid.size, float(code)))
         columns["ip"].append(sweep["ip"])
