@@ -111,6 +111,11 @@ Other targets:
 | `make calibrate` | trim constants from the slow corner and from 14 mismatch samples on seeds other than the 30 that the specification counts |
 | `make plots` | the datasheet's PNG plots from a signoff run folder (`PLOTS_RUN`, default build/signoff/caelith; `PLOTS_PSRR_RUN` for the supply-rejection curve), after `make layout` |
 
+Two testbenches run outside CI from their own configurations, which include signoff/caelith.toml:
+the trim current against code (`signoff sim benches/trimcurrent.toml trimcurrent --corner tt
+--schematic --at code=0,8,15`) and VREF against a DC load current (`signoff sim benches/load.toml
+load --corner tt --at code=0,15`).
+
 ## Packages
 
 The specification names numpy, scipy and pytest for the model, the trim procedure and the
