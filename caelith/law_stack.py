@@ -201,16 +201,23 @@ def read_sweeps(folder):
     return data
 
 
-def simulate(folder, header, netlist, vdd):
-    """Stack samples over IP, the trim ratio and temperature, as flat numpy arrays."""
+def prepare(folder, header, netlist, patterns):
+    """The run folder, emptied of old sweeps, and the checked header and netlist paths."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     header, netlist = Path(header).resolve(), Path(netlist).resolve()
     for name in (header, netlist):
         if not name.is_file():
             raise LawError(f"missing {name}")
-    for old in list(folder.glob("sweep_*.dat")) + list(folder.glob("load_*.dat")):
-        old.unlink()
+    for pattern in patterns:
+        for old in folder.glob(pattern):
+            old.unlink()
+    return folder, header, netlist
+
+
+def simulate(folder, header, netlist, vdd):
+    """Stack samples over IP, the trim ratio and temperature, as flat numpy arrays."""
+    folder, header, netlist = prepare(folder, header, netlist, ("sweep_*.dat", "load_*.dat"))
 
     # Sweep IP and temperature at each trim ratio
     start = time.monotonic()

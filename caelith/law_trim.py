@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from caelith.law_stack import LawError, check_data, read_grid_sweep, run_deck
+from caelith.law_stack import LawError, check_data, prepare, read_grid_sweep, run_deck
 
 ROOT = Path(__file__).resolve().parent.parent
 DECK = "law_trim.sp"
@@ -109,14 +109,7 @@ def read_sweeps(folder):
 
 def simulate(folder, header, netlist, vdd):
     """Trim samples over code, IP and temperature, as flat numpy arrays."""
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    header, netlist = Path(header).resolve(), Path(netlist).resolve()
-    for name in (header, netlist):
-        if not name.is_file():
-            raise LawError(f"missing {name}")
-    for old in folder.glob("sweep_*.dat"):
-        old.unlink()
+    folder, header, netlist = prepare(folder, header, netlist, ("sweep_*.dat",))
 
     # Sweep IP and temperature at each code
     start = time.monotonic()
