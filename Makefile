@@ -4,8 +4,6 @@ export PDK_ROOT ?= /opt/pdk
 export PDK ?= ihp-sg13g2
 PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
-CALIBRATION_SAMPLES ?= 14
-CALIBRATION_SEED ?= 7
 MISMATCH_SAMPLES ?= 100
 MISMATCH_SEED ?= 11
 MISMATCH_JOBS ?= 2
@@ -45,17 +43,14 @@ oplist:
 zero-state:
 	$(PYTHON) -m caelith.zero_state build/zero_state tt
 
-# trim constants from the slow corner and from mismatch samples on seeds other than the
-# 30 that the specification counts
-# The fast corner is not part of the fit. A missed row does not stop the target; a run
-# without figures stops the fit.
+# trim constants from the model: the model testbench at the three corners writes each corner's
+# fitted laws and mismatch sensitivities, and the calibration trims 1000 model samples at each
+# A missed row does not stop the target; a corner without its model file stops the fit.
 calibrate:
 	rm -rf build/calibration && mkdir -p build/calibration
-	-signoff sim signoff/caelith.toml trim --corner slow --samples 0
-	cp -r build/signoff/caelith.sim.trim/spec/trim build/calibration/slow
-	-signoff sim signoff/caelith.toml trim --corner tt --samples $(CALIBRATION_SAMPLES) --seed $(CALIBRATION_SEED)
-	cp -r build/signoff/caelith.sim.trim/spec/trim build/calibration/tt
-	$(PYTHON) -m caelith.calibrate build/calibration/slow build/calibration/tt
+	-signoff sim signoff/caelith.toml model --corner tt,slow,fast -j 3 --out build/calibration/signoff
+	$(PYTHON) -m caelith.calibrate $(foreach corner,tt slow fast,build/calibration/signoff/spec/model/$(corner)/model.json) \
+		> build/calibration/calibration.txt; status=$$?; cat build/calibration/calibration.txt; exit $$status
 
 # trim over mismatch samples of a seed set that neither the calibration nor the counted rows
 # (seeds 1 to 30) use: regret histogram, spread of the best code and every miss

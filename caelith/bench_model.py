@@ -6,13 +6,19 @@ from pathlib import Path
 
 import numpy as np
 
-from caelith import bench_trim, law_core, law_stack, law_trim
+from caelith import bench_trim, law_core, law_stack, law_trim, model as model_module, offsets, trim
 from caelith.bench_trim import BenchError, environment
 from caelith.model import Model, ModelError
 
 CODES = (0, 8, 15)
 TEMPS = (0.0, 27.0, 70.0)
 SOLVER = "klu"
+MODEL_FILE = "model.json"
+# Mismatch samples of the model drawn by the testbench, from numpy's generator. They share no
+# draw with the samples that signoff gives ngspice.
+MISMATCH_SAMPLES = 100
+MISMATCH_SEED = 1
+REGRET_MAX_PPM = 20.0
 
 
 def circuit_vref(folder, header, netlist, vdd):
@@ -49,8 +55,25 @@ def main():
             block = folder / name
             block.mkdir(exist_ok=True)
             bench_trim.write_spiceinit(block, environment("PDK_ROOT"))
-            laws[name] = module.fit(module.simulate(block, header, netlist, vdd))
+            data = module.simulate(block, header, netlist, vdd)
+            if name == "core":
+                core_data = data
+            laws[name] = module.fit(data)
         model = Model(laws["core"], laws["trim"], laws["stack"])
+
+        # Take the mismatch sensitivities of each block about the nominal reference
+        print("model: simulating the mismatch of each block", flush=True)
+        model.offsets = {
+            "core": law_core.simulate_offsets(folder / "core_offsets", header, netlist, vdd,
+                                              model.vref(8, 27.0), core_data),
+            "trim": law_trim.simulate_offsets(folder / "trim", header, netlist, vdd),
+            "stack": law_stack.simulate_offsets(folder / "stack", header, netlist, vdd)}
+        model_module.save_model(model, folder / MODEL_FILE, {"header": header, "netlist": netlist})
+
+        # Trim the model's own mismatch samples
+        print(f"model: trimming {MISMATCH_SAMPLES} mismatch samples of the model", flush=True)
+        tcs, readings = model_module.code_tcs(model, model_module.draw(model, MISMATCH_SAMPLES, MISMATCH_SEED))
+        spread = model_module.trim_outcome(tcs, readings, trim.load_constants(bench_trim.CONSTANTS))
 
         # Simulate the whole circuit
         print("model: simulating the circuit at codes 0, 8 and 15", flush=True)
@@ -64,7 +87,8 @@ def main():
                 print(f"model: code {code}, {temp:g} C: circuit {circuit[code, temp] * 1e3:.2f} mV, "
                       f"model {(circuit[code, temp] + errors[code, temp]) * 1e3:.2f} mV", flush=True)
         gain = model.loop_gain(8, 27.0)
-    except (BenchError, ModelError, ValueError, OSError, subprocess.TimeoutExpired) as error:
+    except (BenchError, ModelError, law_core.LawError, law_stack.LawError, offsets.OffsetError, ValueError,
+            OSError, subprocess.TimeoutExpired) as error:
         print(f"model: error: {error}".replace("=", "-"), file=sys.stderr)
         return 1
 
@@ -79,6 +103,13 @@ def main():
     print(f"loop_gain = {gain:.6g}")
     for name in ("core", "trim", "stack"):
         print(f"residual_{name} = {laws[name].residual:.6g}")
+
+    # The model's mismatch samples under the trim procedure
+    print(f"mismatch_best_code_sigma = {np.std(spread['best_code_fine']):.6g}")
+    print(f"mismatch_vref27_sigma_mv = {np.std(readings):.6g}")
+    print(f"mismatch_regret_misses = {int(np.count_nonzero(spread['regret_ppm'] > REGRET_MAX_PPM))}")
+    print(f"mismatch_regret_max_ppm = {np.max(spread['regret_ppm']):.6g}")
+    print(f"mismatch_tc_max_ppm = {np.max(spread['tc_ppm']):.6g}")
     return 0
 
 

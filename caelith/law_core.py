@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from caelith import bench_trim, measure, ngspice
+from caelith import bench_trim, measure, ngspice, offsets
 
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "law_core.sp"
@@ -42,6 +42,12 @@ WALK_RAW = "walk.raw"
 # nodes tied to a source or to another node by an ammeter, left unseeded
 FIXED_NODES = ("vg", "xdut.vddb", "xdut.vdds", "xdut.pgb", "xdut.pgs", "xdut.pgu")
 
+# Grid of the mismatch runs about the reference's VG at the corner: VREF moves by under 1 mV
+# with temperature and by 25 mV over the codes
+OFFSET_VG_SPAN_V = (-0.015, 0.0, 0.015)
+OFFSET_TEMPS_C = (0.0, 70.0, 17.5)
+OFFSET_CELLS = (("caelith_bmc", "xdut.xbmc"), ("caelith_ea", "xdut.xea"))
+
 # Normalization of the fit's variables
 VG_CENTRE_V = 0.435
 VG_HALF_SPAN_V = 0.075
@@ -68,14 +74,16 @@ def circuit_text(header, netlist, vdd):
 {body[:body.index(CONTROL)]}"""
 
 
-def walk_text(header, netlist, vdd):
+def walk_text(header, netlist, vdd, vg=None):
     # Walk from 27 C to 0 C at the first VG from the fixed seeds, and write every node
+    start = "" if vg is None else f"alter vvg dc = {vg:.9g}"
     return circuit_text(header, netlist, vdd) + f"""
 .include {ROOT}/benches/seed.spice
 .nodeset v(xdut.ng)={{seed_ng}}
 .nodeset v(xdut.xbmc.gb)={{seed_pg-0.3}} v(xdut.xstartup.d)={{vdd}} v(xdut.xstartup.y)=0
 .control
 {OPTRAN}
+{start}
 dc temp 27 0 -3
 set filetype=ascii
 write {WALK_RAW}
@@ -191,6 +199,132 @@ def simulate(folder, header, netlist, vdd):
     data["transient_points"] = log.count("Transient op started")
     print(f"law_core: {data['ip'].size} points, {data['transient_points']} from the transient fallback", flush=True)
     return data
+
+
+def offsets_text(header, netlist, vdd, seeds, runs, vgs):
+    """The mismatch deck: the nominal grid, then the grid again with each group's parameter moved."""
+    seed_text = "\n".join(f".nodeset v({node})={value:.9g}" for node, value in seeds.items())
+    low, high, step = OFFSET_TEMPS_C
+    vg_step = vgs[1] - vgs[0]
+    setup = ["option itl2=500 reltol=1e-5 vntol=1e-6 gminsteps=0 srcsteps=0",
+             "save i(v.xdut.vstackvdd) i(v.xdut.vstackpg) i(v.xdut.vstartup)"]
+
+    def run_lines(tag):
+        return [f"dc vvg {vgs[0]:.9g} {vgs[-1] + vg_step / 10:.9g} {vg_step:.9g} temp {low:g} {high + step / 10:g} {step:g}",
+                "let ip_feed = (i(v.xdut.vstackvdd) - i(v.xdut.vstackpg))/6",
+                "let startup_a = i(v.xdut.vstartup)",
+                f"wrdata offset_{tag}.dat ip_feed startup_a",
+                "destroy all"]
+
+    lines = offsets.offset_control(runs, setup, run_lines)
+    return circuit_text(header, netlist, vdd) + seed_text + f"""
+
+.control
+{OPTRAN}
+set wr_singlescale
+set wr_vecnames
+{chr(10).join(lines)}
+echo "law_core: mismatch runs done"
+.endc
+.end
+"""
+
+
+def offset_temps():
+    low, high, step = OFFSET_TEMPS_C
+    return np.arange(low, high + step / 10, step)
+
+
+def read_offset_run(path):
+    """IP and the start-up's current into A of one mismatch run, each of shape (VG points, temperatures)."""
+    temps, points = offset_temps(), len(OFFSET_VG_SPAN_V)
+    try:
+        table = measure.read_wrdata(path, ["ip_feed", "startup_a"])
+    except ValueError as error:
+        raise LawError(str(error)) from None
+    if table["ip_feed"].size != points * temps.size or np.any(table["ip_feed"] <= 0):
+        raise LawError(f"{path}: {table['ip_feed'].size} points, not a positive grid of {points} by {temps.size}")
+    return [table[name].reshape(temps.size, points).T for name in ("ip_feed", "startup_a")]
+
+
+def second_state(startup):
+    """Points where a run sits in the second DC state, from the start-up's current into A.
+
+    startup holds every run's current, shape (runs, VG points, temperatures). At a few points a
+    sweep hops to a second solution in which the start-up draws about 2 pA more from A and IP is
+    0.5% lower. Most runs sit in the first state at every point, so the median marks it.
+    """
+    return np.abs(startup - np.median(startup, axis=0)) > OFFSET_STARTUP_SHIFT_A
+
+
+def fill_points(values, bad, temps):
+    """Each VG row's values at bad points, from a quadratic in temperature through the good ones."""
+    filled = np.array(values, dtype=float)
+    for row in range(filled.shape[0]):
+        good = ~bad[row]
+        if np.all(good):
+            continue
+        if np.count_nonzero(good) < 3:
+            raise LawError(f"fewer than three points in the first DC state at VG point {row}")
+        fit = np.polyfit(temps[good], filled[row, good], 2)
+        filled[row, ~good] = np.polyval(fit, temps[~good])
+    return filled
+
+
+def check_offset_nominal(nominal, data, vgs, where):
+    """Fail where the nominal mismatch run left the operating point of the law's own sweep."""
+    for column, temp in enumerate(offset_temps()):
+        row = np.flatnonzero(np.isclose(data["temp"], temp))
+        if row.size:
+            law = np.interp(vgs, data["vg"], np.log(data["ip_feed"][row[0]]))
+            worst = float(np.max(np.abs(np.log(nominal[:, column]) - law)))
+            if worst > OFFSET_MATCH:
+                raise LawError(f"{where}: the nominal mismatch run differs from the law's sweep by "
+                               f"{worst * 100:.3f}% at {temp:g} C")
+
+
+# The nominal mismatch run and the law's own sweep agree to this share of IP, and the second DC
+# state moves the start-up's current into A by more than this
+OFFSET_MATCH = 5e-4
+OFFSET_STARTUP_SHIFT_A = 0.5e-12
+
+
+def simulate_offsets(folder, header, netlist, vdd, vg_centre, data):
+    """Sensitivities of ln(IP) to every mismatch input of the core, from perturbed runs about vg_centre.
+
+    data is the law's own sweep from simulate(), against which the nominal run is checked.
+    """
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    vgs = float(vg_centre) + np.array(OFFSET_VG_SPAN_V)
+    text = Path(netlist).read_text()
+    block_groups = {cell: offsets.groups(text, cell) for cell, _ in OFFSET_CELLS}
+    runs = [lines for cell, prefix in OFFSET_CELLS for lines in offsets.perturbations(prefix, block_groups[cell])]
+    coefficients = offsets.kit_sigmas()
+    terms = [term for cell, _ in OFFSET_CELLS for term in offsets.terms(block_groups[cell], coefficients)]
+
+    # Walk to the first point, then run the nominal and perturbed grids from its every node
+    for old in folder.glob("offset_*.dat"):
+        old.unlink()
+    root = ngspice.pdk_root()
+    (folder / WALK_RAW).unlink(missing_ok=True)
+    run(folder, "walk.sp", walk_text(header, netlist, vdd, vgs[0]), root)
+    seeds = walk_seeds(folder / WALK_RAW)
+    print(f"law_core: {len(runs)} mismatch runs over {sum(len(g) for g in block_groups.values())} groups", flush=True)
+    log = run(folder, "offsets.sp", offsets_text(header, netlist, vdd, seeds, runs, vgs), root)
+    if "law_core: mismatch runs done" not in log:
+        raise LawError(f"{folder}: the mismatch runs did not finish, see offsets.log")
+
+    # Take the derivatives over the points of the first DC state
+    tables = [read_offset_run(folder / f"offset_{tag}.dat") for tag in ["nominal"] + offsets.run_tags(len(runs))]
+    ip = np.array([table[0] for table in tables])
+    bad = second_state(np.array([table[1] for table in tables]))
+    print(f"law_core: {np.count_nonzero(np.any(bad, axis=0))} of {bad[0].size} points sit in the second DC "
+          f"state in some run, {np.count_nonzero(bad)} run points in all, filled from the others", flush=True)
+    temps = offset_temps()
+    log_ip = np.array([fill_points(np.log(values), flags | bad[0], temps) for values, flags in zip(ip, bad)])
+    check_offset_nominal(np.exp(log_ip[0]), data, vgs, folder)
+    return offsets.BlockOffsets(terms, (vgs, temps), offsets.derivatives(log_ip[0], list(log_ip[1:])))
 
 
 # Correction terms: powers of normalized VG and temperature up to degree 4, on top of the triode law

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from caelith import measure, ngspice
+from caelith import measure, ngspice, offsets
 
 ROOT = Path(__file__).resolve().parent.parent
 DECK = "law_stack.sp"
@@ -45,6 +45,13 @@ DIODE_TERMS = ((1, 0), (2, 0), (3, 0), (4, 0), (5, 0))
 RATIO_TERMS = ((0, 1), (0, 2), (1, 1), (2, 1), (3, 1))
 DATA_NAMES = ("temp_c", "ip", "i_trim", "vref")
 
+# grid of the mismatch runs
+OFFSET_IP_A = (8e-9, 32e-9)
+OFFSET_IP_POINTS = 5
+OFFSET_RATIOS = (0.0, 0.4, 0.8)
+OFFSET_TEMPS_C = (0.0, 70.0, 17.5)
+OFFSET_CELL = ("caelith_stack", "xstack")
+
 
 class LawError(RuntimeError):
     pass
@@ -70,9 +77,21 @@ def deck_text(header, netlist, vdd):
                    f"dc vlog 0 {IP_SPAN + step / 10:.9g} {step:.9g} temp {TEMPS_C[0]:g} {TEMPS_C[-1]:g} {TEMPS_C[1] - TEMPS_C[0]:g}",
                    f"wrdata load_{index:02d}.dat v(vref)",
                    "destroy all"]
+    saves = " ".join(f"@n.xmb_{unit}.nsg13_lv_pmos[ids]" for unit in range(1, 11))
+    return circuit_text(header, netlist, vdd) + f"""
+.control
+set wr_singlescale
+set wr_vecnames
+save v(vref) v(itrim) i(vpg) {saves}
+{chr(10).join(sweeps)}
+.endc
+.end
+"""
+
+
+def circuit_text(header, netlist, vdd):
     diodes = "\n".join(f"XMB_{unit} pg pg vdd vdd sg13_lv_pmos w=4u l=10u as=1.36p ad=1.36p ps=8.68u pd=8.68u"
                        for unit in range(1, 11))
-    saves = " ".join(f"@n.xmb_{unit}.nsg13_lv_pmos[ids]" for unit in range(1, 11))
     return f"""* Caelith stack law
 .include {header}
 .include {netlist}
@@ -103,15 +122,80 @@ Xload vref vdd 0 caelith_load
 * the start-up's VREF detector, an M1 unit with its gate on VREF and its channel at VSS once released
 XMV 0 vref 0 0 sg13_lv_nmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 .nodeset v(pg)={{vdd-0.25}} v(pgs)={{vdd-0.25}} v(itrim)=0.13 v(vref)=0.45
+"""
 
+
+def offset_grid():
+    """ln(IP/20 nA), trim ratios and temperatures of the mismatch runs."""
+    low, high, step = OFFSET_TEMPS_C
+    x = np.linspace(np.log(OFFSET_IP_A[0] / REFERENCE_IP_A), np.log(OFFSET_IP_A[1] / REFERENCE_IP_A), OFFSET_IP_POINTS)
+    return x, np.array(OFFSET_RATIOS), np.arange(low, high + step / 10, step)
+
+
+def offsets_text(header, netlist, vdd, runs):
+    """The mismatch deck: the nominal grid, then the grid again with each group's parameter moved."""
+    x, ratios, temps = offset_grid()
+    start = x[0] + np.log(REFERENCE_IP_A / IP_LOW_A)
+    step = x[1] - x[0]
+    setup = [f"option {TOLERANCES}", "save v(vref)"]
+
+    def run_lines(tag):
+        lines = []
+        for index, ratio in enumerate(ratios):
+            lines += [f"alter vratio dc = {ratio:g}",
+                      f"dc vlog {start:.9g} {start + (x.size - 1) * step + step / 10:.9g} {step:.9g} "
+                      f"temp {temps[0]:g} {temps[-1] + 1:g} {temps[1] - temps[0]:g}",
+                      f"wrdata offset_{tag}_{index}.dat v(vref)",
+                      "destroy all"]
+        return lines
+
+    lines = offsets.offset_control(runs, setup, run_lines)
+    return circuit_text(header, netlist, vdd) + f"""
 .control
 set wr_singlescale
 set wr_vecnames
-save v(vref) v(itrim) i(vpg) {saves}
-{chr(10).join(sweeps)}
+{chr(10).join(lines)}
+echo "law_stack: mismatch runs done"
 .endc
 .end
 """
+
+
+def read_offset_run(folder, tag):
+    """VREF of one mismatch run, shape (currents, ratios, temperatures)."""
+    x, ratios, temps = offset_grid()
+    values = []
+    for index in range(ratios.size):
+        path = Path(folder) / f"offset_{tag}_{index}.dat"
+        try:
+            vref = measure.read_wrdata(path, ["v(vref)"])["v(vref)"]
+        except ValueError as error:
+            raise LawError(str(error)) from None
+        if vref.size != x.size * temps.size:
+            raise LawError(f"{path}: {vref.size} points, not a grid of {x.size} by {temps.size}")
+        values.append(vref.reshape(temps.size, x.size).T)
+    return np.stack(values, axis=1)
+
+
+def simulate_offsets(folder, header, netlist, vdd):
+    """Sensitivities of VREF to every mismatch input of the stack, from perturbed runs."""
+    folder, header, netlist = prepare(folder, header, netlist, ("offset_*.dat",))
+    cell, prefix = OFFSET_CELL
+    block_groups = offsets.groups(netlist.read_text(), cell)
+    runs = offsets.perturbations(prefix, block_groups)
+    terms = offsets.terms(block_groups, offsets.kit_sigmas())
+
+    # Run the nominal grid and one grid a term
+    start = time.monotonic()
+    print(f"law_stack: {len(runs)} mismatch runs over {len(block_groups)} groups", flush=True)
+    (folder / "offsets.sp").write_text(offsets_text(header, netlist, float(vdd), runs))
+    log = run_deck(folder, "offsets.sp", "offsets.log")
+    if "law_stack: mismatch runs done" not in log:
+        raise LawError(f"{folder}: the mismatch runs did not finish, see offsets.log")
+    nominal = read_offset_run(folder, "nominal")
+    perturbed = [read_offset_run(folder, tag) for tag in offsets.run_tags(len(runs))]
+    print(f"law_stack: mismatch runs in {time.monotonic() - start:.1f} s", flush=True)
+    return offsets.BlockOffsets(terms, offset_grid(), offsets.derivatives(nominal, perturbed))
 
 
 def run_deck(folder, deck, log_name, timeout_s=RUN_TIMEOUT_S):
@@ -268,6 +352,7 @@ def resistance_columns(ip, i_trim, temp_c):
     x = np.log(np.asarray(ip, dtype=float) / REFERENCE_IP_A)
     u = np.log1p(np.asarray(i_trim, dtype=float) / (ITRIM_BRANCH_IP * np.asarray(ip, dtype=float)))
     tau = (np.asarray(temp_c, dtype=float) - REFERENCE_C) / TEMP_SCALE_C
+    x, u, tau = np.broadcast_arrays(x, u, tau)
     return np.stack([np.ones_like(x), x, x ** 2, tau, tau ** 2, x * tau, u, u * x], axis=-1)
 
 

@@ -6,6 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
+from caelith import measure, offsets
 from caelith.law_stack import LawError, check_data, prepare, read_grid_sweep, run_deck
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -29,6 +30,13 @@ REFERENCE_IP_A = 15e-9
 BITS = 4
 DATA_NAMES = ("temp_c", "code", "ip", "i_dac", "pg_current")
 
+# grid of the mismatch runs: each bit alone, since the units of one bit do not see the others'
+OFFSET_IP_A = (8e-9, 32e-9)
+OFFSET_IP_POINTS = 3
+OFFSET_TEMPS_C = (0.0, 70.0, 17.5)
+OFFSET_CELL = ("caelith_trim", "xtrim")
+OFFSET_OUTPUT = "itrim"
+
 
 def sweep_name(code):
     return f"sweep_{code:02d}.dat"
@@ -49,6 +57,17 @@ def deck_text(header, netlist, vdd):
                    "let pg_current = -i(vpgt)",
                    f"wrdata {sweep_name(code)} ip i_dac pg_current v(itrim)",
                    "destroy all"]
+    return circuit_text(header, netlist, vdd) + f"""
+.control
+set wr_singlescale
+set wr_vecnames
+{chr(10).join(sweeps)}
+.endc
+.end
+"""
+
+
+def circuit_text(header, netlist, vdd):
     diodes = "\n".join(f"XMB_{unit} pg pg vdd vdd sg13_lv_pmos w=4u l=10u as=1.36p ad=1.36p ps=8.68u pd=8.68u"
                        for unit in range(1, 11))
     return f"""* Caelith trim law
@@ -79,14 +98,86 @@ Vdac itrimt itrim 0
 Vitrim itrim 0 {ITRIM_V}
 Xtrim vdd 0 pgt trim3 trim2 trim1 trim0 itrimt caelith_trim
 .nodeset v(pg)={{vdd-0.25}} v(pgt)={{vdd-0.25}}
+"""
 
+
+def offset_grid():
+    """Bits, ln(IP/15 nA) and temperatures of the mismatch runs."""
+    low, high, step = OFFSET_TEMPS_C
+    x = np.linspace(np.log(OFFSET_IP_A[0] / REFERENCE_IP_A), np.log(OFFSET_IP_A[1] / REFERENCE_IP_A), OFFSET_IP_POINTS)
+    return np.arange(BITS, dtype=float), x, np.arange(low, high + step / 10, step)
+
+
+def offsets_text(header, netlist, vdd, runs):
+    """The mismatch deck: each bit alone, nominal and then with each group's parameter moved."""
+    bits, x, temps = offset_grid()
+    start = x[0] + np.log(REFERENCE_IP_A / IP_LOW_A)
+    step = x[1] - x[0]
+    saves = "save i(vdac) " + " ".join(f"@n.xmb_{unit}.nsg13_lv_pmos[ids]" for unit in range(1, 11))
+    lines = []
+    for bit in bits.astype(int):
+        # alterparam takes effect at reset, which every run starts with
+        setup = [f"option itl1=500 itl2=500 {TOLERANCES}", saves]
+
+        def run_lines(tag):
+            return [f"dc vlog {start:.9g} {start + (x.size - 1) * step + step / 10:.9g} {step:.9g} "
+                    f"temp {temps[0]:g} {temps[-1] + 1:g} {temps[1] - temps[0]:g}",
+                    "let ip = " + " + ".join(f"@n.xmb_{unit}.nsg13_lv_pmos[ids]" for unit in range(1, 11)),
+                    "let ratio = i(vdac)/ip",
+                    f"wrdata offset_{tag}_bit{bit}.dat ratio",
+                    "destroy all"]
+
+        lines += [f"alterparam code = {1 << bit}", "reset"] + offsets.offset_control(runs, setup, run_lines)
+    return circuit_text(header, netlist, vdd) + f"""
 .control
 set wr_singlescale
 set wr_vecnames
-{chr(10).join(sweeps)}
+{chr(10).join(lines)}
+echo "law_trim: mismatch runs done"
 .endc
 .end
 """
+
+
+def read_offset_run(folder, tag):
+    """I_trim/IP of one mismatch run, shape (bits, currents, temperatures)."""
+    bits, x, temps = offset_grid()
+    values = []
+    for bit in bits.astype(int):
+        path = Path(folder) / f"offset_{tag}_bit{bit}.dat"
+        try:
+            ratio = measure.read_wrdata(path, ["ratio"])["ratio"]
+        except ValueError as error:
+            raise LawError(str(error)) from None
+        if ratio.size != x.size * temps.size:
+            raise LawError(f"{path}: {ratio.size} points, not a grid of {x.size} by {temps.size}")
+        values.append(ratio.reshape(temps.size, x.size).T)
+    return np.stack(values)
+
+
+def simulate_offsets(folder, header, netlist, vdd):
+    """Sensitivities of I_trim/IP to the mismatch of the DAC units, from perturbed runs.
+
+    Only the units whose channels feed ITRIM are taken. The gate switches and inverters carry
+    no share of the DAC current, and their mismatch moves only their leakage.
+    """
+    folder, header, netlist = prepare(folder, header, netlist, ("offset_*.dat",))
+    cell, prefix = OFFSET_CELL
+    block_groups = [group for group in offsets.groups(netlist.read_text(), cell) if OFFSET_OUTPUT in group.ends]
+    runs = offsets.perturbations(prefix, block_groups)
+    terms = offsets.terms(block_groups, offsets.kit_sigmas())
+
+    # Run each bit alone, nominal and perturbed
+    start = time.monotonic()
+    print(f"law_trim: {len(runs)} mismatch runs over {len(block_groups)} groups at each bit", flush=True)
+    (folder / "offsets.sp").write_text(offsets_text(header, netlist, float(vdd), runs))
+    log = run_deck(folder, "offsets.sp", "offsets.log")
+    if "law_trim: mismatch runs done" not in log:
+        raise LawError(f"{folder}: the mismatch runs did not finish, see offsets.log")
+    nominal = read_offset_run(folder, "nominal")
+    perturbed = [read_offset_run(folder, tag) for tag in offsets.run_tags(len(runs))]
+    print(f"law_trim: mismatch runs in {time.monotonic() - start:.1f} s", flush=True)
+    return offsets.BlockOffsets(terms, offset_grid(), offsets.derivatives(nominal, perturbed))
 
 
 def read_sweeps(folder):

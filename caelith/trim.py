@@ -76,10 +76,11 @@ def save_constants(constants, path, source):
     if not points or any(point.size != 2 for point in points):
         raise ValueError("source needs calibration points of (vref27_mv, best_code)")
 
-    # Write the file
-    data = {"generator": generator, **asdict(constants)}
-    data["points"] = [{"vref27_mv": float(v), "best_code": float(c)} for v, c in points]
-    Path(path).write_text(json.dumps(data, indent=2, allow_nan=False) + "\n", encoding="utf-8")
+    # Write the file, one point a line
+    head = json.dumps({"generator": generator, **asdict(constants)}, indent=2, allow_nan=False)
+    rows = ",\n".join("    " + json.dumps({"vref27_mv": round(float(v), 4), "best_code": round(float(c), 4)})
+                       for v, c in points)
+    Path(path).write_text(head[:-2] + ',\n  "points": [\n' + rows + "\n  ]\n}\n", encoding="utf-8")
 
 
 def choose_code(vref27_mv, constants):

@@ -1,50 +1,44 @@
 # Trim calibration tests
 
-import json
-
+import numpy as np
 import pytest
 
-from caelith import calibrate, trim
+from caelith import calibrate
 
 
-def write_run(folder, name, text):
-    run = folder / name
-    run.mkdir(parents=True)
-    (run / "command.log").write_text(text)
-    return run
+def test_missing_model_file_stops_the_fit(tmp_path, capsys):
+    assert calibrate.main(["calibrate", str(tmp_path / "spec" / "model" / "tt" / "model.json")]) == 1
+    assert "did every corner of the model testbench run" in capsys.readouterr().err
 
 
-def test_read_run_takes_reading_and_fine_code(tmp_path):
-    run = write_run(tmp_path, "tt", "trim: simulating\nvref27_mv = 472.5\nbest_code = 7\nbest_code_fine = 7.25\n")
-    assert calibrate.read_run(run / "command.log") == (472.5, 7.25)
+def test_usage_without_files():
+    assert calibrate.main(["calibrate"]) == 2
 
 
-def test_read_run_fails_without_figures(tmp_path):
-    run = write_run(tmp_path, "tt", "trim: error: ngspice exited with 1\n")
-    with pytest.raises(calibrate.CalibrationError, match="best_code_fine"):
-        calibrate.read_run(run / "command.log")
+def test_model_without_sensitivities_fails(tmp_path, monkeypatch):
+    class Bare:
+        offsets = None
+    monkeypatch.setattr(calibrate.model_module, "load_model", lambda path: Bare())
+    with pytest.raises(calibrate.CalibrationError, match="no mismatch sensitivities"):
+        calibrate.corner_points(tmp_path / "model.json", 10, 1)
 
 
-def test_read_run_fails_on_garbled_value(tmp_path):
-    run = write_run(tmp_path, "tt", "vref27_mv = 47x\nbest_code_fine = 7\n")
-    with pytest.raises(calibrate.CalibrationError, match="cannot read"):
-        calibrate.read_run(run / "command.log")
+def test_corner_name_is_the_run_folder():
+    assert calibrate.corner_name("build/calibration/signoff/spec/model/slow/model.json") == "slow"
 
 
-def test_collect_fails_on_empty_folder(tmp_path):
-    with pytest.raises(calibrate.CalibrationError, match="no trim runs"):
-        calibrate.collect([tmp_path])
+def test_histogram_counts_two_ppm_bins():
+    counts = calibrate.histogram(np.array([0.5, 1.9, 2.0, 7.5, 3.0]))
+    assert list(counts) == [2, 2, 0, 1, 0]
 
 
-def test_main_fits_and_writes_constants(tmp_path, monkeypatch):
-    # Codes fall by 0.1 per mV: 460 mV gives 9, 480 mV gives 7
-    write_run(tmp_path, "slow", "vref27_mv = 480\nbest_code_fine = 7\n")
-    write_run(tmp_path, "tt", "vref27_mv = 460\nbest_code_fine = 9\n")
-    target = tmp_path / "constants.json"
-    monkeypatch.setattr(calibrate, "CONSTANTS", target)
-    assert calibrate.main(["calibrate", str(tmp_path)]) == 0
-    constants = trim.load_constants(target)
-    assert constants.slope == pytest.approx(-0.1)
-    assert constants.offset == pytest.approx(8.0)
-    assert constants.center_mv == pytest.approx(470.0)
-    assert json.loads(target.read_text())["generator"] == "caelith/calibrate.py"
+def test_report_names_the_misses():
+    # the nominal model first, then three samples whose best codes are 3, 5 and 12
+    codes = np.arange(16)
+    tcs = np.array([10.0 + 4.0 * abs(codes - best) for best in (5, 3, 5, 12)])
+    readings = np.array([430.0, 420.0, 430.0, 440.0])
+    constants = calibrate.trim.TrimConstants(offset=5.0, slope=0.0, center_mv=430.0)
+    lines = calibrate.report("tt", tcs, readings, constants)
+    assert lines[0].startswith("tt: nominal model: reading 430.00 mV, best code 5.00, code 5")
+    assert "1 over 20 ppm/C" in lines[2]
+    assert lines[4].endswith(" ".join(["0"] * 5 + ["3"] + ["0"] * 10))

@@ -134,3 +134,66 @@ def test_negative_gate_current_fails():
     data["vg_gate"] = np.full((TEMPS.size, VGS.size), -1e-11)
     with pytest.raises(law_core.LawError):
         law_core.fit(data)
+
+
+def write_offset_run(path, ip, startup):
+    # VG inside, temperature outside, as the mismatch deck writes them
+    rows = [" v-sweep ip_feed startup_a"]
+    for column in range(ip.shape[1]):
+        rows += [f" {0.42 + 0.015 * row:.6e} {ip[row, column]:.10e} {startup[row, column]:.6e}"
+                 for row in range(ip.shape[0])]
+    path.write_text("\n".join(rows) + "\n")
+
+
+def offset_shape():
+    return len(law_core.OFFSET_VG_SPAN_V), law_core.offset_temps().size
+
+
+def test_offset_run_reads_back_by_vg_and_temperature(tmp_path):
+    ip = 1e-8 * (1 + np.arange(np.prod(offset_shape())).reshape(offset_shape()))
+    write_offset_run(tmp_path / "run.dat", ip, np.zeros(offset_shape()))
+    read_ip, startup = law_core.read_offset_run(tmp_path / "run.dat")
+    assert np.allclose(read_ip, ip) and np.all(startup == 0)
+
+
+def test_short_offset_run_fails(tmp_path):
+    ip = np.full(offset_shape(), 1e-8)[:, :-1]
+    write_offset_run(tmp_path / "run.dat", ip, np.zeros(ip.shape))
+    with pytest.raises(law_core.LawError, match="not a positive grid"):
+        law_core.read_offset_run(tmp_path / "run.dat")
+
+
+def test_second_state_marks_the_start_up_shift():
+    startup = np.full((5, 3, 5), -0.2e-12)
+    startup[2, 1, 4] = 1.8e-12
+    bad = law_core.second_state(startup)
+    assert np.count_nonzero(bad) == 1 and bad[2, 1, 4]
+
+
+def test_fill_points_follows_a_quadratic():
+    temps = law_core.offset_temps()
+    values = np.array([1.0 + 0.01 * temps + 1e-4 * temps ** 2])
+    bad = np.zeros(values.shape, dtype=bool)
+    bad[0, 3] = True
+    broken = values.copy()
+    broken[0, 3] = 5.0
+    assert np.allclose(law_core.fill_points(broken, bad, temps), values)
+
+
+def test_fill_points_needs_three_good_points():
+    temps = law_core.offset_temps()
+    bad = np.ones((1, temps.size), dtype=bool)
+    bad[0, :2] = False
+    with pytest.raises(law_core.LawError, match="fewer than three"):
+        law_core.fill_points(np.ones((1, temps.size)), bad, temps)
+
+
+def test_nominal_run_off_the_law_fails():
+    data = {"temp": np.array([0.0, 35.0, 70.0]), "vg": np.array([0.40, 0.45, 0.50]),
+            "ip_feed": np.full((3, 3), 2e-8)}
+    vgs = np.array([0.42, 0.435, 0.45])
+    nominal = np.full(offset_shape(), 2e-8)
+    law_core.check_offset_nominal(nominal, data, vgs, "run")
+    nominal[1, 2] *= 1.002
+    with pytest.raises(law_core.LawError, match="0.200% at 35 C"):
+        law_core.check_offset_nominal(nominal, data, vgs, "run")

@@ -169,3 +169,21 @@ def test_aborted_sweep_fails():
     text = (CASES / "law_run.log").read_text() + "\ndc simulation(s) aborted\n"
     with pytest.raises(law_stack.LawError):
         law_stack.check_log(text, "law_run.log")
+
+
+def test_offset_deck_resets_before_each_run(tmp_path):
+    text = law_stack.offsets_text(tmp_path / "h.spice", tmp_path / "n.spice", 1.2,
+                                  [["alter @n.xstack.xm1.nsg13_lv_nmos[delvto] = 0.001"]])
+    control = text[text.index(".control"):]
+    assert control.count("reset") == 1
+    assert control.index("reset") < control.index("[delvto] = 0.001") < control.index("offset_000_0.dat")
+    assert control.count("dc vlog") == 2 * len(law_stack.OFFSET_RATIOS)
+
+
+def test_offset_run_fails_on_a_short_sweep(tmp_path):
+    x, ratios, temps = law_stack.offset_grid()
+    for index in range(ratios.size):
+        rows = [" v-sweep v(vref)"] + [f" {k:.4e} 0.44" for k in range(x.size * temps.size - (index == 1))]
+        (tmp_path / f"offset_nominal_{index}.dat").write_text("\n".join(rows) + "\n")
+    with pytest.raises(law_stack.LawError, match="not a grid"):
+        law_stack.read_offset_run(tmp_path, "nominal")

@@ -144,3 +144,23 @@ def test_missing_netlist_fails(tmp_path):
     (tmp_path / "header.spice").write_text("* header\n")
     with pytest.raises(law_trim.LawError):
         law_trim.simulate(tmp_path, tmp_path / "header.spice", tmp_path / "cells.spice", 1.2)
+
+
+def test_offset_deck_runs_each_bit_alone(tmp_path):
+    text = law_trim.offsets_text(tmp_path / "h.spice", tmp_path / "n.spice", 1.2,
+                                 [["alter @n.xtrim.xmu3_1.nsg13_lv_pmos[w] = 4.004e-06"]])
+    control = text[text.index(".control"):]
+    assert [line for line in control.splitlines() if line.startswith("alterparam")] == \
+        [f"alterparam code = {code}" for code in (1, 2, 4, 8)]
+    assert control.count("[w] = 4.004e-06") == 4
+    assert "wrdata offset_000_bit3.dat ratio" in control
+
+
+def test_offset_run_reads_each_bit(tmp_path):
+    bits, x, temps = law_trim.offset_grid()
+    for bit in bits.astype(int):
+        rows = [" v-sweep ratio"] + [f" {k:.4e} {0.025 * 2 ** bit:.6e}" for k in range(x.size * temps.size)]
+        (tmp_path / f"offset_nominal_bit{bit}.dat").write_text("\n".join(rows) + "\n")
+    table = law_trim.read_offset_run(tmp_path, "nominal")
+    assert table.shape == (4, x.size, temps.size)
+    assert np.allclose(table[:, 0, 0], [0.025, 0.05, 0.1, 0.2])
