@@ -104,16 +104,16 @@ tt, 0.53 mV at slow and 1.36 mV at fast (code 15, 70 C), against a limit of 2 mV
 Figure, box method, 0 to 70 C                  tt          slow        fast
 =============================================  ==========  ==========  ==========
 TC before trim, code 8                         36.9 ppm/C  38.7 ppm/C  75.3 ppm/C
-TC after trim, code from the procedure         23.2 ppm/C  22.8 ppm/C  44.8 ppm/C
-Code from the procedure                        6           6           6
+TC after trim, code from the procedure         20.7 ppm/C  20.8 ppm/C  45.2 ppm/C
+Code from the procedure                        5           5           5
 Best code                                      5           5           7
 TC at the best code                            20.7 ppm/C  20.8 ppm/C  31.0 ppm/C
 Largest step between adjacent codes            17.5 ppm/C  16.2 ppm/C  44.3 ppm/C
 =============================================  ==========  ==========  ==========
 
 Over the 30 mismatch samples at tt that the specification counts, the TC after trim met
-150 ppm/C in all 30, and the chosen code's TC lay 0 to 30.8 ppm/C above the best code's, over
-20 ppm/C in 5 samples. The limit is 150 ppm/C after trim at every corner.
+150 ppm/C in all 30 (18.1 to 54.6 ppm/C), and the chosen code's TC lay 0 to 33.5 ppm/C above the
+best code's, over 20 ppm/C in 5 samples. The limit is 150 ppm/C after trim at every corner.
 
 Trim procedure
 ~~~~~~~~~~~~~~
@@ -127,12 +127,13 @@ The tester trims each part in one insertion:
    the pins must not change once the supply is up.
 
 The code is round(offset + slope · (VREF27 − centre)), limited to 0 to 15, with the constants in
-caelith/trim_constants.json that ``make calibrate`` fits to the best code of the slow corner and
-of 14 mismatch samples on seeds other than the 30 that the specification counts. The fitted slope
-is 0.011 codes per mV, so the procedure returns code 6 at every corner, and a reading moves the
-code by one only beyond 41 mV below or 50 mV above the centre of 434.5 mV. One reading
-at 27 C does not see the mismatch that moves the slope, which is why the regret over mismatch is
-open (see Open items).
+caelith/trim_constants.json. ``make calibrate`` fits them on the model of VREF, to the best codes
+of 1000 mismatch samples at each of tt, slow and fast and of the nominal model at each corner
+(3003 points, model, commit 67346f0). The fitted slope is −0.0123 codes per mV about a centre of
+434.65 mV with an offset of 4.76, so the procedure returns code 5 for readings from 374 to
+455 mV, code 4 above and code 6 below. One reading at 27 C does not see the mismatch that moves the slope,
+which is why the regret over mismatch is open (see Open items). The mismatch record (doc/mismatch.rst)
+compares the model's spread with 100 transistor samples.
 
 Supply current
 --------------
@@ -288,7 +289,7 @@ Open items
 ----------
 
 The rows that are not met stand in signoff/pending with their figures, and CI prints them. They
-are the trim regret over mismatch (5 of 30 samples over 20 ppm/C), mismatch in the model and the
-calibration of the trim procedure on it, the headroom and gate-current budgets, the largest trim step, the start-up
+are the trim regret over mismatch (5 of 30 samples over 20 ppm/C), the model's design target of
+0.5 mV, the headroom and gate-current budgets, the largest trim step, the start-up
 hand-over and the records of the crossings and mismatch runs. The noise stretch goal is missed
 as well.

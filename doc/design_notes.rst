@@ -532,7 +532,11 @@ Three changes to MR were tried, each at tt on the schematics:
   typical window, and the best code spread over 4.0 to 13.8 on 6 samples of seed set 5 (σ 3.9).
   Twenty-four 0.15/1.46 µm units gave 653 ppm/C at the two codes that ran before the run was
   stopped.
-- The recalibration of the trim constants on seed set 7, which gave the present 4 misses in 30.
+- The recalibration of the trim constants on seed set 7, which gave 4 misses in 30 at the time.
+- The calibration on 1000 model samples at each of tt, slow and fast (Mismatch in the model).
+  The procedure now chooses code 5 or 4 instead of code 6, and the counted samples still give
+  5 misses in 30 (samples 4, 6, 13, 19 and 27, all with best codes of 8.0 to 9.5; ``signoff sim
+  signoff/caelith.toml trim``, commit 67346f0, extracted core and stack).
 
 The spread comes from the loop gain of the reference itself, 0.58 to 0.67 from VREF through MR
 to IP and back by the model (Model of VREF from three block laws), so any change of MR's conductance is multiplied about three times before it
@@ -722,3 +726,60 @@ MR's width" found in the trim testbench. Refitted from the block data of the cle
 at tt (commit 5e79afe), it gives a TC against code of 49 to 19 to 118 ppm/C with the best code
 at 4.5 (5.1 in the trim testbench), and with its core law scaled by 1.011, as a 1.1% wider MR
 would scale it, the best code moves to 2.3, by 2.1 codes.
+
+Mismatch in the model
+---------------------
+
+Each block law carries the kit's mismatch as a sum of offsets. The kit draws four parameters for
+every MOS unit: the threshold (delvto, σ = AVT/√(W·L)), the current factor (factuo, σ =
+Aβ/√(W·L)), W (σ 4 nm) and L (σ 2 nm). caelith/offsets.py finds the matched groups of a block
+from its netlist's connections alone, as units of one gate and size joined in series through
+nets that carry only their channels, or in parallel between the same two nets. The extracted and
+the schematic netlists therefore give the same groups, although the extraction renames and
+reorders the units. A group's offset is the mean of its units' draws, with σ/√N.
+
+The sensitivities come from the blocks' own testbenches. After the law's sweep, each testbench
+runs a small grid again once with every unit of one group moved by one step (1 mV, 1%, 4 nm or
+10 nm), and takes the change per unit of the parameter:
+
+- the core (caelith_bmc and caelith_ea, 13 groups, 52 runs) gives d ln(IP)/dp at three VG about
+  the reference and five temperatures;
+- the stack (9 groups, 36 runs) gives dVREF/dp at five currents, three trim ratios and five
+  temperatures;
+- the trim (the four DAC groups, 16 runs, each bit alone) gives d(I_trim/IP)/dp. The gate switches
+  and inverters carry no share of the DAC current and are not taken.
+
+The model moves ln IP, I_trim/IP and the stack's VREF by the sum of the draws times these
+derivatives, evaluated where the nominal reference sits, and solves the loop through MR for every
+sample at once. The runs add about 70 s to the model testbench at each corner.
+
+The core's runs first left some points in a second DC state. Each perturbed grid started from the
+same seeds as the nominal one, but the circuit kept the previous run's device states, and at a
+few points Newton gave way to the transient fallback or hopped during the sweep to a solution in
+which the start-up draws about 2 pA more from A and IP is 0.5% lower. The derivatives of those
+runs were then off by the jump (MR's current factor gave +0.6% per step at 0 C and +1.1% at 35 C).
+Each run now starts with reset, which restores the parsed circuit, and every run of the
+testbenches at tt, slow and fast stays in the first state. The testbench still checks every
+point against the median of all runs, and fills a point in the second state from the others at
+the same VG. The nominal grid must also agree with the law's own sweep within 0.05% of IP.
+
+The best code's spread at tt comes mostly from the core. With one term at +1σ at a time in the
+model (build/calibration/signoff/spec/model/tt/model.json from ``make calibrate``, commit
+67346f0), the largest moves of the best code are:
+
+=====================================  ===============  ===================
+Term at +1σ                            Best code        VREF at 27 C, code 8
+=====================================  ===============  ===================
+MR, W (6 units of 0.15 µm)             −1.71            +3.2 mV
+M6, W                                  +0.59            −0.9 mV
+Amplifier load ML1, threshold          +0.56            −2.8 mV
+M1, W                                  +0.52            −0.9 mV
+Amplifier load ML2, threshold          −0.46            +2.9 mV
+M7, threshold                          +0.46            +7.5 mV
+=====================================  ===============  ===================
+
+The sum of squares over every term gives σ of 2.41 codes for the best code (2.14 from the core,
+1.11 from the stack, 0.005 from the DAC) and 13.1 mV for the reading. M7's threshold moves the
+reading most and the best code little, which is why one reading at 27 C cannot find the best
+code. This agrees with the sensitivity study of the trim testbench in "Trim regret over mismatch
+set by MR's width".

@@ -61,20 +61,25 @@ on the commit that carries this table. "oplist" is ``make oplist`` (build/oplist
        slope.
      - Serious
      - Unit PMOS of 40 µm² (4/10 µm) for every mirror device. The trim constants are fitted
-       to the best code of the slow corner and of 14 mismatch samples on seed set 7, which are
-       not among the 30 counted samples (``make calibrate``).
-     - Trim testbench over the 30 samples at tt. The model's spread target is not built,
-       because the model is not built (listed in signoff/pending).
-     - signoff run: TC after trim 19.7 to 38.4 ppm/C over the 30 samples, all within
-       150 ppm/C, and regret 0 to 18.5 ppm/C, all within 20 ppm/C. An earlier cut of the
-       circuit (ITRIM base 2.4·IP, M7 at 4 µm) had one sample at 28.4 ppm/C, so the margin
-       is thin.
+       on the model of VREF to the best codes of 1000 mismatch samples at each of tt, slow and
+       fast, drawn by numpy and not among the 30 counted samples (``make calibrate``).
+     - Trim testbench over the 30 samples at tt. The model's 1000 samples at tt against
+       ``make mismatch`` on 100 transistor samples (mismatch record).
+     - Not met. signoff sim trim (commit 67346f0, extracted core and stack): TC after trim
+       18.1 to 54.6 ppm/C over the 30 samples, all within 150 ppm/C, and regret 0 to
+       33.5 ppm/C, over 20 ppm/C in 5 samples (open in signoff/pending). Best code σ 2.6 codes
+       on transistors and 2.4 in the model at tt, with no useful correlation to the reading
+       (−0.19 and −0.26).
    * - R5
      - The planted faults would not fail the rows named for them.
      - Serious
-     - Fixed in the plan. No fault is planted yet.
-     - The faults check of signoff run, once the faults exist.
-     - None. Every planted fault is listed in signoff/pending.
+     - Each planted fault is a patch under tests/faults/ with the row it must fail:
+       the amplifier inputs swapped (spec:vref_typical), TRIM3 and TRIM2 swapped (spec:trim_regret
+       and spec:model_trim_law) and caelith_stack's ties at one end (the kit's DRC deck and
+       layout/rules.py).
+     - The faults check of signoff run on signoff/caelith.toml (three entries) and
+       signoff/caelith_stack.toml (two).
+     - signoff run (clean clone): the faults check passes every entry.
    * - R6
      - startup row with the 1 ms ramp: VREF settles before the supply crosses 1.1 V and the
        figure comes out negative.
@@ -115,7 +120,10 @@ on the commit that carries this table. "oplist" is ``make oplist`` (build/oplist
        trim-law row, which the planted TRIM3/TRIM2 swap fails.
      - signoff run (clean clone, commit 5e79afe): worst error 0.53 mV at tt, 0.53 mV at slow
        and 1.36 mV at fast (code 15 at 70 C); I_trim/IP at code 8 is 0.403 at tt. The faults
-       check passes the planted TRIM3/TRIM2 swap on the trim-law row.
+       check passes the planted TRIM3/TRIM2 swap on the trim-law row. Mismatch enters each law
+       as offsets with sensitivities from perturbed runs of the same testbenches; at tt the
+       model's 1000 samples give a best-code σ of 2.42 codes and 26.6% over 20 ppm/C of regret,
+       against 2.64 codes and 28% on 100 transistor samples (mismatch record).
    * - R10
      - An AC or DC testbench started in the zero state passes falsely.
      - Minor
@@ -171,8 +179,8 @@ on the commit that carries this table. "oplist" is ``make oplist`` (build/oplist
      - trim_regret_mismatch: the trim step and the procedure left no margin over mismatch.
      - Serious
      - LSB of half a mirror unit on an M4 current of 6 IP; Gray-order, fully seeded sweeps in
-       the trim testbench with node shunts of 1e15 ohm; procedure recalibrated with make
-       calibrate (slow corner and 14 samples of seed set 7).
+       the trim testbench with node shunts of 1e15 ohm; procedure calibrated on the model
+       with make calibrate (1000 model samples at each of tt, slow and fast).
      - Trim testbench at every corner (largest_step_ppm), make mismatch on 100 samples of seed
        set 11.
      - Not met. signoff run (clean clone): largest step 17.5 / 16.2 / 44.3 ppm/C at tt / slow /

@@ -12,8 +12,8 @@ arrays by a short gdstk script, and every row of the specification simulates the
 netlists. The loop is compensated by a capacitor from NG to VSS and a replica-biased path from B
 to A, so that every node of the loop is referred to the rail that it follows. Several rows are
 still open, listed in signoff/pending with their figures: the trim regret over mismatch, the
-trim step, the start-up hand-over, the headroom and gate-current budgets, and mismatch in the
-model with the trim calibration on it.
+trim step, the start-up hand-over, the headroom and gate-current budgets, and the model's design
+target of 0.5 mV.
 
 ## Block diagram
 
@@ -108,7 +108,7 @@ Other targets:
 | `make gmid` | gm/ID tables of sg13_lv_nmos and sg13_lv_pmos at tt, ss and ff, 0, 27 and 70 C, into build/gmid |
 | `make oplist` | operating-point listing from benches/oplist.sp on the schematics of every block at slow and fast, codes 0 and 15, and tt code 8: VDS/UT of every NMOS, tail and feed VSD, off currents, and every gate current into A, B, NG and S2 |
 | `make zero-state` | each AC testbench started once from the zero state |
-| `make calibrate` | trim constants from the slow corner and from 14 mismatch samples on seeds other than the 30 that the specification counts |
+| `make calibrate` | the model testbench at tt, slow and fast, then trim constants fitted to 1000 mismatch samples of the model at each corner (numpy's draws, none of the 30 samples that the specification counts), with the spread of the best code and the regret histogram, into build/calibration |
 | `make plots` | the datasheet's PNG plots from a signoff run folder (`PLOTS_RUN`, default build/signoff/caelith; `PLOTS_PSRR_RUN` for the supply-rejection curve), after `make layout` |
 
 Two testbenches run outside CI from their own configurations, which include signoff/caelith.toml:
@@ -131,7 +131,7 @@ runs KLayout's DRC, Magic's extraction and netgen's LVS on the drawn blocks.
 | circuits | one subcircuit a file: caelith (top), caelith_bmc, caelith_ea, caelith_stack, caelith_trim, caelith_startup |
 | layout | gdstk script of the drawn blocks, rule measurements |
 | benches | ngspice testbenches and the start-up post script |
-| caelith | TC and settling measurements, trim procedure and calibration, trim testbench, model of VREF with its three block laws and testbench, operating-point listing, gm/ID generator, plots |
+| caelith | TC and settling measurements, trim procedure and calibration, trim testbench, model of VREF with its three block laws, their mismatch sensitivities and testbench, operating-point listing, gm/ID generator, plots |
 | signoff | sign-off configuration, the copy of the locked limits, pending list |
 | tests | pytest, with the project's own inputs in tests/cases |
 | doc | datasheet, design review, design notes, plots |
