@@ -161,20 +161,35 @@ echo "law_stack: mismatch runs done"
 """
 
 
+def read_offset_grid(path, column, currents, temps):
+    """One column of a mismatch sweep, current inside and temperature outside, shape (currents, temperatures)."""
+    try:
+        values = measure.read_wrdata(path, [column])[column]
+    except ValueError as error:
+        raise LawError(str(error)) from None
+    if values.size != currents * temps:
+        raise LawError(f"{path}: {values.size} points, not a grid of {currents} by {temps}")
+    return values.reshape(temps, currents).T
+
+
 def read_offset_run(folder, tag):
     """VREF of one mismatch run, shape (currents, ratios, temperatures)."""
     x, ratios, temps = offset_grid()
-    values = []
-    for index in range(ratios.size):
-        path = Path(folder) / f"offset_{tag}_{index}.dat"
-        try:
-            vref = measure.read_wrdata(path, ["v(vref)"])["v(vref)"]
-        except ValueError as error:
-            raise LawError(str(error)) from None
-        if vref.size != x.size * temps.size:
-            raise LawError(f"{path}: {vref.size} points, not a grid of {x.size} by {temps.size}")
-        values.append(vref.reshape(temps.size, x.size).T)
-    return np.stack(values, axis=1)
+    return np.stack([read_offset_grid(Path(folder) / f"offset_{tag}_{index}.dat", "v(vref)", x.size, temps.size)
+                     for index in range(ratios.size)], axis=1)
+
+
+def run_offsets(folder, name, deck, runs, read_run):
+    """Run a law's mismatch deck and return the derivative of its output for each run."""
+    start = time.monotonic()
+    (folder / "offsets.sp").write_text(deck)
+    log = run_deck(folder, "offsets.sp", "offsets.log")
+    if f"{name}: mismatch runs done" not in log:
+        raise LawError(f"{folder}: the mismatch runs did not finish, see offsets.log")
+    nominal = read_run(folder, "nominal")
+    perturbed = [read_run(folder, tag) for tag in offsets.run_tags(len(runs))]
+    print(f"{name}: mismatch runs in {time.monotonic() - start:.1f} s", flush=True)
+    return offsets.derivatives(nominal, perturbed)
 
 
 def simulate_offsets(folder, header, netlist, vdd):
@@ -186,16 +201,9 @@ def simulate_offsets(folder, header, netlist, vdd):
     terms = offsets.terms(block_groups, offsets.kit_sigmas())
 
     # Run the nominal grid and one grid a term
-    start = time.monotonic()
     print(f"law_stack: {len(runs)} mismatch runs over {len(block_groups)} groups", flush=True)
-    (folder / "offsets.sp").write_text(offsets_text(header, netlist, float(vdd), runs))
-    log = run_deck(folder, "offsets.sp", "offsets.log")
-    if "law_stack: mismatch runs done" not in log:
-        raise LawError(f"{folder}: the mismatch runs did not finish, see offsets.log")
-    nominal = read_offset_run(folder, "nominal")
-    perturbed = [read_offset_run(folder, tag) for tag in offsets.run_tags(len(runs))]
-    print(f"law_stack: mismatch runs in {time.monotonic() - start:.1f} s", flush=True)
-    return offsets.BlockOffsets(terms, offset_grid(), offsets.derivatives(nominal, perturbed))
+    deck = offsets_text(header, netlist, float(vdd), runs)
+    return offsets.BlockOffsets(terms, offset_grid(), run_offsets(folder, "law_stack", deck, runs, read_offset_run))
 
 
 def run_deck(folder, deck, log_name, timeout_s=RUN_TIMEOUT_S):

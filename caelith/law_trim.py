@@ -6,8 +6,8 @@ from pathlib import Path
 
 import numpy as np
 
-from caelith import measure, offsets
-from caelith.law_stack import LawError, check_data, prepare, read_grid_sweep, run_deck
+from caelith import offsets
+from caelith.law_stack import LawError, check_data, prepare, read_grid_sweep, read_offset_grid, run_deck, run_offsets
 
 ROOT = Path(__file__).resolve().parent.parent
 DECK = "law_trim.sp"
@@ -142,17 +142,8 @@ echo "law_trim: mismatch runs done"
 def read_offset_run(folder, tag):
     """I_trim/IP of one mismatch run, shape (bits, currents, temperatures)."""
     bits, x, temps = offset_grid()
-    values = []
-    for bit in bits.astype(int):
-        path = Path(folder) / f"offset_{tag}_bit{bit}.dat"
-        try:
-            ratio = measure.read_wrdata(path, ["ratio"])["ratio"]
-        except ValueError as error:
-            raise LawError(str(error)) from None
-        if ratio.size != x.size * temps.size:
-            raise LawError(f"{path}: {ratio.size} points, not a grid of {x.size} by {temps.size}")
-        values.append(ratio.reshape(temps.size, x.size).T)
-    return np.stack(values)
+    return np.stack([read_offset_grid(Path(folder) / f"offset_{tag}_bit{bit}.dat", "ratio", x.size, temps.size)
+                     for bit in bits.astype(int)])
 
 
 def simulate_offsets(folder, header, netlist, vdd):
@@ -168,16 +159,9 @@ def simulate_offsets(folder, header, netlist, vdd):
     terms = offsets.terms(block_groups, offsets.kit_sigmas())
 
     # Run each bit alone, nominal and perturbed
-    start = time.monotonic()
     print(f"law_trim: {len(runs)} mismatch runs over {len(block_groups)} groups at each bit", flush=True)
-    (folder / "offsets.sp").write_text(offsets_text(header, netlist, float(vdd), runs))
-    log = run_deck(folder, "offsets.sp", "offsets.log")
-    if "law_trim: mismatch runs done" not in log:
-        raise LawError(f"{folder}: the mismatch runs did not finish, see offsets.log")
-    nominal = read_offset_run(folder, "nominal")
-    perturbed = [read_offset_run(folder, tag) for tag in offsets.run_tags(len(runs))]
-    print(f"law_trim: mismatch runs in {time.monotonic() - start:.1f} s", flush=True)
-    return offsets.BlockOffsets(terms, offset_grid(), offsets.derivatives(nominal, perturbed))
+    deck = offsets_text(header, netlist, float(vdd), runs)
+    return offsets.BlockOffsets(terms, offset_grid(), run_offsets(folder, "law_trim", deck, runs, read_offset_run))
 
 
 def read_sweeps(folder):
