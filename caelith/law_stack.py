@@ -78,15 +78,12 @@ def deck_text(header, netlist, vdd):
                    f"wrdata load_{index:02d}.dat v(vref)",
                    "destroy all"]
     saves = " ".join(f"@n.xmb_{unit}.nsg13_lv_pmos[ids]" for unit in range(1, 11))
-    return circuit_text(header, netlist, vdd) + f"""
-.control
-set wr_singlescale
-set wr_vecnames
-save v(vref) v(itrim) i(vpg) {saves}
-{chr(10).join(sweeps)}
-.endc
-.end
-"""
+    return circuit_text(header, netlist, vdd) + control_text([f"save v(vref) v(itrim) i(vpg) {saves}"] + sweeps)
+
+
+def control_text(lines):
+    """A control section that writes named columns on one scale."""
+    return "\n.control\nset wr_singlescale\nset wr_vecnames\n" + "\n".join(lines) + "\n.endc\n.end\n"
 
 
 def circuit_text(header, netlist, vdd):
@@ -150,15 +147,7 @@ def offsets_text(header, netlist, vdd, runs):
         return lines
 
     lines = offsets.offset_control(runs, setup, run_lines)
-    return circuit_text(header, netlist, vdd) + f"""
-.control
-set wr_singlescale
-set wr_vecnames
-{chr(10).join(lines)}
-echo "law_stack: mismatch runs done"
-.endc
-.end
-"""
+    return circuit_text(header, netlist, vdd) + control_text(lines + ['echo "law_stack: mismatch runs done"'])
 
 
 def read_offset_grid(path, column, currents, temps):

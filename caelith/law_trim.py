@@ -7,7 +7,8 @@ from pathlib import Path
 import numpy as np
 
 from caelith import offsets
-from caelith.law_stack import LawError, check_data, prepare, read_grid_sweep, read_offset_grid, run_deck, run_offsets
+from caelith.law_stack import (LawError, check_data, control_text, prepare, read_grid_sweep, read_offset_grid,
+                               run_deck, run_offsets)
 
 ROOT = Path(__file__).resolve().parent.parent
 DECK = "law_trim.sp"
@@ -57,14 +58,7 @@ def deck_text(header, netlist, vdd):
                    "let pg_current = -i(vpgt)",
                    f"wrdata {sweep_name(code)} ip i_dac pg_current v(itrim)",
                    "destroy all"]
-    return circuit_text(header, netlist, vdd) + f"""
-.control
-set wr_singlescale
-set wr_vecnames
-{chr(10).join(sweeps)}
-.endc
-.end
-"""
+    return circuit_text(header, netlist, vdd) + control_text(sweeps)
 
 
 def circuit_text(header, netlist, vdd):
@@ -128,15 +122,7 @@ def offsets_text(header, netlist, vdd, runs):
                     "destroy all"]
 
         lines += [f"alterparam code = {1 << bit}", "reset"] + offsets.offset_control(runs, setup, run_lines)
-    return circuit_text(header, netlist, vdd) + f"""
-.control
-set wr_singlescale
-set wr_vecnames
-{chr(10).join(lines)}
-echo "law_trim: mismatch runs done"
-.endc
-.end
-"""
+    return circuit_text(header, netlist, vdd) + control_text(lines + ['echo "law_trim: mismatch runs done"'])
 
 
 def read_offset_run(folder, tag):

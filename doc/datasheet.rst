@@ -24,7 +24,9 @@ The Python model (caelith/model.py) gives VREF against temperature and code from
 laws that the model testbench fits at each corner to the same extracted core and stack, and
 compares with the whole circuit (``signoff sim signoff/caelith.toml model``, in the same signoff
 run). Its figures are marked "model". It predicts VREF only, so other tables read "not
-modelled". Mismatch is not in the model yet.
+modelled". It also carries the kit's mismatch as offsets of each block law, so it gives VREF
+against temperature and code for any mismatch sample, and the trim procedure is calibrated on
+1000 such samples at each corner.
 
 Corners:
 
