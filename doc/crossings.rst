@@ -11,10 +11,11 @@ temperature.
 Record
 ------
 
-Run on commit 90933c0 plus documentation (the circuits and testbenches of the clean-clone signoff
-run that the README reports) with ``make crossings``. Every block is simulated from its
-schematic, because benches/crossings.toml lists no layout. Codes 0 / 15 where two figures are
-given, start-up on the 10 µs ramp.
+Run on commit 8f2c5f5 with ``make crossings``, with the trim constants that ``make calibrate``
+fitted on the model. Every block is simulated from its schematic, because benches/crossings.toml
+lists no layout. Codes 0 / 15 where two figures are given, start-up on the 10 µs ramp. The
+start-up, loop and supply-rejection figures are the same as in the run of commit 90933c0 with
+the previous constants, which chose code 6 at every crossing.
 
 .. list-table::
    :header-rows: 1
@@ -59,16 +60,16 @@ given, start-up on the 10 µs ramp.
      - 36.5 / 34.2
      - 36.6 / 29.4
      - 37.7 / 35.5
-   * - trim, TC at the chosen code 6 (ppm/C)
-     - 25.6
-     - 16.7
-     - 45.5
-     - 21.0
+   * - trim, TC at the chosen code 5 (ppm/C)
+     - 29.9
+     - 19.7
+     - 48.6
+     - 27.5
    * - trim, regret (ppm/C)
-     - 0
-     - 0
-     - 20.2
-     - 0
+     - 4.4
+     - 3.0
+     - 23.2
+     - 6.5
    * - trim, best code
      - 6
      - 6
@@ -85,10 +86,10 @@ given, start-up on the 10 µs ramp.
      - 1
      - 2
 
-Every run finished. Misses: the trim regret at fast_wcs is 20.2 ppm/C, over the 20 ppm/C of
-the specification, because the TC there falls to code 15 (25.3 ppm/C) with steps of the size
-that the design notes trace to the gate switches' leakage into PG ("Small trim bits weighed too
-little"). The start-up fires twice at slow_high, and the largest trim step misses the 15 ppm/C
+Every run finished. Misses: the trim regret at fast_wcs is 23.2 ppm/C (20.2 ppm/C with code 6
+under the previous constants), over the 20 ppm/C of the specification, because the TC there
+falls to code 15 (25.3 ppm/C) with steps of the size that the design notes trace to the gate
+switches' leakage into PG ("Small trim bits weighed too little"). The start-up fires twice at slow_high, and the largest trim step misses the 15 ppm/C
 budget at every crossing. At slow_bcs code 4 (72.2 ppm/C) lies off the curve of its neighbours.
 These stay open in signoff/pending. Every other figure meets its limit: settling within 500 µs,
 phase margin over 50 degrees, supply rejection over 26 dB and the TC after trim under 150 ppm/C.
