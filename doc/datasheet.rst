@@ -98,7 +98,9 @@ printed in the trim testbench's log.
 
 .. image:: tc_code.png
 
-All four rows come from the trim testbench, extracted core and stack. The model is compared with
+All rows come from the trim testbench, extracted core and stack, in the signoff run on a clean
+clone at commit 1be791d, with the trim constants that ``make calibrate`` fitted on the model. The
+model is compared with
 the circuit at codes 0, 8 and 15 and 0, 27 and 70 C at every corner: its worst error is 0.53 mV at
 tt, 0.53 mV at slow and 1.36 mV at fast (code 15, 70 C), against a limit of 2 mV.
 
@@ -113,7 +115,7 @@ TC at the best code                            20.7 ppm/C  20.8 ppm/C  31.0 ppm/
 Largest step between adjacent codes            17.5 ppm/C  16.2 ppm/C  44.3 ppm/C
 =============================================  ==========  ==========  ==========
 
-Over the 30 mismatch samples at tt that the specification counts, the TC after trim met
+Over the 30 mismatch samples at tt that the specification counts (same run), the TC after trim met
 150 ppm/C in all 30 (18.1 to 54.6 ppm/C), and the chosen code's TC lay 0 to 33.5 ppm/C above the
 best code's, over 20 ppm/C in 5 samples. The limit is 150 ppm/C after trim at every corner.
 

@@ -44,7 +44,7 @@ target of 0.5 mV.
 ## Results
 
 The figures come from `signoff run signoff/caelith.toml` as .ci/run made it on a clean clone
-(2026-12-26, commit 5e79afe, SIGNOFF OPEN), with caelith_bmc and caelith_stack simulated from their extracted layouts
+(2026-12-26, commit 1be791d, SIGNOFF OPEN), with caelith_bmc and caelith_stack simulated from their extracted layouts
 (capacitance only) and caelith_ea, caelith_trim and caelith_startup from their schematics with
 junction areas and estimated wire loads. signoff labels such mixed rows "schematic". Corners: tt
 (1.2 V, 27 C), slow (ss, 1.1 V, 0 C), fast (ff, 1.32 V, 70 C).
@@ -55,10 +55,10 @@ junction areas and estimated wire loads. signoff labels such mixed rows "schemat
 | VREF | every corner, codes 0 and 15 | 401.7 to 463.9 mV | 350 to 600 mV | startup |
 | VREF at 27 C, code 8 | tt / slow / fast | 435.6 / 454.8 / 412.7 mV | | trim |
 | TC before trim, code 8 | tt / slow / fast | 36.9 / 38.7 / 75.3 ppm/C | | trim |
-| TC after trim | tt / slow / fast | 23.2 / 22.8 / 44.8 ppm/C (code 6 at each) | 150 ppm/C | trim |
+| TC after trim | tt / slow / fast | 20.7 / 20.8 / 45.2 ppm/C (code 5 at each) | 150 ppm/C | trim |
 | TC after trim, 30 mismatch samples | tt | 30 of 30 within the limit | 27 of 30 | trim |
-| Trim regret | tt / slow / fast | 2.6 / 1.9 / 13.8 ppm/C | 20 ppm/C | trim |
-| Trim regret, 30 mismatch samples | tt | 0 to 30.8 ppm/C, **5 samples over the limit** | 20 ppm/C | trim |
+| Trim regret | tt / slow / fast | 0 / 0 / 14.2 ppm/C | 20 ppm/C | trim |
+| Trim regret, 30 mismatch samples | tt | 0 to 33.5 ppm/C, **5 samples over the limit** | 20 ppm/C | trim |
 | Largest step between codes | tt / slow / fast | 17.5 / 16.2 / 44.3 ppm/C | design target 15 ppm/C | trim |
 | Worst B−A, 0 to 70 C | tt / slow / fast | 0.07 / 0.11 / 0.13 mV | design target 0.5 mV | trim |
 | Supply current | tt, codes 0 / 15 | 141.0 / 175.0 nA | 800 nA (stretch 300 nA) | idd |
@@ -69,6 +69,7 @@ junction areas and estimated wire loads. signoff labels such mixed rows "schemat
 | Noise, 0.1 to 10 Hz, estimate from .noise | every corner, codes 0 and 15 | 123.6 to 133.3 µVrms | project stretch 100 µVrms | noise |
 | Model against transistors, worst of codes 0, 8, 15 and 0, 27, 70 C | tt / slow / fast | 0.53 / 0.53 / 1.36 mV (model against extracted core and stack) | 2 mV (design target 0.5 mV) | model |
 | Trim law, I_trim/IP at codes 8 / 15 | tt | 0.403 / 0.754 (model) | 0.38 to 0.42 at code 8 (project row) | model |
+| Model mismatch, 100 model samples a corner: best code σ / regret over 20 ppm/C | tt / slow / fast | 2.42 / 2.19 / 2.71 codes; 26 / 26 / 8 samples (model) | | model |
 | Area, caelith_bmc / caelith_stack | drawn, signoff run of each block's configuration | 7473 / 10652 µm² | | layout |
 | Wiring capacitance, caelith_bmc / caelith_stack | extracted | 519 / 1074 fF | | layout |
 
@@ -94,7 +95,7 @@ Run the tests and the sign-off, as CI does:
     .ci/install && make check
 
 `make check` runs pytest and then `signoff run` on each configuration in signoff/. The whole
-run took about 10 minutes on 8 cores. While you work on one block, run one testbench at one
+run took about 13 minutes on 8 cores. While you work on one block, run one testbench at one
 corner, for example `signoff sim signoff/caelith.toml loop --corner slow`.
 
 Other targets:
