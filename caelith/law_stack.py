@@ -45,6 +45,12 @@ DIODE_TERMS = ((1, 0), (2, 0), (3, 0), (4, 0), (5, 0))
 RATIO_TERMS = ((0, 1), (0, 2), (1, 1), (2, 1), (3, 1))
 DATA_NAMES = ("temp_c", "ip", "i_trim", "vref")
 
+# PG comes from ten diode units as MP1, IP being their channel current
+DIODES = "\n".join(f"XMB_{unit} pg pg vdd vdd sg13_lv_pmos w=4u l=10u as=1.36p ad=1.36p ps=8.68u pd=8.68u"
+                    for unit in range(1, 11))
+DIODE_CURRENTS = [f"@n.xmb_{unit}.nsg13_lv_pmos[ids]" for unit in range(1, 11)]
+LET_IP = "let ip = " + " + ".join(DIODE_CURRENTS)
+
 # grid of the mismatch runs
 OFFSET_IP_A = (8e-9, 32e-9)
 OFFSET_IP_POINTS = 5
@@ -68,7 +74,7 @@ def deck_text(header, netlist, vdd):
     for index, ratio in enumerate(TRIM_RATIOS):
         sweeps += [f"alter vratio dc = {ratio:g}",
                    f"dc vlog 0 {IP_SPAN + step / 10:.9g} {step:.9g} temp {TEMPS_C[0]:g} {TEMPS_C[-1]:g} {TEMPS_C[1] - TEMPS_C[0]:g}",
-                   "let ip = " + " + ".join(f"@n.xmb_{unit}.nsg13_lv_pmos[ids]" for unit in range(1, 11)),
+                   LET_IP,
                    f"wrdata sweep_{index:02d}.dat v(vref) v(itrim) ip i(vpg)",
                    "destroy all"]
     sweeps += [f"alter vload dc = {LOAD_FRACTION:g}"]
@@ -77,7 +83,7 @@ def deck_text(header, netlist, vdd):
                    f"dc vlog 0 {IP_SPAN + step / 10:.9g} {step:.9g} temp {TEMPS_C[0]:g} {TEMPS_C[-1]:g} {TEMPS_C[1] - TEMPS_C[0]:g}",
                    f"wrdata load_{index:02d}.dat v(vref)",
                    "destroy all"]
-    saves = " ".join(f"@n.xmb_{unit}.nsg13_lv_pmos[ids]" for unit in range(1, 11))
+    saves = " ".join(DIODE_CURRENTS)
     return circuit_text(header, netlist, vdd) + control_text([f"save v(vref) v(itrim) i(vpg) {saves}"] + sweeps)
 
 
@@ -87,8 +93,6 @@ def control_text(lines):
 
 
 def circuit_text(header, netlist, vdd):
-    diodes = "\n".join(f"XMB_{unit} pg pg vdd vdd sg13_lv_pmos w=4u l=10u as=1.36p ad=1.36p ps=8.68u pd=8.68u"
-                       for unit in range(1, 11))
     return f"""* Caelith stack law
 .include {header}
 .include {netlist}
@@ -109,7 +113,7 @@ Vload load 0 0
 Bload vref 0 I = v(load)*{IP_LOW_A:.9g}*exp(v(lnip))
 
 * PG from ten diode units as MP1, IP being their channel current
-{diodes}
+{DIODES}
 
 * stack with an ammeter in its PG pin, next stage on VREF
 Vpg pg pgs 0

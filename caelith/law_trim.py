@@ -7,8 +7,8 @@ from pathlib import Path
 import numpy as np
 
 from caelith import offsets
-from caelith.law_stack import (LawError, check_data, control_text, prepare, read_grid_sweep, read_offset_grid,
-                               run_deck, run_offsets)
+from caelith.law_stack import (DIODE_CURRENTS, DIODES, LET_IP, LawError, check_data, control_text, prepare,
+                               read_grid_sweep, read_offset_grid, run_deck, run_offsets)
 
 ROOT = Path(__file__).resolve().parent.parent
 DECK = "law_trim.sp"
@@ -48,12 +48,12 @@ def deck_text(header, netlist, vdd):
     # The save list is given again after each reset, which clears it, or the device currents
     # come back as one operating-point value.
     step = IP_SPAN / (IP_POINTS - 1)
-    saves = "v(itrim) i(vdac) i(vpgt) " + " ".join(f"@n.xmb_{unit}.nsg13_lv_pmos[ids]" for unit in range(1, 11))
+    saves = "v(itrim) i(vdac) i(vpgt) " + " ".join(DIODE_CURRENTS)
     sweeps = []
     for code in CODES:
         sweeps += [f"alterparam code = {code}", "reset", f"save {saves}",
                    f"dc vlog 0 {IP_SPAN + step / 10:.9g} {step:.9g} temp {TEMPS_C[0]:g} {TEMPS_C[-1]:g} {TEMPS_C[1] - TEMPS_C[0]:g}",
-                   "let ip = " + " + ".join(f"@n.xmb_{unit}.nsg13_lv_pmos[ids]" for unit in range(1, 11)),
+                   LET_IP,
                    "let i_dac = i(vdac)",
                    "let pg_current = -i(vpgt)",
                    f"wrdata {sweep_name(code)} ip i_dac pg_current v(itrim)",
@@ -62,8 +62,6 @@ def deck_text(header, netlist, vdd):
 
 
 def circuit_text(header, netlist, vdd):
-    diodes = "\n".join(f"XMB_{unit} pg pg vdd vdd sg13_lv_pmos w=4u l=10u as=1.36p ad=1.36p ps=8.68u pd=8.68u"
-                       for unit in range(1, 11))
     return f"""* Caelith trim law
 .include {header}
 .include {netlist}
@@ -81,7 +79,7 @@ Vlog lnip 0 0
 Bbias pg 0 I = {IP_LOW_A:.9g}*exp(v(lnip))
 
 * PG from ten diode units as MP1, IP being their channel current
-{diodes}
+{DIODES}
 
 * trim with ammeters in its PG and ITRIM pins, ITRIM held at the drain voltage of M4
 * A stack instance on ITRIM, as in the whole circuit, left 14 points to the transient fallback at
@@ -107,7 +105,7 @@ def offsets_text(header, netlist, vdd, runs):
     bits, x, temps = offset_grid()
     start = x[0] + np.log(REFERENCE_IP_A / IP_LOW_A)
     step = x[1] - x[0]
-    saves = "save i(vdac) " + " ".join(f"@n.xmb_{unit}.nsg13_lv_pmos[ids]" for unit in range(1, 11))
+    saves = "save i(vdac) " + " ".join(DIODE_CURRENTS)
     lines = []
     for bit in bits.astype(int):
         # alterparam takes effect at reset, which every run starts with
@@ -116,7 +114,7 @@ def offsets_text(header, netlist, vdd, runs):
         def run_lines(tag):
             return [f"dc vlog {start:.9g} {start + (x.size - 1) * step + step / 10:.9g} {step:.9g} "
                     f"temp {temps[0]:g} {temps[-1] + 1:g} {temps[1] - temps[0]:g}",
-                    "let ip = " + " + ".join(f"@n.xmb_{unit}.nsg13_lv_pmos[ids]" for unit in range(1, 11)),
+                    LET_IP,
                     "let ratio = i(vdac)/ip",
                     f"wrdata offset_{tag}_bit{bit}.dat ratio",
                     "destroy all"]
