@@ -257,18 +257,13 @@ def second_state(startup):
     return np.abs(startup - np.median(startup, axis=0)) > OFFSET_STARTUP_SHIFT_A
 
 
-def fill_points(values, bad, temps):
-    """Each VG row's values at bad points, from a quadratic in temperature through the good ones."""
-    filled = np.array(values, dtype=float)
-    for row in range(filled.shape[0]):
-        good = ~bad[row]
-        if np.all(good):
-            continue
-        if np.count_nonzero(good) < 3:
-            raise LawError(f"fewer than three points in the first DC state at VG point {row}")
-        fit = np.polyfit(temps[good], filled[row, good], 2)
-        filled[row, ~good] = np.polyval(fit, temps[~good])
-    return filled
+def check_offset_state(startup, tags, where):
+    """Fail where a mismatch run left the first DC state; startup has one grid of currents a run."""
+    bad = second_state(startup)
+    if np.any(bad):
+        runs = ", ".join(tag for tag, flags in zip(tags, bad) if np.any(flags))
+        raise LawError(f"{where}: mismatch runs {runs} sit in the start-up's second DC state at "
+                       f"{np.count_nonzero(bad)} points")
 
 
 def check_offset_nominal(nominal, data, vgs, where):
@@ -315,16 +310,13 @@ def simulate_offsets(folder, header, netlist, vdd, vg_centre, data):
     if "law_core: mismatch runs done" not in log:
         raise LawError(f"{folder}: the mismatch runs did not finish, see offsets.log")
 
-    # Take the derivatives over the points of the first DC state
-    tables = [read_offset_run(folder / f"offset_{tag}.dat") for tag in ["nominal"] + offsets.run_tags(len(runs))]
-    ip = np.array([table[0] for table in tables])
-    bad = second_state(np.array([table[1] for table in tables]))
-    print(f"law_core: {np.count_nonzero(np.any(bad, axis=0))} of {bad[0].size} points sit in the second DC "
-          f"state in some run, {np.count_nonzero(bad)} run points in all, filled from the others", flush=True)
-    temps = offset_temps()
-    log_ip = np.array([fill_points(np.log(values), flags | bad[0], temps) for values, flags in zip(ip, bad)])
-    check_offset_nominal(np.exp(log_ip[0]), data, vgs, folder)
-    return offsets.BlockOffsets(terms, (vgs, temps), offsets.derivatives(log_ip[0], list(log_ip[1:])))
+    # Check that every run stayed in the first DC state, then take the derivatives
+    tags = ["nominal"] + offsets.run_tags(len(runs))
+    tables = [read_offset_run(folder / f"offset_{tag}.dat") for tag in tags]
+    check_offset_state(np.array([table[1] for table in tables]), tags, folder)
+    check_offset_nominal(tables[0][0], data, vgs, folder)
+    log_ip = [np.log(table[0]) for table in tables]
+    return offsets.BlockOffsets(terms, (vgs, offset_temps()), offsets.derivatives(log_ip[0], log_ip[1:]))
 
 
 # Correction terms: powers of normalized VG and temperature up to degree 4, on top of the triode law

@@ -759,9 +759,9 @@ few points Newton gave way to the transient fallback or hopped during the sweep 
 which the start-up draws about 2 pA more from A and IP is 0.5% lower. The derivatives of those
 runs were then off by the jump (MR's current factor gave +0.6% per step at 0 C and +1.1% at 35 C).
 Each run now starts with reset, which restores the parsed circuit, and every run of the
-testbenches at tt, slow and fast stays in the first state. The testbench still checks every
-point against the median of all runs, and fills a point in the second state from the others at
-the same VG. The nominal grid must also agree with the law's own sweep within 0.05% of IP.
+testbenches at tt, slow and fast stays in the first state. The testbench fails if the start-up's
+current into A of any run strays more than 0.5 pA from the median of all runs at any point, and
+the nominal grid must agree with the law's own sweep within 0.05% of IP.
 
 The best code's spread at tt comes mostly from the core. With one term at +1σ at a time in the
 model (build/calibration/signoff/spec/model/tt/model.json from ``make calibrate``, commit

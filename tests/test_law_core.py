@@ -170,22 +170,12 @@ def test_second_state_marks_the_start_up_shift():
     assert np.count_nonzero(bad) == 1 and bad[2, 1, 4]
 
 
-def test_fill_points_follows_a_quadratic():
-    temps = law_core.offset_temps()
-    values = np.array([1.0 + 0.01 * temps + 1e-4 * temps ** 2])
-    bad = np.zeros(values.shape, dtype=bool)
-    bad[0, 3] = True
-    broken = values.copy()
-    broken[0, 3] = 5.0
-    assert np.allclose(law_core.fill_points(broken, bad, temps), values)
-
-
-def test_fill_points_needs_three_good_points():
-    temps = law_core.offset_temps()
-    bad = np.ones((1, temps.size), dtype=bool)
-    bad[0, :2] = False
-    with pytest.raises(law_core.LawError, match="fewer than three"):
-        law_core.fill_points(np.ones((1, temps.size)), bad, temps)
+def test_run_in_the_second_state_fails():
+    startup = np.full((3, 3, 5), -0.2e-12)
+    law_core.check_offset_state(startup, ["nominal", "000", "001"], "run")
+    startup[2, 1, 4] = 1.8e-12
+    with pytest.raises(law_core.LawError, match="mismatch runs 001 sit in the start-up's second DC state at 1 points"):
+        law_core.check_offset_state(startup, ["nominal", "000", "001"], "run")
 
 
 def test_nominal_run_off_the_law_fails():
