@@ -7,9 +7,10 @@
 * gmin stepping at any corner. The drawn blocks keep these names in their extracted netlists. The
 * middle nodes of the M2 strings are renamed there and stay unseeded.
 
-.param seed_ng=0.17 seed_pg={vdd-0.24} seed_b={vdd-0.24} seed_vref=0.46 seed_xbmc_s2=0.042
-.param seed_itrim=0.13 seed_xstack_g4=0.33 seed_xstack_g6=0.42 seed_xstack_s5=0.21 seed_xea_tail={vdd-0.13}
-.param seed_xea_d1=0.175 seed_xtrim_g3={vdd-0.27*(floor(code/8)-2*floor(code/16))} seed_xtrim_g2={vdd-0.27*(floor(code/4)-2*floor(code/8))} seed_xtrim_g1={vdd-0.27*(floor(code/2)-2*floor(code/4))} seed_xtrim_g0={vdd-0.27*(code-2*floor(code/2))}
+.param seed_ng=0.226 seed_pg={vdd-0.26} seed_b={vdd-0.26} seed_vref=0.428 seed_xbmc_s2=0.0492
+.param seed_itrim=0.124 seed_xstack_g4=0.214 seed_xstack_g6=0.339 seed_xstack_s5=0.231 seed_xea_tail={vdd-0.13}
+.param seed_xstack_d3=0.73 seed_xstack_e3=0.245 seed_xstack_d5=0.817 seed_xstack_e5=0.342 seed_xstack_dn=0.214
+.param seed_xea_d1=0.223 seed_xtrim_u3=0.569 seed_xtrim_u2=0.519 seed_xtrim_u1=0.518 seed_xtrim_u0=0.485
 .param seed_xtrim_t3b={vdd*(1-(floor(code/8)-2*floor(code/16)))} seed_xtrim_t2b={vdd*(1-(floor(code/4)-2*floor(code/8)))} seed_xtrim_t1b={vdd*(1-(floor(code/2)-2*floor(code/4)))} seed_xtrim_t0b={vdd*(1-(code-2*floor(code/2)))}
 
 * GB one VSG below A, the start-up latch released (D high, Y low), its push string off near A
@@ -17,13 +18,15 @@
 .param seed_xstartup_s1={vdd-0.04} seed_xstartup_s2={vdd-0.04} seed_xstartup_s3={vdd-0.04}
 
 * series strings: M1, MK and MR under NG and VREF, the stack's diodes and mirrors, the amplifier load
-.param seed_xbmc_m1s=0.028 seed_xbmc_k1=0.05 seed_xbmc_k2=0.025 seed_xbmc_k3=0.01
-.param seed_xbmc_r1=0.035 seed_xbmc_r2=0.027 seed_xbmc_r3=0.02 seed_xbmc_r4=0.013 seed_xbmc_r5=0.0065
-.param seed_xstack_n3a=0.14 seed_xstack_n4a=0.056 seed_xstack_n4b=0.024
-.param seed_xstack_n5a=0.245 seed_xstack_n6a=0.17 seed_xstack_n6b=0.14
+.param seed_xbmc_m1s=0.0318 seed_xbmc_k1=0.0544 seed_xbmc_k2=0.0278 seed_xbmc_k3=0.0119
+.param seed_xbmc_r1=0.0411 seed_xbmc_r2=0.0335 seed_xbmc_r3=0.0262 seed_xbmc_r4=0.0192 seed_xbmc_r5=0.0126
+.param seed_xstack_l3a=0.673 seed_xstack_l3b=0.706 seed_xstack_l5a=0.784 seed_xstack_n1=0.043 seed_xstack_n2=0.0172
+.param seed_xstack_k3a=0.043 seed_xstack_k3b=0.0172 seed_xstack_k5a=0.0436 seed_xstack_k5b=0.0174
 .param seed_xea_l1=0.05 seed_xea_l2=0.03 seed_xea_l3=0.017 seed_xea_l4=0.008
 .param seed_xea_l5=0.05 seed_xea_l6=0.03 seed_xea_l7=0.017 seed_xea_l8=0.008
-.param seed_xtrim_u0={vdd-0.016}
+.param seed_xtrim_v0={vdd-0.02} seed_xtrim_a1={vdd-0.06-(vdd-0.36)*(floor(code/2)-2*floor(code/4))} seed_xtrim_d1=0.485 seed_xtrim_a0={vdd-0.06-(vdd-0.36)*(code-2*floor(code/2))} seed_xtrim_d0=0.457
+* MR's string
+.param seed_xbmc_r6=0.00618
 
 .nodeset v(xdut.pg)={seed_pg}
 .nodeset v(xdut.b)={seed_b}
@@ -35,10 +38,6 @@
 .nodeset v(xdut.xstack.s5)={seed_xstack_s5}
 .nodeset v(xdut.xea.tail)={seed_xea_tail}
 .nodeset v(xdut.xea.d1)={seed_xea_d1}
-.nodeset v(xdut.xtrim.g3)={seed_xtrim_g3}
-.nodeset v(xdut.xtrim.g2)={seed_xtrim_g2}
-.nodeset v(xdut.xtrim.g1)={seed_xtrim_g1}
-.nodeset v(xdut.xtrim.g0)={seed_xtrim_g0}
 .nodeset v(xdut.xtrim.t3b)={seed_xtrim_t3b}
 .nodeset v(xdut.xtrim.t2b)={seed_xtrim_t2b}
 .nodeset v(xdut.xtrim.t1b)={seed_xtrim_t1b}
@@ -58,12 +57,6 @@
 .nodeset v(xdut.xbmc.r3)={seed_xbmc_r3}
 .nodeset v(xdut.xbmc.r4)={seed_xbmc_r4}
 .nodeset v(xdut.xbmc.r5)={seed_xbmc_r5}
-.nodeset v(xdut.xstack.n3a)={seed_xstack_n3a}
-.nodeset v(xdut.xstack.n4a)={seed_xstack_n4a}
-.nodeset v(xdut.xstack.n4b)={seed_xstack_n4b}
-.nodeset v(xdut.xstack.n5a)={seed_xstack_n5a}
-.nodeset v(xdut.xstack.n6a)={seed_xstack_n6a}
-.nodeset v(xdut.xstack.n6b)={seed_xstack_n6b}
 .nodeset v(xdut.xea.l1)={seed_xea_l1}
 .nodeset v(xdut.xea.l2)={seed_xea_l2}
 .nodeset v(xdut.xea.l3)={seed_xea_l3}
@@ -72,4 +65,27 @@
 .nodeset v(xdut.xea.l6)={seed_xea_l6}
 .nodeset v(xdut.xea.l7)={seed_xea_l7}
 .nodeset v(xdut.xea.l8)={seed_xea_l8}
+.nodeset v(xdut.xstack.d3)={seed_xstack_d3}
+.nodeset v(xdut.xstack.e3)={seed_xstack_e3}
+.nodeset v(xdut.xstack.d5)={seed_xstack_d5}
+.nodeset v(xdut.xstack.e5)={seed_xstack_e5}
+.nodeset v(xdut.xstack.dn)={seed_xstack_dn}
+.nodeset v(xdut.xtrim.u3)={seed_xtrim_u3}
+.nodeset v(xdut.xtrim.u2)={seed_xtrim_u2}
+.nodeset v(xdut.xtrim.u1)={seed_xtrim_u1}
 .nodeset v(xdut.xtrim.u0)={seed_xtrim_u0}
+.nodeset v(xdut.xbmc.r6)={seed_xbmc_r6}
+.nodeset v(xdut.xstack.l3a)={seed_xstack_l3a}
+.nodeset v(xdut.xstack.l3b)={seed_xstack_l3b}
+.nodeset v(xdut.xstack.l5a)={seed_xstack_l5a}
+.nodeset v(xdut.xstack.n1)={seed_xstack_n1}
+.nodeset v(xdut.xstack.n2)={seed_xstack_n2}
+.nodeset v(xdut.xstack.k3a)={seed_xstack_k3a}
+.nodeset v(xdut.xstack.k3b)={seed_xstack_k3b}
+.nodeset v(xdut.xstack.k5a)={seed_xstack_k5a}
+.nodeset v(xdut.xstack.k5b)={seed_xstack_k5b}
+.nodeset v(xdut.xtrim.v0)={seed_xtrim_v0}
+.nodeset v(xdut.xtrim.a1)={seed_xtrim_a1}
+.nodeset v(xdut.xtrim.d1)={seed_xtrim_d1}
+.nodeset v(xdut.xtrim.a0)={seed_xtrim_a0}
+.nodeset v(xdut.xtrim.d0)={seed_xtrim_d0}

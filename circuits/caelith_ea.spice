@@ -3,8 +3,8 @@
 .subckt caelith_ea VDD VSS PG INP INN OUT
 
 * tail: 2 units, IP/5
-XMT_1 TAIL PG VDD VDD sg13_lv_pmos w=4u l=10u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMT_2 TAIL PG VDD VDD sg13_lv_pmos w=4u l=10u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMT_1 TAIL PG VDD VDD sg13_lv_pmos w=2u l=5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMT_2 TAIL PG VDD VDD sg13_lv_pmos w=2u l=5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * input pair: 53 sq a side at IP/10, 1.7 decades below MP1, in its own n-well on TAIL
 * 0.05 nA/sq is deep weak inversion; the tail keeps 127 mV of VSD at slow. L = 0.75 um, not less,
