@@ -45,20 +45,29 @@ zero-state:
 
 # trim constants from the model: the model testbench at the three corners writes each corner's
 # fitted laws and mismatch sensitivities, and the calibration trims 1000 model samples at each
+# to set the band about the typical reading and the line outside it
 # A missed row does not stop the target; a corner without its model file stops the fit.
+# The centred code stays as the constants file has it unless CALIBRATE_CENTRE gives one.
+CALIBRATE_CENTRE ?=
+
 calibrate:
 	rm -rf build/calibration && mkdir -p build/calibration
 	-signoff sim signoff/caelith.toml model --corner tt,slow,fast -j 3 --out build/calibration/signoff
-	$(PYTHON) -m caelith.calibrate $(foreach corner,tt slow fast,build/calibration/signoff/spec/model/$(corner)/model.json) \
+	$(PYTHON) -m caelith.calibrate $(if $(CALIBRATE_CENTRE),--centre $(CALIBRATE_CENTRE)) \
+		$(foreach corner,tt slow fast,build/calibration/signoff/spec/model/$(corner)/model.json) \
 		> build/calibration/calibration.txt; status=$$?; cat build/calibration/calibration.txt; exit $$status
 
 # trim over mismatch samples of a seed set that neither the calibration nor the counted rows
-# (seeds 1 to 30) use: regret histogram, spread of the best code and every miss
-# A missed row does not stop the target; the script lists every failed sample.
+# (seeds 1 to 30) use: regret histogram, spread of the best code and every miss, then the
+# centred code of the trim constants from the typical run and the samples
+# A missed row does not stop the target; the script lists every failed sample, and a failed
+# sample leaves the constants as they were.
 mismatch:
 	rm -rf build/mismatch && mkdir -p build/mismatch
 	-signoff sim signoff/caelith.toml trim --corner tt --samples $(MISMATCH_SAMPLES) --seed $(MISMATCH_SEED) -j $(MISMATCH_JOBS) --out build/mismatch/signoff
 	$(PYTHON) -m caelith.mismatch build/mismatch/signoff/spec/trim $(MISMATCH_SAMPLES) build/mismatch
+	$(PYTHON) -m caelith.calibrate --centre-from build/mismatch/signoff/spec/trim/tt/command.log \
+		build/mismatch/signoff/spec/trim $(MISMATCH_SAMPLES)
 
 # each block's shortest testbench at the crossings of the specification's ranges, outside CI
 crossings:

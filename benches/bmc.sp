@@ -1,7 +1,7 @@
 * Caelith core current against the gate voltage of MR
 .include circuits/caelith_ea.spice
 
-.param vdd=1.2 vgate=0.47
+.param vdd=1.2 vgate=0.43
 
 * supply through 10 ohm, the core's own current through Vcore
 Vsupply supply 0 DC {vdd}
@@ -16,7 +16,9 @@ Xea vdd 0 pg pg b ng caelith_ea
 Vgate gate_source 0 DC {vgate}
 Rgate gate_source vg 3meg
 
-.nodeset v(ng)=0.17 v(pg)={vdd-0.24} v(b)={vdd-0.24} v(xbmc.s2)=0.042
+.nodeset v(ng)=0.23 v(pg)={vdd-0.26} v(b)={vdd-0.26} v(xbmc.s2)=0.049 v(xbmc.gb)={vdd-0.56}
+.nodeset v(xbmc.m1s)=0.032 v(xbmc.k1)=0.054 v(xbmc.k2)=0.028 v(xbmc.k3)=0.012
+.nodeset v(xbmc.r1)=0.041 v(xbmc.r2)=0.034 v(xbmc.r3)=0.026 v(xbmc.r4)=0.019 v(xbmc.r5)=0.013 v(xbmc.r6)=0.0062
 
 .control
 * walk the operating point from 27 C to the corner's temperature in 1 C steps

@@ -15,16 +15,16 @@
 
 * GB one VSG below A, the start-up latch released (D high, Y low), its push string off near A
 .param seed_xbmc_gb={seed_pg-0.3} seed_xstartup_d={vdd} seed_xstartup_y=0
-.param seed_xstartup_s1={vdd-0.04} seed_xstartup_s2={vdd-0.04} seed_xstartup_s3={vdd-0.04}
+.param seed_xstartup_u1={vdd-0.01} seed_xstartup_s1={vdd-0.04} seed_xstartup_s2={vdd-0.04} seed_xstartup_s3={vdd-0.04}
 
 * series strings: M1, MK and MR under NG and VREF, the stack's diodes and mirrors, the amplifier load
 .param seed_xbmc_m1s=0.0318 seed_xbmc_k1=0.0544 seed_xbmc_k2=0.0278 seed_xbmc_k3=0.0119
 .param seed_xbmc_r1=0.0411 seed_xbmc_r2=0.0335 seed_xbmc_r3=0.0262 seed_xbmc_r4=0.0192 seed_xbmc_r5=0.0126
-.param seed_xstack_l3a=0.673 seed_xstack_l3b=0.706 seed_xstack_l5a=0.784 seed_xstack_n1=0.043 seed_xstack_n2=0.0172
-.param seed_xstack_k3a=0.043 seed_xstack_k3b=0.0172 seed_xstack_k5a=0.0436 seed_xstack_k5b=0.0174
+.param seed_xstack_l3a=0.673 seed_xstack_l3b=0.706 seed_xstack_l5a=0.784 seed_xstack_n1=0.06 seed_xstack_n2=0.035 seed_xstack_n3=0.015
+.param seed_xstack_k3a=0.06 seed_xstack_k3b=0.035 seed_xstack_k3c=0.015 seed_xstack_k5a=0.06 seed_xstack_k5b=0.035 seed_xstack_k5c=0.015
 .param seed_xea_l1=0.05 seed_xea_l2=0.03 seed_xea_l3=0.017 seed_xea_l4=0.008
 .param seed_xea_l5=0.05 seed_xea_l6=0.03 seed_xea_l7=0.017 seed_xea_l8=0.008
-.param seed_xtrim_v0={vdd-0.02} seed_xtrim_a1={vdd-0.06-(vdd-0.36)*(floor(code/2)-2*floor(code/4))} seed_xtrim_d1=0.485 seed_xtrim_a0={vdd-0.06-(vdd-0.36)*(code-2*floor(code/2))} seed_xtrim_d0=0.457
+.param seed_xtrim_v0={vdd-0.02} seed_xtrim_a1={vdd-0.06-(vdd-0.58)*(floor(code/2)-2*floor(code/4))} seed_xtrim_d1={0.485+0.55*(floor(code/2)-2*floor(code/4))} seed_xtrim_a0={vdd-0.06-(vdd-0.57)*(code-2*floor(code/2))} seed_xtrim_d0={0.457+0.58*(code-2*floor(code/2))}
 * MR's string
 .param seed_xbmc_r6=0.00618
 
@@ -89,3 +89,7 @@
 .nodeset v(xdut.xtrim.d1)={seed_xtrim_d1}
 .nodeset v(xdut.xtrim.a0)={seed_xtrim_a0}
 .nodeset v(xdut.xtrim.d0)={seed_xtrim_d0}
+.nodeset v(xdut.xstack.n3)={seed_xstack_n3}
+.nodeset v(xdut.xstack.k3c)={seed_xstack_k3c}
+.nodeset v(xdut.xstack.k5c)={seed_xstack_k5c}
+.nodeset v(xdut.xstartup.u1)={seed_xstartup_u1}

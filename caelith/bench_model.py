@@ -1,5 +1,6 @@
 # Model testbench: block laws against the whole circuit
 
+import math
 import subprocess
 import sys
 from pathlib import Path
@@ -19,12 +20,15 @@ MODEL_FILE = "model.json"
 MISMATCH_SAMPLES = 100
 MISMATCH_SEED = 1
 REGRET_MAX_PPM = 20.0
+# Samples of the slope and reading spread at code 8, from a seed of their own
+BUDGET_SAMPLES = 1000
+BUDGET_SEED = 2
+BUDGET_CODE = 8
 
 
 def circuit_vref(folder, header, netlist, vdd):
     """VREF of the transistor circuit at CODES and TEMPS, from seeded sweeps as in the trim testbench."""
-    bench_trim.simulate(folder, bench_trim.write_walk(folder, header, netlist, SOLVER), log_name="walk.log")
-    seeds = bench_trim.read_walk(folder / bench_trim.WALK_RAW)
+    seeds = bench_trim.walk_from_powerup(folder, header, netlist, SOLVER)
     deck = bench_trim.write_deck(folder, header, netlist, vdd, SOLVER, seeds, codes=CODES, name="circuit.sp")
     bench_trim.simulate(folder, deck, log_name="circuit.log")
 
@@ -38,6 +42,25 @@ def circuit_vref(folder, header, netlist, vdd):
             else:
                 vref[code, temp] = float(values[np.argmin(abs(temps - temp))])
     return vref
+
+
+def budget_lines(found):
+    """The mismatch budget as a text block, in the order given.
+
+    No line holds an equals sign, since signoff reads every 'name = number' line as a figure.
+    """
+    slope_rss = math.sqrt(sum(share.slope_uvk ** 2 for share in found))
+    reading_rss = math.sqrt(sum(share.reading_mv ** 2 for share in found))
+    width = max([len("group")] + [len(share.group) for share in found])
+    lines = [f"model: mismatch budget at code {BUDGET_CODE}, each term alone at one sigma",
+             f"  {'block':<7}{'group':<{width}}  {'parameter':<10}{'sigma':>10}{'slope uV/K':>12}"
+             f"{'reading mV':>12}{'slope var %':>13}"]
+    for share in found:
+        part = 100.0 * share.slope_uvk ** 2 / slope_rss ** 2 if slope_rss > 0 else 0.0
+        lines.append(f"  {share.block:<7}{share.group:<{width}}  {share.parameter:<10}{share.sigma:10.3g}"
+                     f"{share.slope_uvk:+12.4f}{share.reading_mv:+12.4f}{part:13.1f}")
+    lines.append(f"  {'root sum of squares':<{width + 29}}{slope_rss:12.4f}{reading_rss:12.4f}")
+    return lines
 
 
 def main():
@@ -75,6 +98,12 @@ def main():
         tcs, readings = model_module.code_tcs(model, model_module.draw(model, MISMATCH_SAMPLES, MISMATCH_SEED))
         spread = model_module.trim_outcome(tcs, readings, trim.load_constants(bench_trim.CONSTANTS))
 
+        # Share each mismatch term of the slope and reading spread
+        print(f"model: mismatch budget from {BUDGET_SAMPLES} samples of the model", flush=True)
+        budget = model_module.shares(model, BUDGET_CODE)
+        slopes, budget_readings = model_module.slope_and_reading(
+            model, BUDGET_CODE, model_module.draw(model, BUDGET_SAMPLES, BUDGET_SEED))
+
         # Simulate the whole circuit
         print("model: simulating the circuit at codes 0, 8 and 15", flush=True)
         circuit = circuit_vref(folder, header, netlist, vdd)
@@ -110,6 +139,14 @@ def main():
     print(f"mismatch_regret_misses = {int(np.count_nonzero(spread['regret_ppm'] > REGRET_MAX_PPM))}")
     print(f"mismatch_regret_max_ppm = {np.max(spread['regret_ppm']):.6g}")
     print(f"mismatch_tc_max_ppm = {np.max(spread['tc_ppm']):.6g}")
+
+    # Mismatch budget of the slope and the reading at code 8
+    for line in budget_lines(budget):
+        print(line)
+    print(f"slope_sigma_uvk = {np.std(slopes):.6g}")
+    print(f"reading_sigma_mv = {np.std(budget_readings):.6g}")
+    print(f"reading_slope_correlation = {np.corrcoef(budget_readings, slopes)[0, 1]:.6g}")
+    print(f"slope_sigma_rss_uvk = {math.sqrt(sum(share.slope_uvk ** 2 for share in budget)):.6g}")
     return 0
 
 

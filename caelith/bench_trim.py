@@ -62,6 +62,9 @@ def write_spiceinit(folder, pdk_root):
 
 
 WALK_RAW = "walk.raw"
+POWERUP_RAW = "powerup.raw"
+# a start-up with the supply applied at once settles in 0.3 ms at every corner
+POWERUP_S = 1e-3
 # nodes that the seeds leave alone: driven by sources, or set by the code
 UNSEEDED = ("supply", "vdd", "trim0", "trim1", "trim2", "trim3")
 TRIM_GATES = "xdut.xtrim."
@@ -96,9 +99,32 @@ Xload vref vdd 0 caelith_load
 """
 
 
-def write_walk(folder, header, netlist, solver):
+def write_powerup(folder, header, netlist, solver):
+    # Start code 0 from the zero state and write the settled state, to seed the walk
+    # The fixed seeds of the AC testbenches are typical values. At ss some mismatch samples failed
+    # Newton from them, and the transient fallback, which starts with the latch released, let
+    # the core decay to its slow state. A real start-up finds the operating point at every corner.
+    # Ramp the supply in 10 us as the start-up testbench does; a step through 10 ohm stopped the
+    # integrator with a time step too small at ss.
+    circuit = circuit_text(header, netlist, solver, {}).replace("Vsupply supply 0 {vdd}",
+                                                               "Vsupply supply 0 PWL(0 0 10u {vdd})")
+    deck = circuit + f"""
+.control
+option method=gear
+tran 1u {POWERUP_S} {POWERUP_S - 10e-6:.9g} 0.25u
+set filetype=ascii
+write {POWERUP_RAW}
+.endc
+.end
+"""
+    path = folder / "powerup.sp"
+    path.write_text(deck)
+    return path
+
+
+def write_walk(folder, header, netlist, solver, seeds=None):
     # Walk code 0 from 27 C to 77 C and write every node, to seed the sweeps
-    deck = circuit_text(header, netlist, solver, None) + f"""
+    deck = circuit_text(header, netlist, solver, seeds) + f"""
 .control
 {OPTRAN}
 dc temp 27 77 5
@@ -110,6 +136,14 @@ write {WALK_RAW}
     path = folder / "walk.sp"
     path.write_text(deck)
     return path
+
+
+def walk_from_powerup(folder, header, netlist, solver):
+    """Seeds from a start-up transient, then from the walk to 77 C; returns the walk's seeds."""
+    simulate(folder, write_powerup(folder, header, netlist, solver), log_name="powerup.log")
+    start = read_walk(folder / POWERUP_RAW)
+    simulate(folder, write_walk(folder, header, netlist, solver, start), log_name="walk.log")
+    return read_walk(folder / WALK_RAW)
 
 
 def read_walk(path):
@@ -212,7 +246,7 @@ def simulate(folder, deck, log_name="trim.log"):
                 raise BenchError(f"ngspice ran past {RUN_TIMEOUT_S} s, see {log_path}")
     if process.returncode != 0:
         raise BenchError(f"ngspice exited with {process.returncode}, see {log_path}")
-    check_log(log_path.read_text(errors="replace"), log_path, recovered=log_name != "walk.log")
+    check_log(log_path.read_text(errors="replace"), log_path, recovered=log_name not in ("walk.log", "powerup.log"))
 
 
 def check_log(text, where, recovered=False):
@@ -275,8 +309,7 @@ def main():
         print("trim: simulating 16 codes from 0 to 70 C", flush=True)
         write_spiceinit(folder, pdk_root)
         vdd = float(environment("SIGNOFF_VDD"))
-        simulate(folder, write_walk(folder, header, netlist, SOLVER), log_name="walk.log")
-        seeds = read_walk(folder / WALK_RAW)
+        seeds = walk_from_powerup(folder, header, netlist, SOLVER)
         simulate(folder, write_deck(folder, header, netlist, vdd, SOLVER, seeds))
 
         # Box TC of each code

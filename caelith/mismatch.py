@@ -8,6 +8,9 @@ from pathlib import Path
 
 import numpy as np
 
+from caelith import trim
+
+CONSTANTS = trim.CONSTANTS_FILE
 SAMPLE_FOLDER = re.compile(r"^(\w+)_sample_(\d+)$")
 FIGURE = re.compile(r"^(\w+) = (\S+)$")
 ERROR = re.compile(r"^trim: error: (.*)$", re.M)
@@ -82,7 +85,16 @@ def misses(sample):
     return figures["regret_ppm"] > REGRET_MAX_PPM or figures["tc_ppm"] > TC_MAX_PPM
 
 
-def report(samples):
+def centre_offset(bests, centre_code):
+    """b, the mean best code less the centred code, and the best code's sigma, both in codes."""
+    values = np.asarray(bests, dtype=float)
+    if values.size == 0:
+        raise MismatchError("no sample gave a best code")
+    sigma = float(values.std(ddof=1)) if values.size > 1 else 0.0
+    return float(values.mean()) - centre_code, sigma
+
+
+def report(samples, centre_code):
     passed = [sample for sample in samples if sample.figures]
     failed = [sample for sample in samples if not sample.figures]
     out = [f"trim over {len(samples)} mismatch samples, seeds {samples[0].seed} to "
@@ -105,6 +117,11 @@ def report(samples):
             sigma = values.std(ddof=1) if values.size > 1 else 0.0
             out.append(f"  {name:<14}{values.mean():6.2f}{sigma:8.2f}{values.min():7.2f}"
                        f"{values.max():7.2f}")
+
+        # offset of the centred code from the population
+        offset, sigma = centre_offset([sample.figures["best_code_fine"] for sample in passed], centre_code)
+        out.append(f"centred code {centre_code}: b {offset:+.2f} codes (mean best_code_fine less the "
+                   f"centred code), best code σ {sigma:.2f} codes")
         out.append("")
 
     # samples that miss a bar
@@ -132,7 +149,7 @@ def main(argv):
     try:
         print(f"mismatch: reading {argv[1]}", flush=True)
         samples = collect(argv[1], int(argv[2]))
-        text = report(samples)
+        text = report(samples, trim.load_constants(CONSTANTS).centre_code)
         outdir = Path(argv[3])
         outdir.mkdir(parents=True, exist_ok=True)
         (outdir / "mismatch.txt").write_text(text)

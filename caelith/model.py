@@ -145,6 +145,58 @@ def trim_outcome(tcs, readings, constants):
     return outcome
 
 
+# Mismatch budget
+BLOCKS = ("core", "trim", "stack")
+
+
+@dataclasses.dataclass(frozen=True)
+class Share:
+    """What a one-sigma move of one mismatch term alone does to the box slope and the reading."""
+    block: str
+    group: str
+    parameter: str
+    sigma: float
+    slope_uvk: float
+    reading_mv: float
+
+
+def box_slope(vref):
+    """Least-squares slope of VREF over BOX_TEMPS_C, along the last axis, per kelvin."""
+    temps = BOX_TEMPS_C - BOX_TEMPS_C.mean()
+    vref = np.asarray(vref, dtype=float)
+    return (vref - vref.mean(axis=-1, keepdims=True)) @ temps / (temps @ temps)
+
+
+def slope_and_reading(model, code, draws):
+    """Box slope (µV/K) and VREF at 27 C (mV) of every draw at one code."""
+    vref = np.array([model.vref(code, temp, draws) for temp in BOX_TEMPS_C]).T
+    return box_slope(vref) * 1e6, model.vref(code, READING_C, draws) * 1e3
+
+
+def shares(model, code=trim.UNTRIMMED_CODE):
+    """Each mismatch term's share of the slope and the reading at one code, largest slope share first.
+
+    Terms are independent, so the root sum of squares of the shares gives the sigma of each.
+    """
+    if model.offsets is None:
+        raise ModelError("the model carries no mismatch sensitivities")
+    terms = [(name, term) for name in BLOCKS for term in model.offsets[name].terms]
+
+    # Draw one row a term, that term at one sigma and every other at zero, after a nominal row
+    draws, row = {}, 1
+    for name in BLOCKS:
+        sigmas = [term.sigma for term in model.offsets[name].terms]
+        draws[name] = np.zeros((len(terms) + 1, len(sigmas)))
+        draws[name][row + np.arange(len(sigmas)), np.arange(len(sigmas))] = sigmas
+        row += len(sigmas)
+
+    slope, reading = slope_and_reading(model, code, draws)
+    found = [Share(name, term.group, term.parameter, term.sigma, float(slope[index + 1] - slope[0]),
+                   float(reading[index + 1] - reading[0]))
+             for index, (name, term) in enumerate(terms)]
+    return sorted(found, key=lambda share: -abs(share.slope_uvk))
+
+
 # Saving a fitted model
 LAWS = {"core": law_core.CoreLaw, "trim": law_trim.TrimLaw, "stack": law_stack.StackLaw}
 

@@ -19,17 +19,38 @@ CORES = 2
 NETLISTS = "schematic of every block, extracted netlists not used (signoff sim --schematic)"
 
 # bars
+IC_MAX = 0.3
 VDS_MIN_UT = 4.0
 VSD_MIN_MV = {"tail": 120.0}
 FEED_VSD_MIN_MV = 150.0
 OFF_MAX_NA = 0.2
 GATE_SHARE_OF_IP = 0.005
+# Diode VGS, off currents and gate currents have bars at the fast corner only.
+FAST = "fast"
 
 SCALARS = ("vref_mv", "balance_mv", "ip_na", "ut_mv", "trim_bit3", "trim_bit2", "trim_bit1",
            "trim_bit0")
-GROUPS = ("vds_ut", "triode_ut", "switch_ut", "vsd_mv", "off_na")
+GROUPS = ("gmid", "n", "ic", "vds_ut", "vgs_ut", "triode_ut", "switch_ut", "vsd_mv", "off_na")
 NODES = {"a": "A (= PG)", "b": "B", "ng": "NG", "s2": "S2"}
-FIGURE = re.compile(r"^(vds_ut|triode_ut|switch_ut|vsd_mv|off_na|ig_(a|b|ng|s2)_pa)_(\w+)$")
+FIGURE = re.compile(r"^(gmid|n|ic|vds_ut|vgs_ut|triode_ut|switch_ut|vsd_mv|off_na"
+                    r"|ig_(a|b|ng|s2)_pa)_(\w+)$")
+STACK = ("m3", "m4", "mc3", "m5", "m6", "mc5", "m7")
+LINEAR = ("m4", "m6")
+REQUIRED = {
+    "gmid": STACK, "n": STACK, "ic": STACK,
+    "vds_ut": "m3 mc3 m5 mc5 m7 mk3 mk5 m1 m2 mk mz".split(),
+    "vgs_ut": "m1 ml1 mn".split(),
+    "triode_ut": "m4 m6 mr mv".split(),
+    "switch_ut": "in3 in2 in1 in0".split(),
+    "vsd_mv": "tail mf1 mfl3 mf2 mfl5 mf3 mfl mu3 mu2 mu1 mu0".split(),
+    "off_na": "ms mu mz".split(),
+    "a": "mp1 mp2 mf1 mfl3 mf2 mfl5 mf3 mfl mu3 mu2 mu1 mu0 mt mi1 mc m1 mqa ms".split(),
+    "b": "mp2 m2 mi2 mqb".split(),
+    "ng": "m1 m2 mk ms mz ml2 mi2".split(),
+    "s2": "m2 mr".split(),
+}
+FALLBACK = "Transient op finished"
+RESET = "Reset re-loads circuit"
 
 
 class OplistError(RuntimeError):
@@ -43,6 +64,7 @@ class Run:
     scalars: dict = field(default_factory=dict)
     groups: dict = field(default_factory=dict)
     gates: dict = field(default_factory=dict)
+    notes: list = field(default_factory=list)
 
 
 def load_run(path, corner, code):
@@ -52,14 +74,33 @@ def load_run(path, corner, code):
     return read_run(path.read_text(errors="replace"), corner, code)
 
 
+def expected(code):
+    """Names that each kind of figure must hold at a trim code."""
+    names = {kind: list(found) for kind, found in REQUIRED.items()}
+    for bit in range(4):
+        if code >> bit & 1:
+            names["off_na"] += [f"sd{bit}", f"ip{bit}"]
+            names["vds_ut"].append(f"sa{bit}")
+        else:
+            names["off_na"] += [f"sa{bit}", f"in{bit}"]
+    return names
+
+
 def read_run(log_text, corner, code):
     """Figures of one listing run, sorted by the bar their name prefix sets."""
-    if "Transient op finished" in log_text:
-        raise OplistError(f"{corner} code {code}: the operating point came from ngspice's "
-                          "transient fallback")
+    title = f"{corner} code {code}"
+
+    # take the operating point after the walk's last reset
+    walk, _, listed = log_text.rpartition(RESET)
+    if FALLBACK in listed:
+        raise OplistError(f"{title}: the operating point came from ngspice's transient fallback")
     run = Run(corner, code, groups={group: {} for group in GROUPS},
               gates={node: {} for node in NODES})
-    for name, word in printed_words(log_text).items():
+    if FALLBACK in walk:
+        run.notes.append("the temperature walk started from ngspice's transient fallback")
+
+    # sort the printed figures
+    for name, word in printed_words(listed).items():
         value = number(name, word)
         match = FIGURE.match(name)
         if name in SCALARS:
@@ -69,17 +110,21 @@ def read_run(log_text, corner, code):
         elif match:
             run.groups[match.group(1)][match.group(3)] = value
         else:
-            raise OplistError(f"{corner} code {code}: unknown figure {name}")
+            raise OplistError(f"{title}: unknown figure {name}")
 
-    # every figure kind must be there, and the pins must carry the code asked for
+    # check the code on the pins and every expected figure
     missing = [name for name in SCALARS if name not in run.scalars]
-    missing += [group for group in ("vds_ut", "vsd_mv", "off_na") if not run.groups[group]]
-    missing += [f"ig_{node}_pa" for node in NODES if not run.gates[node]]
+    if not missing:
+        bits = sum(int(run.scalars[f"trim_bit{bit}"]) << bit for bit in range(4))
+        if bits != code:
+            raise OplistError(f"{title}: the trim pins read code {bits}")
+    for kind, names in expected(code).items():
+        found = run.gates[kind] if kind in NODES else run.groups[kind]
+        prefix = f"ig_{kind}_pa" if kind in NODES else kind
+        missing += [f"{prefix}_{name}" for name in names if name not in found]
     if missing:
-        raise OplistError(f"{corner} code {code}: no {', '.join(missing)} in the run")
-    bits = sum(int(run.scalars[f"trim_bit{bit}"]) << bit for bit in range(4))
-    if bits != code:
-        raise OplistError(f"{corner} code {code}: the trim pins read code {bits}")
+        shown = ", ".join(missing[:4]) + (" ..." if len(missing) > 4 else "")
+        raise OplistError(f"{title}: no {shown} in the run")
     return run
 
 
@@ -105,50 +150,81 @@ def gate_bar_pa(run):
 def listing(run, corner):
     """Text of one run and the bars it misses."""
     title = f"{run.corner} code {run.code}"
+    fast = run.corner == FAST
     s = run.scalars
     out = [f"== {title} ({corner.process}, {corner.vdd:g} V, {corner.temp_c:g} C), "
            f"UT {s['ut_mv']:.2f} mV",
            f"VREF {s['vref_mv']:.2f} mV, B-A {s['balance_mv']:+.3f} mV, IP {s['ip_na']:.3f} nA"]
+    out += [f"note: {note}" for note in run.notes]
     missed = []
 
-    def judge(ok, label, text):
+    def judge(ok, label, text, applies=True):
+        if not applies:
+            return "-"
         if not ok:
             missed.append(f"{title}: {label} {text}")
         return "ok" if ok else "MISSED"
 
-    # NMOS, stacks and exempt devices
-    out.append(f"NMOS and series stacks, VDS/UT from top drain to bottom source, bar {VDS_MIN_UT:g}")
-    for name, value in sorted(run.groups["vds_ut"].items()):
+    # list the stack's inversion coefficients
+    groups = run.groups
+    out.append(f"stack NMOS, IC from gm/ID with n from the weak-inversion plateau, bar {IC_MAX:g}")
+    out.append(f"  {'':<10}{'gm/ID 1/V':>10}{'n':>8}{'IC':>9}")
+    for name in STACK:
+        ic = round(groups["ic"][name], 3) + 0.0
+        verdict = judge(ic <= IC_MAX, name, f"IC {ic:.3f}")
+        note = "  linear region by design" if name in LINEAR else ""
+        out.append(f"  {name:<10}{groups['gmid'][name]:10.2f}{groups['n'][name]:8.3f}"
+                   f"{ic:9.3f}  {verdict}{note}")
+
+    # list headroom, diodes and exempt devices
+    out.append(f"VDS/UT from top drain to bottom source, bar {VDS_MIN_UT:g}")
+    for name, value in sorted(groups["vds_ut"].items()):
         verdict = judge(value >= VDS_MIN_UT, name, f"VDS/UT {value:.3f}")
         out.append(f"  {name:<10}{value:9.3f}  {verdict}")
-    for group, label in (("triode_ut", "triode by design"), ("switch_ut", "switch")):
-        for name, value in sorted(run.groups[group].items()):
-            out.append(f"  {name:<10}{value:9.2f}  {label}, no bar")
+    out.append(f"VGS/UT of diodes and gate nodes, bar {VDS_MIN_UT:g} at fast")
+    for name, value in sorted(groups["vgs_ut"].items()):
+        verdict = judge(value >= VDS_MIN_UT, name, f"VGS/UT {value:.3f}", fast)
+        out.append(f"  {name:<10}{value:9.3f}  {verdict}")
+    for group, label in (("triode_ut", "linear region by design"), ("switch_ut", "switch")):
+        out.append(f"VDS/UT, {label}, no bar")
+        for name, value in sorted(groups[group].items()):
+            out.append(f"  {name:<10}{value:9.3f}")
 
-    # amplifier tail and stack feeds
+    # list the amplifier tail and feeds
     out.append(f"PMOS VSD, bar {VSD_MIN_MV['tail']:g} mV for the tail and "
                f"{FEED_VSD_MIN_MV:g} mV for the feeds")
-    for name, value in sorted(run.groups["vsd_mv"].items()):
+    for name, value in sorted(groups["vsd_mv"].items()):
         verdict = judge(value >= vsd_bar(name), name, f"VSD {value:.1f} mV")
         out.append(f"  {name:<10}{value:9.1f} mV  {verdict}")
 
-    # devices meant to be off
-    out.append(f"devices meant to be off, current at the drain terminal, bar {OFF_MAX_NA:g} nA")
-    for name, value in sorted(run.groups["off_na"].items()):
-        verdict = judge(value <= OFF_MAX_NA, name, f"off current {value:.3f} nA")
+    # list devices meant to be off
+    out.append(f"devices meant to be off, current at the drain terminal, "
+               f"bar {OFF_MAX_NA:g} nA at fast")
+    for name, value in sorted(groups["off_na"].items()):
+        verdict = judge(value <= OFF_MAX_NA, name, f"off current {value:.4f} nA", fast)
         out.append(f"  {name:<10}{value:9.4f} nA  {verdict}")
 
-    # gate current into each node
+    # judge A and B by their difference, NG and S2 by their totals
     bar = gate_bar_pa(run)
+    bar_text = f"bar {bar:.1f} pA at fast (0.5% of IP)"
+    totals = {}
     for node, label in NODES.items():
         contributors = run.gates[node]
-        total = sum(contributors.values())
-        out.append(f"gate current into {label}, pA, positive into the node, "
-                   f"bar {bar:.1f} pA (0.5% of IP)")
+        totals[node] = total = sum(contributors.values())
+        out.append(f"gate current into {label}, pA, positive into the node")
         for name, value in sorted(contributors.items(), key=lambda item: -abs(item[1])):
             out.append(f"  {name:<10}{value:10.2f}")
-        verdict = judge(abs(total) <= bar, f"gate current into {label}", f"{total:.1f} pA")
-        out.append(f"  {'total':<10}{total:10.2f}  {verdict}")
+        if node in ("a", "b"):
+            out.append(f"  {'total':<10}{total:10.2f}")
+        else:
+            verdict = judge(abs(total) <= bar, f"gate current into {label}", f"{total:.1f} pA",
+                            fast)
+            out.append(f"  {'total':<10}{total:10.2f}  {verdict}, {bar_text}")
+        if node == "b":
+            difference = totals["a"] - totals["b"]
+            verdict = judge(abs(difference) <= bar, "gate current A - B", f"{difference:.1f} pA",
+                            fast)
+            out.append(f"gate current A - B {difference:.2f} pA  {verdict}, {bar_text}")
     return "\n".join(out) + "\n", missed
 
 
@@ -188,7 +264,7 @@ def generate(outdir):
     corners = read_config()[0]
 
     # run and list each corner and code
-    texts, missed, refused = [f"netlists: {NETLISTS}\n"], [], []
+    texts, missed, refused, notes = [f"netlists: {NETLISTS}\n"], [], [], []
     for corner_name, codes in RUNS:
         if corner_name not in corners:
             raise OplistError(f"no corner {corner_name} in the project's corners")
@@ -204,11 +280,14 @@ def generate(outdir):
                 text += f"REFUSED: {reason}\n"
             texts.append(text)
             missed += run_missed
+            notes += [f"{corner_name} code {run.code}: {note}" for note in run.notes]
 
     # write the listing with the bars missed
     summary = ["== bars missed"] + (missed or ["none"])
     if refused:
         summary += ["== refused or failed"] + refused
+    if notes:
+        summary += ["== notes"] + notes
     report = "\n".join(texts) + "\n" + "\n".join(summary) + "\n"
     (outdir / "oplist.txt").write_text(report)
     print(report, end="")

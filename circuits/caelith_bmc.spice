@@ -47,7 +47,8 @@ XM2_4B M2S4 NG S2 VSS sg13_lv_nmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68
 * MR: seven 0.5/8 um units in series in deep triode, gate on VREF
 * The unit is M7's, so MR's threshold follows M7's from ss to ff and IP (near 36 nA) moves by 6%
 * over the corners. Seven units give a width term of 0.3% and 28 um2 of gate, 0.74 mV of
-* threshold spread, and draw about 60 pA from VREF at ff 70 C.
+* threshold spread, and draw about 280 pA from VREF at ff 70 C, of which about 150 pA counts
+* at S2.
 XMR_1 S2 VREF R1 VSS sg13_lv_nmos w=0.5u l=8u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMR_2 R1 VREF R2 VSS sg13_lv_nmos w=0.5u l=8u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMR_3 R2 VREF R3 VSS sg13_lv_nmos w=0.5u l=8u as=0.17p ad=0.17p ps=1.68u pd=1.68u

@@ -99,7 +99,7 @@ XM5_15 E5 G6 S5 VSS sg13_lv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XM5_16 E5 G6 S5 VSS sg13_lv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XM6 S5 G6 ITRIM VSS sg13_lv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* cascode of M5 on VREF, 30 units, so that VDS5 = UT ln(IC7/ICC5) stays near X2
+* cascode of M5 on VREF, 40 units, so that VDS5 = UT ln(IC7/ICC5) stays near X2 and above 4 UT at ss 0 C
 XMC5_1 D5 VREF E5 VSS sg13_lv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMC5_2 D5 VREF E5 VSS sg13_lv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMC5_3 D5 VREF E5 VSS sg13_lv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -130,22 +130,36 @@ XMC5_27 D5 VREF E5 VSS sg13_lv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68
 XMC5_28 D5 VREF E5 VSS sg13_lv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMC5_29 D5 VREF E5 VSS sg13_lv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMC5_30 D5 VREF E5 VSS sg13_lv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMC5_31 D5 VREF E5 VSS sg13_lv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMC5_32 D5 VREF E5 VSS sg13_lv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMC5_33 D5 VREF E5 VSS sg13_lv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMC5_34 D5 VREF E5 VSS sg13_lv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMC5_35 D5 VREF E5 VSS sg13_lv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMC5_36 D5 VREF E5 VSS sg13_lv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMC5_37 D5 VREF E5 VSS sg13_lv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMC5_38 D5 VREF E5 VSS sg13_lv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMC5_39 D5 VREF E5 VSS sg13_lv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMC5_40 D5 VREF E5 VSS sg13_lv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * lift of pair 2: two units, as ML3
 XML5_1 G6 G6 L5A VDD sg13_lv_pmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XML5_2 L5A G6 D5 VDD sg13_lv_pmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
 * lift sinks: MN takes MFL's unit, MK3 and MK5 copy it out of G4 and G6
-* Three 0.15/10 um units in series keep MN's VGS above 4 UT at ff 70 C, as G4 is there.
+* Four 0.15/10 um units in series keep MN's VGS above 4 UT at ff 70 C, near G4 there, so that MK3
+* copies MN at about the same VDS.
 XMN_1 DN DN N1 VSS sg13_lv_nmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XMN_2 N1 DN N2 VSS sg13_lv_nmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XMN_3 N2 DN VSS VSS sg13_lv_nmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMN_3 N2 DN N3 VSS sg13_lv_nmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMN_4 N3 DN VSS VSS sg13_lv_nmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XMK3_1 G4 DN K3A VSS sg13_lv_nmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XMK3_2 K3A DN K3B VSS sg13_lv_nmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XMK3_3 K3B DN VSS VSS sg13_lv_nmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMK3_3 K3B DN K3C VSS sg13_lv_nmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMK3_4 K3C DN VSS VSS sg13_lv_nmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XMK5_1 G6 DN K5A VSS sg13_lv_nmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XMK5_2 K5A DN K5B VSS sg13_lv_nmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XMK5_3 K5B DN VSS VSS sg13_lv_nmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMK5_3 K5B DN K5C VSS sg13_lv_nmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMK5_4 K5C DN VSS VSS sg13_lv_nmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
 * M7: five 0.5/8 um units in parallel at IP, inversion coefficient near 0.1
 * MR is built from the same unit, so its threshold follows M7's over the corners and IP, set by

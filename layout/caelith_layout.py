@@ -7,13 +7,14 @@ import gdstk
 
 # Device tables: unit W and L in um, drain, gate and source nets, and either a count of parallel
 # units or the inner nodes of a series string. PMOS bulks are on VDD, NMOS bulks on VSS.
-# Rows run from the bottom of the block up, one device name a slot; dummies are added at both ends.
+# Rows run from the bottom of the block up, one device name a slot; dummies are added at both ends,
+# and "dummy" places one inside a row. A matched group joins parallel devices with "+".
 BLOCKS = {
     "caelith_bmc": {
         "ports": ["VDD", "VSS", "PG", "NG", "A", "B", "VREF"],
         "devices": {
-            "MP1": {"type": "pmos", "w": 4.0, "l": 10.0, "d": "A", "g": "PG", "s": "VDD", "units": 10},
-            "MP2": {"type": "pmos", "w": 4.0, "l": 10.0, "d": "B", "g": "PG", "s": "VDD", "units": 10},
+            "MP1": {"type": "pmos", "w": 2.0, "l": 5.0, "d": "A", "g": "PG", "s": "VDD", "units": 10},
+            "MP2": {"type": "pmos", "w": 2.0, "l": 5.0, "d": "B", "g": "PG", "s": "VDD", "units": 10},
             "MQA": {"type": "pmos", "w": 4.0, "l": 10.0, "d": "GB", "g": "GB", "s": "A", "units": 1},
             "MQB": {"type": "pmos", "w": 4.0, "l": 10.0, "d": "GB", "g": "GB", "s": "B", "units": 1},
             "M1": {"type": "nmos", "w": 1.0, "l": 10.0, "d": "A", "g": "NG", "s": "VSS", "series": ["M1S"]},
@@ -23,11 +24,11 @@ BLOCKS = {
             "M2_4": {"type": "nmos", "w": 1.0, "l": 10.0, "d": "B", "g": "NG", "s": "S2", "series": ["M2S4"]},
             "MK": {"type": "nmos", "w": 1.0, "l": 10.0, "d": "GB", "g": "NG", "s": "VSS",
                    "series": ["K1", "K2", "K3"]},
-            "MR": {"type": "nmos", "w": 0.15, "l": 5.85, "d": "S2", "g": "VREF", "s": "VSS",
-                   "series": ["R1", "R2", "R3", "R4", "R5"]},
+            "MR": {"type": "nmos", "w": 0.5, "l": 8.0, "d": "S2", "g": "VREF", "s": "VSS",
+                   "series": ["R1", "R2", "R3", "R4", "R5", "R6"]},
         },
         "rows": [
-            ["MR"] * 6,
+            ["MR"] * 7,
             ["MK", "MK", "M2_1", "M2_2", "M2_3", "M2_4", "M1", "M1", "M2_4", "M2_3", "M2_2", "M2_1", "MK", "MK"],
             ["MP1", "MP2"] * 5,
             ["MP2", "MP1"] * 5,
@@ -38,30 +39,48 @@ BLOCKS = {
     "caelith_stack": {
         "ports": ["VDD", "VSS", "PG", "ITRIM", "VREF"],
         "devices": {
-            "MF1": {"type": "pmos", "w": 4.0, "l": 10.0, "d": "G4", "g": "PG", "s": "VDD", "units": 10},
-            "MF2": {"type": "pmos", "w": 4.0, "l": 10.0, "d": "G6", "g": "PG", "s": "VDD", "units": 10},
-            "MF3": {"type": "pmos", "w": 4.0, "l": 10.0, "d": "VREF", "g": "PG", "s": "VDD", "units": 10},
-            "MF4": {"type": "pmos", "w": 4.0, "l": 10.0, "d": "ITRIM", "g": "PG", "s": "VDD", "units": 30},
-            "M3": {"type": "nmos", "w": 1.0, "l": 10.0, "d": "G4", "g": "G4", "s": "ITRIM", "series": ["N3A"]},
-            "M4": {"type": "nmos", "w": 1.0, "l": 10.0, "d": "ITRIM", "g": "G4", "s": "VSS",
-                   "series": ["N4A", "N4B"]},
-            "M5": {"type": "nmos", "w": 1.0, "l": 10.0, "d": "G6", "g": "G6", "s": "S5", "series": ["N5A"]},
-            "M6": {"type": "nmos", "w": 0.4, "l": 10.0, "d": "S5", "g": "G6", "s": "ITRIM",
-                   "series": ["N6A", "N6B"]},
-            "M7": {"type": "nmos", "w": 0.6, "l": 3.0, "d": "VREF", "g": "VREF", "s": "S5", "units": 1},
+            "MF1": {"type": "pmos", "w": 2.0, "l": 5.0, "d": "D3", "g": "PG", "s": "VDD", "units": 5},
+            "MFL3": {"type": "pmos", "w": 2.0, "l": 5.0, "d": "D3", "g": "PG", "s": "VDD", "units": 1},
+            "MF2": {"type": "pmos", "w": 2.0, "l": 5.0, "d": "D5", "g": "PG", "s": "VDD", "units": 5},
+            "MFL5": {"type": "pmos", "w": 2.0, "l": 5.0, "d": "D5", "g": "PG", "s": "VDD", "units": 1},
+            "MF3": {"type": "pmos", "w": 2.0, "l": 5.0, "d": "VREF", "g": "PG", "s": "VDD", "units": 10},
+            "MFL": {"type": "pmos", "w": 2.0, "l": 5.0, "d": "DN", "g": "PG", "s": "VDD", "units": 1},
+            "M3": {"type": "nmos", "w": 1.0, "l": 1.0, "d": "E3", "g": "G4", "s": "ITRIM", "units": 16},
+            "M4": {"type": "nmos", "w": 1.0, "l": 1.0, "d": "ITRIM", "g": "G4", "s": "VSS", "units": 1},
+            "MC3": {"type": "nmos", "w": 1.0, "l": 1.0, "d": "D3", "g": "G6", "s": "E3", "units": 16},
+            "M5": {"type": "nmos", "w": 1.0, "l": 1.0, "d": "E5", "g": "G6", "s": "S5", "units": 16},
+            "M6": {"type": "nmos", "w": 1.0, "l": 1.0, "d": "S5", "g": "G6", "s": "ITRIM", "units": 1},
+            "MC5": {"type": "nmos", "w": 1.0, "l": 1.0, "d": "D5", "g": "VREF", "s": "E5", "units": 40},
+            "ML3": {"type": "pmos", "w": 0.15, "l": 10.0, "d": "G4", "g": "G4", "s": "D3",
+                    "series": ["L3A", "L3B"]},
+            "ML5": {"type": "pmos", "w": 0.15, "l": 10.0, "d": "G6", "g": "G6", "s": "D5", "series": ["L5A"]},
+            "MN": {"type": "nmos", "w": 0.15, "l": 10.0, "d": "DN", "g": "DN", "s": "VSS", "series": ["N1", "N2", "N3"]},
+            "MK3": {"type": "nmos", "w": 0.15, "l": 10.0, "d": "G4", "g": "DN", "s": "VSS",
+                    "series": ["K3A", "K3B", "K3C"]},
+            "MK5": {"type": "nmos", "w": 0.15, "l": 10.0, "d": "G6", "g": "DN", "s": "VSS",
+                    "series": ["K5A", "K5B", "K5C"]},
+            "M7": {"type": "nmos", "w": 0.5, "l": 8.0, "d": "VREF", "g": "VREF", "s": "S5", "units": 5},
         },
         "rows": [
-            ["M7"],
-            ["M6"] * 3,
-            ["M3", "M3", "M4", "M4", "M4", "M5", "M5"],
-            ["MF4", "MF1", "MF2", "MF4", "MF3", "MF4", "MF1", "MF2", "MF4", "MF3"],
-            ["MF3", "MF4", "MF1", "MF4", "MF2", "MF4", "MF3", "MF4", "MF1", "MF4"],
-            ["MF2", "MF4", "MF3", "MF4", "MF1", "MF2", "MF4", "MF4", "MF4", "MF4"],
-            ["MF4", "MF4", "MF4", "MF4", "MF2", "MF1", "MF4", "MF3", "MF4", "MF2"],
-            ["MF4", "MF1", "MF4", "MF3", "MF4", "MF2", "MF4", "MF1", "MF4", "MF3"],
-            ["MF3", "MF4", "MF2", "MF1", "MF4", "MF3", "MF4", "MF2", "MF1", "MF4"],
+            ["M7"] * 5,
+            ["MK5"] * 4,
+            ["MN"] * 4,
+            ["MK3"] * 4,
+            ["MC5"] * 20,
+            ["M5"] * 8 + ["M6"] + ["M5"] * 8,
+            ["MC5"] * 20,
+            ["M3"] * 8 + ["M4"] + ["M3"] * 8,
+            ["MC3"] * 16,
+            ["ML5"] * 2,
+            ["ML3"] * 3,
+            # feeds about MFL at the centre, with MFL3 and MFL5 beside it and two inner dummies
+            ["MF3", "MF2", "MF3", "MF1", "dummy"],
+            ["MF1", "MF3", "MF2", "MF3", "MF2"],
+            ["MF3", "MFL3", "MFL", "MF1", "MF3"],
+            ["MF2", "MF3", "MFL5", "MF3", "MF1"],
+            ["dummy", "MF1", "MF3", "MF2", "MF3"],
         ],
-        "matched": [["MF1", "MF2", "MF3", "MF4"]],
+        "matched": [["MF1+MFL3", "MF2+MFL5", "MF3", "MFL"], ["M3", "M4"], ["M5", "M6"], ["MK3+MK5", "MN"]],
     },
 }
 
@@ -124,19 +143,23 @@ def place_rows(block):
     used = {name: 0 for name in devices}
     rows = []
     for names in block["rows"]:
-        slots = []
-        for name in names:
-            device = devices[name]
-            left, gate, right = unit_terminals(device, used[name])
-            used[name] += 1
-            slots.append((name, device["type"], device["w"], device["l"], left, gate, right))
-        kinds = {slot[1:4] for slot in slots}
+        kinds = {(devices[name]["type"], devices[name]["w"], devices[name]["l"])
+                 for name in names if name != "dummy"}
         if len(kinds) != 1:
             sys.exit(f"row {names} mixes unit sizes {sorted(kinds)}")
         kind, width, length = kinds.pop()
         rail = "VDD" if kind == "pmos" else "VSS"
         dummy = ("dummy", kind, width, length, rail, rail, rail)
-        rows.append([dummy] + slots + [dummy])
+        slots = [dummy]
+        for name in names:
+            if name == "dummy":
+                slots.append(dummy)
+                continue
+            device = devices[name]
+            left, gate, right = unit_terminals(device, used[name])
+            used[name] += 1
+            slots.append((name, device["type"], device["w"], device["l"], left, gate, right))
+        rows.append(slots + [dummy])
 
     # check the counts against the table
     for name, device in devices.items():
@@ -220,6 +243,7 @@ def draw_block(name, block):
     row_extent = []
     unit_centres = {}
     spans = {}             # (row, channel, net) -> x positions of its vias
+    anchors = {}           # net -> a point on its Metal1
     for row_index, slots in enumerate(rows):
         kind, width, length = slots[0][1:4]
         bulk = "VDD" if kind == "pmos" else "VSS"
@@ -267,6 +291,10 @@ def draw_block(name, block):
         # drop source and drain columns to their tracks, raise gates to theirs
         for terminal in terminals:
             slot = terminal["slot"]
+            middle = active_y + terminal["height"] / 2
+            anchors.setdefault(slot[4], (terminal["left"], middle))
+            anchors.setdefault(slot[6], (terminal["right"], middle))
+            anchors.setdefault(slot[5], (terminal["gate"], terminal["top"] + 0.1))
             for side, net in (("left", slot[4]), ("right", slot[6])):
                 if net not in tracked:
                     continue
@@ -340,11 +368,17 @@ def draw_block(name, block):
             cell.add(gdstk.Label(net, (sx, top - 0.3), layer=METAL1_TEXT[0], texttype=METAL1_TEXT[1]))
         rect(cell, METAL1, sx - TRACK_WIDTH / 2, bottom, sx + TRACK_WIDTH / 2, top)
 
+    # label the inner nets with their schematic names
+    # The testbenches seed these nodes by name in the extracted netlists.
+    for net, (x, y) in anchors.items():
+        if net not in ports:
+            cell.add(gdstk.Label(net, (x, y), layer=METAL1_TEXT[0], texttype=METAL1_TEXT[1]))
+
     # check that every matched group shares one centroid
     for group in block["matched"]:
         centroids = []
         for device in group:
-            points = unit_centres[device]
+            points = [point for part in device.split("+") for point in unit_centres[part]]
             centroids.append((sum(p[0] for p in points) / len(points), sum(p[1] for p in points) / len(points)))
         for device, centroid in zip(group, centroids):
             if abs(centroid[0] - centroids[0][0]) > 0.005 or abs(centroid[1] - centroids[0][1]) > 0.005:

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from caelith import mismatch
+from caelith import mismatch, trim
 from caelith.mismatch import MismatchError
 
 CASE = Path(__file__).parent / "cases" / "mismatch"
@@ -29,14 +29,38 @@ def test_failed_sample_is_kept_with_its_reason(samples):
 
 
 def test_report_known_answers(samples):
-    text = mismatch.report(samples)
+    text = mismatch.report(samples, 8)
     assert "4 mismatch samples, seeds 110001 to 110004: 3 ran, 1 failed" in text
     assert "      0 to 2        1  #\n      2 to 4        1  #\n      4 to 6        0" in text
     assert "     22 to 24       1  #\n" in text
     assert "  best_code      10.00    1.00   9.00  11.00" in text
+    assert "  best_code_fine 10.00    1.15   9.10  11.30" in text
+    assert "centred code 8: b +2.00 codes (mean best_code_fine less the centred code), best code σ 1.15 codes" in text
     assert "samples over 20 ppm/C regret or 150 ppm/C TC: 1\n" in text
     assert "  110003             160.00            23.80" in text
     assert "failed samples: 1\n  110004  code 4: B and A differ" in text
+
+
+@pytest.mark.parametrize("centre, offset", [(8, "+2.00"), (11, "-1.00"), (10, "+0.00")])
+def test_report_offset_of_the_centred_code_both_signs(samples, centre, offset):
+    # best_code_fine of the three samples that ran: 9.1, 9.6 and 11.3, mean 10
+    assert f"centred code {centre}: b {offset} codes" in mismatch.report(samples, centre)
+
+
+@pytest.mark.parametrize("bests, centre, offset, sigma", [
+    ([9.0, 11.0], 8, 2.0, 2 ** 0.5),
+    ([11.0, 9.0], 12, -2.0, 2 ** 0.5),
+    ([6.0, 6.0, 9.0], 7, 0.0, 3 ** 0.5),
+    ([9.0, 6.0, 6.0], 5, 2.0, 3 ** 0.5),
+    ([7.25], 7, 0.25, 0.0),
+])
+def test_centre_offset_known_answers(bests, centre, offset, sigma):
+    assert mismatch.centre_offset(bests, centre) == (pytest.approx(offset, abs=1e-12), pytest.approx(sigma, rel=1e-12))
+
+
+def test_centre_offset_without_samples_fails():
+    with pytest.raises(MismatchError, match="no sample"):
+        mismatch.centre_offset([], 8)
 
 
 def test_histogram_edges_cover_the_largest_regret():
@@ -74,3 +98,25 @@ def test_sample_without_log_is_failed(tmp_path):
 def test_main_exits_non_zero_on_a_failed_sample(tmp_path):
     assert mismatch.main(["mismatch", str(CASE), "4", str(tmp_path)]) == 1
     assert (tmp_path / "mismatch.txt").is_file()
+
+
+def constants_with_centre(path, centre):
+    trim.save_constants(trim.TrimConstants(centre, 431.0, 15.0, 4.8, -0.0123), path,
+                        {"generator": "test", "centre_source": "test", "points": [(420.0, 5.0)]})
+
+
+def test_main_takes_the_centred_code_from_the_constants(tmp_path, monkeypatch):
+    constants = tmp_path / "trim_constants.json"
+    constants_with_centre(constants, 12)
+    monkeypatch.setattr(mismatch, "CONSTANTS", constants)
+    mismatch.main(["mismatch", str(CASE), "4", str(tmp_path)])
+    assert "centred code 12: b -2.00 codes" in (tmp_path / "mismatch.txt").read_text()
+
+
+def test_main_with_garbled_constants_fails(tmp_path, monkeypatch, capsys):
+    constants = tmp_path / "trim_constants.json"
+    constants.write_text('{"generator": "test", "centre_code": 8}')
+    monkeypatch.setattr(mismatch, "CONSTANTS", constants)
+    assert mismatch.main(["mismatch", str(CASE), "4", str(tmp_path / "out")]) == 1
+    assert "mismatch: error:" in capsys.readouterr().err
+    assert not (tmp_path / "out" / "mismatch.txt").exists()

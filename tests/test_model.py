@@ -3,8 +3,9 @@
 import numpy as np
 import pytest
 
-from caelith import law_core, law_stack, law_trim, offsets
-from caelith.model import Model, ModelError, load_model, save_model
+from caelith import bench_model, law_core, law_stack, law_trim, offsets
+from caelith.model import (Model, ModelError, Share, box_slope, draw, load_model, save_model, shares,
+                           slope_and_reading)
 
 
 class Core:
@@ -121,6 +122,97 @@ def test_mismatch_needs_sensitivities():
     model = Model(Core(1e-7, 0.2), Trim(), Stack(0.4, 0.04))
     with pytest.raises(ModelError, match="no mismatch"):
         model.vref(0, 27.0, draws_of([0.0]))
+
+
+# Mismatch budget
+
+class FlatStack(Stack):
+    # VREF does not depend on IP, so the loop gain is zero and a stack offset reaches VREF as it is
+    def vref(self, ip, itrim, temp_c):
+        return self.offset + 0.01 * itrim / ip
+
+
+def ptat_block(terms, per_kelvin):
+    # each term moves VREF by its draw times per_kelvin (T + 273.15) / 300.15, PTAT and 1 at 27 C
+    axes = (np.array([-2.0, 2.0]), np.array([0.0, 1.0]), np.array([0.0, 70.0]))
+    table = np.zeros((len(terms), 2, 2, 2))
+    for index, value in enumerate(per_kelvin):
+        table[index, ..., 0] = value * 273.15 / 300.15
+        table[index, ..., 1] = value * 343.15 / 300.15
+    return offsets.BlockOffsets(terms, axes, table)
+
+
+def budget_model(gain_a, gain_b):
+    terms = [offsets.Term("caelith_stack:nmos:a", "delvto", 2e-3),
+             offsets.Term("caelith_stack:pmos:b", "factuo", 1e-2),
+             offsets.Term("caelith_stack:nmos:c", "l", 1e-8)]
+    blocks = mismatch_model().offsets
+    blocks["stack"] = ptat_block(terms, [gain_a, gain_b, 0.0])
+    return Model(Core(1e-7, 0.2), Trim(), FlatStack(0.4, 0.0), blocks)
+
+
+@pytest.mark.parametrize("gain_a, gain_b, first", [(0.5, -0.2, "b"), (2.0, -0.2, "a")])
+def test_shares_of_a_ptat_stack_offset(gain_a, gain_b, first):
+    print(f"budget test: stack terms of {gain_a} and {gain_b} V per unit at 27 C, PTAT")
+    found = shares(budget_model(gain_a, gain_b))
+    by_group = {share.group.split(":")[-1]: share for share in found if share.block == "stack"}
+
+    # one sigma moves VREF by sigma gain (T + 273.15) / 300.15
+    assert by_group["a"].slope_uvk == pytest.approx(2e-3 * gain_a / 300.15 * 1e6, rel=1e-6)
+    assert by_group["a"].reading_mv == pytest.approx(2e-3 * gain_a * 1e3, rel=1e-6)
+    assert by_group["b"].slope_uvk == pytest.approx(1e-2 * gain_b / 300.15 * 1e6, rel=1e-6)
+    assert by_group["b"].reading_mv == pytest.approx(1e-2 * gain_b * 1e3, rel=1e-6)
+    assert by_group["c"].slope_uvk == pytest.approx(0.0, abs=1e-9)
+    assert by_group["c"].reading_mv == pytest.approx(0.0, abs=1e-9)
+
+    # the largest slope share leads, the terms without effect follow
+    assert found[0].group.endswith(first)
+    assert len(found) == 5
+    assert all(share.slope_uvk == pytest.approx(0.0, abs=1e-9) for share in found[2:])
+    assert {share.block for share in found[2:]} == {"core", "trim", "stack"}
+
+
+def test_shares_add_as_root_sum_of_squares():
+    model = budget_model(0.5, -0.2)
+    found = shares(model)
+    slopes, readings = slope_and_reading(model, 8, draw(model, 4000, 5))
+    print(f"budget test: slope sigma {np.std(slopes):.4f} uV/K over 4000 samples")
+    assert np.std(slopes) == pytest.approx(np.sqrt(sum(share.slope_uvk ** 2 for share in found)), rel=0.05)
+    assert np.std(readings) == pytest.approx(np.sqrt(sum(share.reading_mv ** 2 for share in found)), rel=0.05)
+
+
+def test_shares_of_a_core_offset_pass_through_the_loop():
+    # the core moves ln IP; with the logarithmic stack of the other tests it reaches VREF
+    model = mismatch_model(core=10.0)
+    found = shares(model)
+    moved = model.vref(8, 27.0, draws_of([1e-3]))[0] - model.vref(8, 27.0)
+    assert [share.block for share in found if share.reading_mv != 0.0] == ["core"]
+    assert found[0].reading_mv == pytest.approx(moved * 1e3, rel=1e-6)
+    assert found[0].reading_mv > 0
+
+
+def test_shares_need_sensitivities():
+    with pytest.raises(ModelError, match="no mismatch"):
+        shares(Model(Core(1e-7, 0.2), Trim(), Stack(0.4, 0.04)))
+
+
+def test_box_slope_of_a_line_and_a_parabola():
+    temps = np.arange(0.0, 70.1, 5.0)
+    assert box_slope(0.4 + 3e-6 * temps) == pytest.approx(3e-6, rel=1e-12)
+    assert box_slope(0.4 - 3e-6 * temps) == pytest.approx(-3e-6, rel=1e-12)
+    # a parabola symmetric about 35 C has no slope
+    assert box_slope(1e-6 * (temps - 35.0) ** 2) == pytest.approx(0.0, abs=1e-15)
+
+
+def test_budget_table_keeps_the_order_and_adds_in_squares():
+    found = [Share("stack", "caelith_stack:pmos:b", "factuo", 1e-2, -4.0, -2.0),
+             Share("core", "caelith_bmc:nmos:mr", "w", 4e-9, 3.0, 1.5)]
+    lines = bench_model.budget_lines(found)
+    assert not any("=" in line for line in lines)
+    assert lines[2].split() == ["stack", "caelith_stack:pmos:b", "factuo", "0.01", "-4.0000", "-2.0000", "64.0"]
+    assert lines[3].split() == ["core", "caelith_bmc:nmos:mr", "w", "4e-09", "+3.0000", "+1.5000", "36.0"]
+    assert lines[4].split()[-2:] == ["5.0000", "2.5000"]
+    assert bench_model.budget_lines(found[::-1])[2].split()[0] == "core"
 
 
 def real_laws():
