@@ -23,7 +23,8 @@ signoff: layout
 	done
 
 # the whole reference at tt: VREF and start-up, TC after trim, supply current, phase margin
-typical:
+# Every target that simulates the drawn blocks builds their GDS first.
+typical: layout
 	signoff sim signoff/caelith.toml startup --corner tt
 	signoff sim signoff/caelith.toml trim --corner tt --samples 0
 	signoff sim signoff/caelith.toml idd --corner tt
@@ -50,7 +51,7 @@ zero-state:
 # The centred code stays as the constants file has it unless CALIBRATE_CENTRE gives one.
 CALIBRATE_CENTRE ?=
 
-calibrate:
+calibrate: layout
 	rm -rf build/calibration && mkdir -p build/calibration
 	-signoff sim signoff/caelith.toml model --corner tt,slow,fast -j 3 --out build/calibration/signoff
 	$(PYTHON) -m caelith.calibrate $(if $(CALIBRATE_CENTRE),--centre $(CALIBRATE_CENTRE)) \
@@ -62,7 +63,7 @@ calibrate:
 # centred code of the trim constants from the typical run and the samples
 # A missed row does not stop the target; the script lists every failed sample, and a failed
 # sample leaves the constants as they were.
-mismatch:
+mismatch: layout
 	rm -rf build/mismatch && mkdir -p build/mismatch
 	-signoff sim signoff/caelith.toml trim --corner tt --samples $(MISMATCH_SAMPLES) --seed $(MISMATCH_SEED) -j $(MISMATCH_JOBS) --out build/mismatch/signoff
 	$(PYTHON) -m caelith.mismatch build/mismatch/signoff/spec/trim $(MISMATCH_SAMPLES) build/mismatch

@@ -58,8 +58,8 @@ let temps = temp_start + temp_step*floor(vector(length(v(vg)))/vg_points)
 
 * IP from MP1 and MP2: supply current less the gate current out of their PG pin, per branch
 let ip = (i(v.xdut.vbmcvdd) - i(v.xdut.vbmcpg))/2
-* the same from the 60 feed units of the stack, ten to IP
-let ip_feed = (i(v.xdut.vstackvdd) - i(v.xdut.vstackpg))/6
+* the same from the 23 feed units of the stack, ten to IP
+let ip_feed = (i(v.xdut.vstackvdd) - i(v.xdut.vstackpg))/2.3
 let pg_gate = i(v.xdut.vbmcpg) + i(v.xdut.vstackpg)
 let balance = v(xdut.b) - v(xdut.pg)
 let vg_gate = -i(vvg)

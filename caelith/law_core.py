@@ -211,7 +211,7 @@ def offsets_text(header, netlist, vdd, seeds, runs, vgs):
 
     def run_lines(tag):
         return [f"dc vvg {vgs[0]:.9g} {vgs[-1] + vg_step / 10:.9g} {vg_step:.9g} temp {low:g} {high + step / 10:g} {step:g}",
-                "let ip_feed = (i(v.xdut.vstackvdd) - i(v.xdut.vstackpg))/6",
+                "let ip_feed = (i(v.xdut.vstackvdd) - i(v.xdut.vstackpg))/2.3",
                 "let startup_a = i(v.xdut.vstartup)",
                 f"wrdata offset_{tag}.dat ip_feed startup_a",
                 "destroy all"]

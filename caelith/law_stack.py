@@ -36,17 +36,17 @@ TEMP_SCALE_C = 70.0
 REFERENCE_IP_A = 20e-9
 BOLTZMANN_OVER_Q = 8.617333262e-5
 TEMP_ORDER = 4
-# The ITRIM branch carries M3's IP, the MF4 base of 3 IP and M6's 2 IP before the trim current joins
-ITRIM_BRANCH_IP = 6.0
+# M4 carries M3's IP/2, M5's IP/2 and M7's IP through M6 before the trim current joins
+ITRIM_BRANCH_IP = 2.0
 # Powers (i, j) of x = ln(IP/20 nA) and u = ln(1 + I_trim/(6 IP)) in the terms that scale with UT:
-# the diodes' VGS against ln IP, curved by moderate inversion, and the ITRIM branch ratio, whose
-# slope follows the inversion level of M4 and so IP.
+# M7's VGS against ln IP, and the ITRIM branch ratio, which moves X1 and, through the lift sinks,
+# the currents of the upper devices.
 DIODE_TERMS = ((1, 0), (2, 0), (3, 0), (4, 0), (5, 0))
 RATIO_TERMS = ((0, 1), (0, 2), (1, 1), (2, 1), (3, 1))
 DATA_NAMES = ("temp_c", "ip", "i_trim", "vref")
 
 # PG comes from ten diode units as MP1, IP being their channel current
-DIODES = "\n".join(f"XMB_{unit} pg pg vdd vdd sg13_lv_pmos w=4u l=10u as=1.36p ad=1.36p ps=8.68u pd=8.68u"
+DIODES = "\n".join(f"XMB_{unit} pg pg vdd vdd sg13_lv_pmos w=2u l=5u as=0.68p ad=0.68p ps=4.68u pd=4.68u"
                     for unit in range(1, 11))
 DIODE_CURRENTS = [f"@n.xmb_{unit}.nsg13_lv_pmos[ids]" for unit in range(1, 11)]
 LET_IP = "let ip = " + " + ".join(DIODE_CURRENTS)

@@ -21,7 +21,7 @@ IP_POINTS = 5
 IP_SPAN = np.log(5.0)
 TEMPS_C = np.arange(0.0, 70.1, 5.0)
 TOLERANCES = "reltol=1e-5 abstol=1e-14 vntol=1e-6"
-ITRIM_V = 0.14
+ITRIM_V = 0.125
 
 # law form
 REFERENCE_C = 27.0
@@ -36,7 +36,7 @@ OFFSET_IP_A = (8e-9, 32e-9)
 OFFSET_IP_POINTS = 3
 OFFSET_TEMPS_C = (0.0, 70.0, 17.5)
 OFFSET_CELL = ("caelith_trim", "xtrim")
-OFFSET_OUTPUT = "itrim"
+OFFSET_GATE = "pg"
 
 
 def sweep_name(code):
@@ -82,9 +82,8 @@ Bbias pg 0 I = {IP_LOW_A:.9g}*exp(v(lnip))
 {DIODES}
 
 * trim with ammeters in its PG and ITRIM pins, ITRIM held at the drain voltage of M4
-* A stack instance on ITRIM, as in the whole circuit, left 14 points to the transient fallback at
-* fast. The units sit a volt above ITRIM, so the 30 mV that ITRIM moves over the corners, codes
-* and temperatures changes their current by well under 0.1%.
+* The steering switches hold the units' drains one VSG up whichever way they steer, so the 30 mV
+* that ITRIM moves over the corners, codes and temperatures does not reach the units.
 Vpgt pg pgt 0
 Vdac itrimt itrim 0
 Vitrim itrim 0 {ITRIM_V}
@@ -133,12 +132,12 @@ def read_offset_run(folder, tag):
 def simulate_offsets(folder, header, netlist, vdd):
     """Sensitivities of I_trim/IP to the mismatch of the DAC units, from perturbed runs.
 
-    Only the units whose channels feed ITRIM are taken. The gate switches and inverters carry
-    no share of the DAC current, and their mismatch moves only their leakage.
+    Only the units with their gates on PG are taken. The saturated steering switches pass the
+    units' current whatever their own mismatch, and the inverters carry none of it.
     """
     folder, header, netlist = prepare(folder, header, netlist, ("offset_*.dat",))
     cell, prefix = OFFSET_CELL
-    block_groups = [group for group in offsets.groups(netlist.read_text(), cell) if OFFSET_OUTPUT in group.ends]
+    block_groups = [group for group in offsets.groups(netlist.read_text(), cell) if group.gate == OFFSET_GATE]
     runs = offsets.perturbations(prefix, block_groups)
     terms = offsets.terms(block_groups, offsets.kit_sigmas())
 

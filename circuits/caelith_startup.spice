@@ -7,10 +7,11 @@
 * 0.7 pA, and its ratio to MP1 needs no precision.
 XMC_1 D A VDD VDD sg13_lv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* power-up state: 96 fF from D to VSS, above the gate capacitance of the PMOS that D drives
-* Without it D coupled up with A to 0.78 V on a 10 us ramp and the latch came up released. With it
-* D stays under 90 mV through the ramp at every corner, and MZ then holds it at NG.
-XCD D VSS cap_cmim w=8u l=8u
+* power-up state and push hold: 0.49 pF from D to VSS
+* It keeps D low through the supply ramp, so the latch comes up set. After the release MC charges
+* it with a copy of IP, so the push fades slowly where IP is still small. With 96 fF the push ended
+* at a tenth of IP at ss 0 C and the 1 ms ramp settled 608 us after the supply crossed 1.1 V.
+XCD D VSS cap_cmim w=18u l=18u
 
 * push: four 0.15/10 PMOS in series from A into NG, W/L 1/267, a few hundred nA at most
 * Drawing the push from A runs it through MP1, so the mirror and the VREF feed carry it and VREF

@@ -80,8 +80,8 @@ def test_trim_current_raises_vref_and_more_when_warm():
     low = law.vref(20e-9, 0.0, 27.0)
     high = law.vref(20e-9, 0.75 * 20e-9, 27.0)
     assert high - low == pytest.approx(law.ratio[0, 0] * law_stack.thermal_voltage(27.0)
-                                       * np.log1p(0.75 / 6) + law.ratio[1, 0]
-                                       * law_stack.thermal_voltage(27.0) * np.log1p(0.75 / 6) ** 2)
+                                       * np.log1p(0.75 / law_stack.ITRIM_BRANCH_IP) + law.ratio[1, 0]
+                                       * law_stack.thermal_voltage(27.0) * np.log1p(0.75 / law_stack.ITRIM_BRANCH_IP) ** 2)
     assert law.vref(20e-9, 15e-9, 70.0) - law.vref(20e-9, 0.0, 70.0) > high - low
 
 
