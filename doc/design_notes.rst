@@ -783,3 +783,105 @@ The sum of squares over every term gives σ of 2.41 codes for the best code (2.1
 reading most and the best code little, which is why one reading at 27 C cannot find the best
 code. This agrees with the sensitivity study of the trim testbench in "Trim regret over mismatch
 set by MR's width".
+
+Stack in weak inversion
+-----------------------
+
+The drawn stack ran M4 and M6 near an inversion coefficient of 2.4, so its PTAT voltage followed
+IP's level and the loop through MR multiplied every error of IP 2.6 times. The stack was
+rebuilt with both pairs in weak inversion and probed on the schematic, first with PG from an
+ideal current and then in the whole circuit (scratch decks, not kept). These were the steps:
+
+- A diode-connected upper device cannot stay saturated over a weak-inversion pair at ff and 70 C,
+  so each upper drain was first lifted off the shared gate by an NMOS level shift. X1 then
+  grew by 0.29 mV/K against 0.45 mV/K for UT·ln(1 + r1), and the whole stack needed 290 µV/K
+  more PTAT. The upper device's VDS fell by about 2 mV/K with temperature, and its drain-induced
+  threshold shift (about 25 mV/V at L = 2 µm, 14 mV/V even at 10 µm) moved X1 with it.
+- A cascode on each upper device now holds its VDS near the other pair's X: MC3 has its gate on
+  G6, so VDS3 = X2 + UT·ln(IC5/ICC3), and MC5 has its gate on VREF, so VDS5 = UT·ln(IC7/ICC5).
+  Both track X1 and X2, and X/UT stays within 2% over 0 to 70 C at every corner.
+- The pair devices share one 1/1 µm unit. With M3 at L = 1 µm over M4 at L = 2 µm, the current
+  per square at a fixed gate voltage differed by a factor of 2 at tt and by a different factor
+  at every corner.
+- An NMOS level shift lifted the drain by only 0.15 to 0.2 V at ff and 70 C, where the cascode
+  needs about 0.39 V between D3 and G4. The lift is now a PMOS string with its bodies on VDD,
+  whose body effect gives most lift where VDD is high and the drains low, and least at ss and
+  1.1 V, where D5 must stay under 0.95 V for its feed.
+- The lift current leaves through a sink at G4. Drawn from the upper device's own feed, it
+  changed the upper current by up to 12% over the corners (a 1/10 µm diode sink against the
+  1/1 µm pair unit carried 1.7 to 5.2 nA). Each lift now has a feed of its own (MFL3, MFL5), and
+  the sinks MK3 and MK5 copy MN, which takes a third feed unit, so the upper devices keep exactly
+  their feed. MN and the sinks are strings of 0.15/10 µm units, so that MN's VGS sits near G4
+  at ff and 70 C and the copy holds there.
+- Putting M7 at the bottom of the stack would have raised every pair by VGS7 and left D5
+  without headroom at ss and 1.1 V. M7 stays on top.
+
+With the flat bias current of 30 nA the stack's slope then differed by 23 µV/K between the
+corners, and in the whole circuit the best code sat near 12 at tt and ss and near 8 at fast.
+
+IP followed MR's threshold across the corners
+---------------------------------------------
+
+With MR as 28 units of 0.15/0.6 µm and M7 as three 1/3 µm units, IP was 15 nA at tt, 6 nA at
+slow and 26 nA at fast, and the slope at code 8 differed by 74 µV/K between tt and slow. Ueno's
+reference makes IC7 follow MR's overdrive over UT, which holds only while MR's threshold tracks
+M7's. The narrow, short MR unit has a far wider threshold spread over the corners than M7's
+unit: its current per square at a fixed gate voltage moves by a factor of 1190 from ss and 0 C
+to ff and 70 C, against 190 for a 1/1 µm unit and 44 for a 1/10 µm unit. M7 built from 16 MR
+units tracked, but put VREF at 313 mV at fast. MR and M7 are now both built from one 0.5/8 µm
+unit (seven in series and five in parallel), and IP is 34 to 38 nA at every corner. The best code
+of the trim testbench is 7 at tt, slow and fast (best_code_fine 6.80 to 6.97).
+
+MR is therefore not 28 minimum-width units. Seven 0.5 µm units give a width term of 0.3% (the
+kit's 4 nm over 0.5 µm, over √7) against the 0.5% that 28 units of 0.15 µm would give, and 28 µm²
+of gate give 0.74 mV of threshold spread against 2 mV. MR draws about 280 pA from VREF at ff and
+70 C, of which 128 to 152 pA counts at S2 in the operating-point listing, under the 0.5% of IP
+(159 to 176 pA).
+
+Start-up hand-over with the lower loop gain
+-------------------------------------------
+
+With the stack's dVREF/d ln IP near 40 mV, the latch that VREF clears lets go at 0.07 to 0.12 of
+the final IP at slow, and the 1 ms ramp settled 608 µs after the supply crossed 1.1 V (signoff
+sim startup at slow, schematic), over the 500 µs row. The capacitor on D was raised from 96 fF
+to 0.49 pF. MC charges it with a copy of IP after the release, so the push now fades slowly
+where IP is still small. The slow corner settles in 269 to 329 µs, tt in 37 to 100 µs and fast
+in 0 to 86 µs. At fast the push now carries IP to 1.5 times its final value before it lets go,
+with one pulse and the right final VREF. The hand-over target of 0.6 of the final IP is still
+missed at slow (0.12 to 0.18), and the replica current comparison was not built again.
+
+Trim sweeps failed at ss from the typical seeds
+-----------------------------------------------
+
+The trim testbench seeds its first walk with typical node voltages and releases the start-up
+latch. At ss, 5 of 30 mismatch samples failed Newton there, and ngspice's transient fallback
+then let the core decay to its slow state (B above A, NG near 10 mV). The walk is now seeded from
+a start-up transient of 1 ms with a 10 µs supply ramp, whose end state is the operating point at
+every corner. A supply step through 10 Ω instead of the ramp stopped the integrator at ss with a
+time step too small. After the change all 30 samples at slow ran.
+
+Mismatch budget after the change
+--------------------------------
+
+The model testbench prints each mismatch term's share of the slope's σ at code 8 and of the
+reading's σ (signoff run, extracted core and stack, tt). The terms are the kit's four
+parameters of each matched group, at one σ each.
+
+=====================================  =================  ===================
+Term at +1σ                            Slope at code 8    VREF at 27 C, code 8
+=====================================  =================  ===================
+M4, threshold (one 1/1 µm unit)        −1.59 µV/K         +5.0 mV
+M6, threshold (one 1/1 µm unit)        −1.09 µV/K         +5.2 mV
+M6, current factor                     −0.66 µV/K         −0.2 mV
+M4, current factor                     −0.64 µV/K         −0.2 mV
+MR, width                              +0.55 µV/K         +0.2 mV
+M6, width                              −0.47 µV/K         −0.2 mV
+=====================================  =================  ===================
+
+Over every term the shares add to 2.74 µV/K, and 1000 model samples give 2.85 µV/K (about one
+code) with a reading σ of 7.7 mV and a correlation of −0.70 between the reading and the slope.
+Before the change the best code spread by 2.41 codes (about 11 µV/K) and MR's width alone gave
+1.71 codes. The threshold of the single M4 and M6 units now leads. A threshold offset shifts X
+only, but the reading it moves returns through MR as an IP error that the loop gain of 0.27
+turns into slope. The next lever is more area in M4 and M6, with M3, MC3 and M5 scaled to keep
+the ratios.

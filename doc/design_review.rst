@@ -3,7 +3,8 @@ Design review
 
 The plan was reviewed before any circuit was drawn, by hand calculation against the
 specification and the locked rows, and the first cut was reviewed again with probe runs (findings
-F1 to F10). The R rows give the figures of the first cut; the F rows give the figures of the
+F1 to F10). The drawn design and its revision, with the stack in weak inversion, the steered trim
+and the mismatch budget, were reviewed twice more (F11 to F20). The R rows give the figures of the first cut; the F rows give the figures of the
 resized circuits, from ``signoff sim`` runs of single testbenches with the drawn core and stack
 extracted, as named in each row. The table keeps each finding, its severity, the fix that the
 circuits carry or the reason for none, and the test or run that covers it. Figures are from the
@@ -178,28 +179,25 @@ on the commit that carries this table. "oplist" is ``make oplist`` (build/oplist
    * - F3
      - trim_regret_mismatch: the trim step and the procedure left no margin over mismatch.
      - Serious
-     - LSB of half a mirror unit on an M4 current of 6 IP; Gray-order, fully seeded sweeps in
-       the trim testbench with node shunts of 1e15 ohm; procedure calibrated on the model
-       with make calibrate (1000 model samples at each of tt, slow and fast).
+     - Stack in weak inversion with a loop gain near 0.27 (F11), steered trim with even steps
+       (F13), and a procedure that returns one centred code inside a band of the reading (F18).
      - Trim testbench at every corner (largest_step_ppm), make mismatch on 100 samples of seed
        set 11.
-     - Not met. signoff run (clean clone): largest step 17.5 / 16.2 / 44.3 ppm/C at tt / slow /
-       fast; 5 of the 30 counted samples over 20 ppm/C of regret. make mismatch: 28 of 100 over
-       20 ppm/C, best code σ 2.6 codes with no correlation to VREF (mismatch record). A
-       sensitivity study traces the spread to MR's conductance, and three attempts on MR are in
-       the design notes. Open in signoff/pending.
+     - signoff run: largest step 5.6 / 5.3 / 6.5 ppm/C at tt / slow / fast; the counted 30
+       samples within 20 ppm/C of regret. make mismatch: 0 of 100 over 20 ppm/C (largest 8.6),
+       best code σ 0.86 codes (mismatch record).
    * - F4
      - Start-up and loop fired in bursts, and the ramp current of the Miller capacitor held the
        core off its point.
      - Minor
      - The Miller capacitor is gone. The start-up is a latch cleared by VREF, set at power-up
-       by a 96 fF capacitor on D, and the start-up post script counts the pulses of the
-       start-up current above 10 nA.
+       by a 0.49 pF capacitor on D that also holds the push while IP is small, and the start-up
+       post script counts the pulses of the start-up current above 10 nA.
      - Start-up testbench at every corner, both ramps, codes 0 and 15 (pulses, ip_release_na,
        ip_final_na).
-     - One pulse on every 10 µs ramp and none on every 1 ms ramp. signoff run (clean clone,
-       extracted core and stack): settling 131 to 207 µs at tt, 179 to 417 µs at slow and 0 to
-       223 µs at fast, all within 500 µs.
+     - One pulse on every 10 µs ramp and none on every 1 ms ramp. signoff sim (schematic):
+       settling 37 to 100 µs at tt, 269 to 329 µs at slow and 0 to 86 µs at fast, all within
+       500 µs.
    * - F5
      - psrr, loop and noise started from a transient operating point.
      - Minor
@@ -229,9 +227,9 @@ on the commit that carries this table. "oplist" is ``make oplist`` (build/oplist
    * - F8
      - Handing over at a tenth of the final current is too slow.
      - Serious
-     - Not met: the latch releases on VREF. signoff run: IP at release is 1.0 to 2.0 of its
-       final value at slow, 3.9 to 5.8 times at tt and fast on the 10 µs ramps, and 0.06 to 0.44
-       on the 1 ms ramps at tt and fast.
+     - Not met: the latch releases on VREF, and the capacitor on D holds the push longer where
+       IP is small. IP at release is 0.12 to 0.18 of its final value at slow, 0.14 to 0.76 at
+       tt and 1.0 to 1.6 at fast (signoff sim startup, schematic).
      - ip_release_share of the start-up testbench.
      - See F4; open in signoff/pending.
    * - F9
@@ -246,3 +244,85 @@ on the commit that carries this table. "oplist" is ``make oplist`` (build/oplist
      - The path's gates sit one VSG below their channels (GB), so their gate current is a few pA.
      - Operating-point listing, gate currents into A and B at fast.
      - oplist: MQA and MQB draw 2.4 to 2.5 pA each at ff and 70 C.
+   * - F11
+     - The stack in moderate inversion turned every IP error into a slope error, and the loop
+       through MR multiplied it 2.6 times.
+     - Serious
+     - Both pairs in weak inversion as cascoded self-cascodes: M3 over M4 and M5 over M6 from
+       one 1/1 µm unit (16 against 1), cascodes MC3 on G6 and MC5 on VREF that hold each upper
+       VDS near the other pair's X, PMOS lifts with their bodies on VDD, fed lift sinks, and M7
+       as five 0.5/8 µm units (design notes, Stack in weak inversion).
+     - Operating-point listing at slow and fast, model testbench's loop_gain at every corner,
+       trim testbench over the 30 samples, make mismatch.
+     - oplist: inversion coefficient of M7 0.16 to 0.18, of M4 and M6 0.07 to 0.15, of the upper
+       devices and cascodes under 0.001. signoff run: loop gain 0.272 / 0.276 / 0.268 at tt /
+       slow / fast.
+   * - F12
+     - The reading at 27 C was threshold offsets, not slope.
+     - Serious
+     - Mismatch budget from the model, printed by the model testbench at every corner.
+     - Model testbench (slope_sigma_uvk, reading_sigma_mv, reading_slope_correlation and the
+       share of each term), make mismatch.
+     - signoff run, tt: slope σ 2.85 µV/K on 1000 model samples, reading σ 7.7 mV,
+       correlation −0.70. The leading terms are the thresholds of M4 and M6 (1.59 and 1.09 µV/K).
+       make mismatch: best code σ 0.86 codes on 100 transistor samples.
+   * - F13
+     - Switching the trim units' gates changed the leakage into PG at every code.
+     - Serious
+     - Every trim unit's gate stays on PG; each group's drains are steered by long PMOS switches
+       between ITRIM and VSS, with gates on the pin and its inverse.
+     - Trim testbench at every corner, TC at all 16 codes and largest_step_ppm.
+     - signoff run: largest step 5.6 / 5.3 / 6.5 ppm/C; TC falls to code 7 and rises after it
+       at every corner.
+   * - F14
+     - Gate current of the PG-gated devices unbalanced the mirror at fast.
+     - Serious
+     - Mirror unit of 2/5 µm (a quarter of the gate area), trim units of 4 µm², the MF4 base
+       removed, and the pass switches off PG.
+     - Operating-point listing, gate-current totals on A and B at ff and 70 C, codes 0 and 15.
+     - oplist: A − B is −26 and −19 pA against 159 and 176 pA (0.5% of IP).
+   * - F15
+     - A diode-connected upper device cannot stay saturated over a weak-inversion pair at fast.
+     - Serious
+     - Upper drains lifted off the shared gates and cascoded (F11).
+     - Operating-point listing, VDS/UT of M3, M5, MC3 and MC5 at slow and fast.
+     - oplist: M3 4.4 to 4.9, M5 4.3 to 4.7, MC3 and MC5 9.5 or more.
+   * - F16
+     - With G near 0.2 the trim range collapsed.
+     - Serious
+     - The DAC trims M4, which carries 2 IP before the trim current joins, with an LSB of IP/20
+       and 0.75 IP at code 15.
+     - Trim testbench at every corner, make crossings.
+     - signoff run: best code 7 at tt, slow and fast, steps of 2.3 to 2.8 µV/K; the mismatch
+       spread of ±3σ (±2.6 codes) lies inside the range.
+   * - F17
+     - A slope σ of 3 µV/K holds 30 of 30 only if the fixed code is centred.
+     - Serious
+     - The centred code is the rounded mean best code of the typical trim testbench and 100
+       uncounted samples (make mismatch).
+     - make mismatch, make calibrate.
+     - Mean best code 7.38, centred code 7, so b is 0.38 codes (about 1 µV/K).
+   * - F18
+     - The reading stays blind to the slope, and a procedure that follows the corners spreads
+       the codes.
+     - Serious
+     - caelith/trim.py returns the centred code within ±15 mV of the typical reading and uses a
+       line fitted outside the band beyond it.
+     - Trim testbench at every corner and over the 30 samples, make calibrate.
+     - make calibrate: code 7 for every model sample at tt and slow, 6 or 7 at fast; none of
+       3000 model samples over 20 ppm/C.
+   * - F19
+     - The named levers left the slope's σ near 2.9 µV/K, and MR could not widen.
+     - Serious
+     - MR and M7 share one 0.5/8 µm unit (seven in series, five in parallel), which makes IP
+       follow MR's overdrive at every corner. The width term is 0.3%, the threshold spread
+       0.74 mV (design notes, IP followed MR's threshold across the corners).
+     - Model budget, operating-point listing (MR's gate current at S2).
+     - Slope σ 2.85 µV/K at tt; MR's share at S2 129 and 153 pA at fast against 159 and 176 pA.
+   * - F20
+     - The trim's off pull-ups leaked into PG with the supply and set the supply rejection at
+       fast.
+     - Serious
+     - Steered trim (F13): no device between VDD and PG, A, B or NG switches.
+     - Supply-rejection testbench at 100 Hz at every corner and code.
+     - signoff sim psrr: 59.2 to 68.5 dB at 100 Hz and 57.5 to 78.3 dB at 1 kHz.
