@@ -67,7 +67,7 @@ POWERUP_RAW = "powerup.raw"
 POWERUP_S = 1e-3
 # nodes that the seeds leave alone: driven by sources, or set by the code
 UNSEEDED = ("supply", "vdd", "trim0", "trim1", "trim2", "trim3")
-TRIM_GATES = "xdut.xtrim."
+TRIM_NODES = "xdut.xtrim."
 
 
 def circuit_text(header, netlist, solver, seeds):
@@ -176,18 +176,12 @@ def read_walk(path):
 
 
 def seed_lines(seeds, code, vdd, index):
-    # Seed every node from one point of the last sweep, and the trim gates from the code
+    # Seed every node from one point of the last sweep, and the trim pins' inverted lines from the code
     lines = []
     for k, node in enumerate(seeds):
-        gate = node[len(TRIM_GATES):] if node.startswith(TRIM_GATES) else ""
-        if gate in ("g0", "g1", "g2", "g3"):
-            if (code >> int(gate[1])) & 1:
-                lines.append(f"let seed_value = v(xdut.pg)[{index}]")
-                lines.append(f"alterparam seed_{k} = $&seed_value")
-            else:
-                lines.append(f"alterparam seed_{k} = {vdd}")
-        elif gate in ("t0b", "t1b", "t2b", "t3b"):
-            lines.append(f"alterparam seed_{k} = " + ("0" if (code >> int(gate[1])) & 1 else f"{vdd}"))
+        line = node[len(TRIM_NODES):] if node.startswith(TRIM_NODES) else ""
+        if line in ("t0b", "t1b", "t2b", "t3b"):
+            lines.append(f"alterparam seed_{k} = " + ("0" if (code >> int(line[1])) & 1 else f"{vdd}"))
         else:
             lines.append(f"let seed_value = v({node})[{index}]")
             lines.append(f"alterparam seed_{k} = $&seed_value")

@@ -11,11 +11,10 @@ temperature.
 Record
 ------
 
-Run on commit 8f2c5f5 with ``make crossings``, with the trim constants that ``make calibrate``
-fitted on the model. Every block is simulated from its schematic, because benches/crossings.toml
-lists no layout. Codes 0 / 15 where two figures are given, start-up on the 10 µs ramp. The
-start-up, loop and supply-rejection figures are the same as in the run of commit 90933c0 with
-the previous constants, which chose code 6 at every crossing.
+Run with ``make crossings`` on the circuits of the stack in weak inversion and the steered trim,
+with the trim constants centred by ``make mismatch`` and fitted by ``make calibrate``. Every
+block is simulated from its schematic, because benches/crossings.toml lists no layout. Codes
+0 / 15 where two figures are given, start-up on the 10 µs ramp.
 
 .. list-table::
    :header-rows: 1
@@ -26,70 +25,79 @@ the previous constants, which chose code 6 at every crossing.
      - fast_wcs
      - slow_bcs
    * - startup, settling (µs)
-     - 192 / 147
-     - 381 / 303
-     - 288 / 254
-     - 184 / 152
+     - 30 / 14
+     - 146 / 154
+     - 102 / 91
+     - 249 / 258
    * - startup, pulses
      - 1 / 1
-     - 2 / 2
+     - 1 / 1
      - 1 / 1
      - 1 / 1
    * - startup, IP at hand-over against final
-     - 3.6 / 3.4
-     - 6.2 / 5.7
-     - 6.1 / 5.9
-     - 2.5 / 2.3
+     - 1.08 / 1.01
+     - 0.60 / 0.52
+     - 1.54 / 1.44
+     - 0.18 / 0.15
    * - startup, final VREF (mV)
-     - 402.0 / 424.9
-     - 441.6 / 463.1
-     - 399.7 / 421.4
-     - 442.2 / 463.8
+     - 380.2 / 397.5
+     - 461.8 / 475.2
+     - 380.3 / 397.6
+     - 462.0 / 475.3
    * - loop, phase margin (degrees)
-     - 70.2 / 66.6
-     - 72.1 / 69.3
-     - 75.7 / 72.7
-     - 67.3 / 64.0
+     - 84.6 / 84.3
+     - 84.5 / 84.3
+     - 86.0 / 85.7
+     - 83.2 / 83.0
    * - loop, crossing (kHz)
-     - 1.44 / 1.52
-     - 0.77 / 0.89
-     - 1.14 / 1.18
-     - 0.94 / 1.09
+     - 3.55 / 3.81
+     - 3.63 / 3.88
+     - 2.98 / 3.20
+     - 4.31 / 4.61
+   * - psrr at 100 Hz (dB)
+     - 69.3 / 72.1
+     - 65.4 / 64.1
+     - 64.4 / 66.2
+     - 61.5 / 59.1
    * - psrr at 1 kHz (dB)
-     - 37.6 / 28.4
-     - 36.5 / 34.2
-     - 36.6 / 29.4
-     - 37.7 / 35.5
-   * - trim, TC at the chosen code 5 (ppm/C)
-     - 29.9
-     - 19.7
-     - 48.6
-     - 27.5
+     - 65.0 / 66.1
+     - 62.4 / 61.8
+     - 67.0 / 69.1
+     - 59.6 / 57.9
+   * - trim, VREF at 27 C, code 8 (mV)
+     - 390.9
+     - 470.4
+     - 390.9
+     - 470.6
+   * - trim, chosen code and TC (ppm/C)
+     - 7, 35.9
+     - 7, 30.9
+     - 7, 35.7
+     - 7, 30.2
    * - trim, regret (ppm/C)
-     - 4.4
-     - 3.0
-     - 23.2
-     - 6.5
-   * - trim, best code
-     - 6
-     - 6
-     - 15
-     - 6
+     - 0
+     - 0
+     - 0
+     - 0
+   * - trim, best code (fine)
+     - 7 (7.26)
+     - 7 (6.62)
+     - 7 (6.63)
+     - 7 (6.96)
    * - trim, largest step (ppm/C)
-     - 30.8
-     - 16.5
-     - 18.1
-     - 44.7
+     - 6.6
+     - 5.2
+     - 6.5
+     - 5.2
    * - trim, points from a transient operating point
      - 0
-     - 8
-     - 1
-     - 2
+     - 0
+     - 0
+     - 0
 
-Every run finished. Misses: the trim regret at fast_wcs is 23.2 ppm/C (20.2 ppm/C with code 6
-under the previous constants), over the 20 ppm/C of the specification, because the TC there
-falls to code 15 (25.3 ppm/C) with steps of the size that the design notes trace to the gate
-switches' leakage into PG ("Small trim bits weighed too little"). The start-up fires twice at slow_high, and the largest trim step misses the 15 ppm/C
-budget at every crossing. At slow_bcs code 4 (72.2 ppm/C) lies off the curve of its neighbours.
-These stay open in signoff/pending. Every other figure meets its limit: settling within 500 µs,
-phase margin over 50 degrees, supply rejection over 26 dB and the TC after trim under 150 ppm/C.
+Every run finished and every figure meets its limit: settling within 500 µs, phase margin over
+50 degrees, supply rejection over 26 dB, the TC after trim under 150 ppm/C and the regret under
+20 ppm/C. The best code is 7 at every crossing, as at tt, slow and fast, and the TC against code
+falls to it and rises after it at every crossing. The largest step is within the 15 ppm/C budget.
+The start-up hands over at 0.15 to 0.18 of the final IP at slow_bcs, under the design target of
+0.6, which stays open in signoff/pending with the same figure at slow.

@@ -1,24 +1,26 @@
 Caelith voltage reference
 =========================
 
-Caelith is a resistorless, trimmable voltage reference of about 0.44 V for the always-on power
+Caelith is a resistorless, trimmable voltage reference of about 0.43 V for the always-on power
 domain of an SoC on IHP SG13G2. It uses sg13_lv devices only, runs from 1.1 to 1.32 V and draws
-141 to 175 nA at typical. VREF is a sum of NMOS gate-source voltages in a stack fed from a
+195 to 216 nA at typical. VREF is a sum of NMOS gate-source voltages in a stack fed from a
 beta-multiplier current source whose triode MOS resistor has its gate on VREF, after Ueno's
-subthreshold reference. A 4-bit code on TRIM3 to TRIM0 sets the PTAT slope of the stack. The
-production tester chooses the code from one reading of VREF at 27 C with code 8.
+subthreshold reference. The stack's PTAT part comes from two self-cascode pairs in weak
+inversion, set by current ratios and UT. A 4-bit code on TRIM3 to TRIM0 steers mirror units into
+the first pair and sets the PTAT slope. The production tester chooses the code from one reading
+of VREF at 27 C with code 8.
 
 Sources of the figures
 ----------------------
 
 Every figure names its run. Unless a row says otherwise, it comes from the signoff run of
-signoff/caelith.toml on a clean clone at commit 90933c0, in which caelith_bmc and caelith_stack
+signoff/caelith.toml on a clean clone at commit 755ecec, in which caelith_bmc and caelith_stack
 are simulated from their extracted layouts (capacitance only) and caelith_ea, caelith_trim and
 caelith_startup from their schematics with junction areas and estimated wire loads. This is
 written "extracted core and stack" below. signoff labels such runs "schematic" in its own table.
-Rows marked "signoff sim" come from ``signoff sim`` runs of the same circuits with the
-testbenches of this document's commit, which add the supply-rejection curve and the output
-impedance, and from the load testbench (``signoff sim benches/load.toml load``).
+Rows marked "signoff sim" come from ``signoff sim`` runs of the same circuits, which add the
+supply rejection at 100 Hz and 10 kHz, and from the load testbench (``signoff sim
+benches/load.toml load``).
 
 The Python model (caelith/model.py) gives VREF against temperature and code from three block
 laws that the model testbench fits at each corner to the same extracted core and stack, and
@@ -73,16 +75,16 @@ VREF
 ----
 
 VREF at each corner's own supply and temperature. Codes 0 and 15 are the end values of the
-start-up testbench (10 µs ramp) and code 8 is read from the trim testbench's temperature sweep at
-the corner's temperature, both extracted core and stack.
+start-up testbench (10 µs ramp) and code 8 is the model testbench's circuit run at the corner's
+temperature, all extracted core and stack.
 
-======  ===========  ===========  ===========  ==========
-Corner  Code 0       Code 8       Code 15      Model
-======  ===========  ===========  ===========  ==========
-tt      422.7 mV     435.6 mV     446.5 mV     422.7 / 435.6 / 446.6 mV
-slow    442.1 mV     453.7 mV     463.9 mV     442.2 / 453.8 / 463.9 mV
-fast    401.7 mV     414.3 mV     423.5 mV     401.4 / 414.5 / 424.9 mV
-======  ===========  ===========  ===========  ==========
+======  ===========  ===========  ===========  ==========================
+Corner  Code 0       Code 8       Code 15      Model, codes 0 / 8 / 15
+======  ===========  ===========  ===========  ==========================
+tt      423.0 mV     431.5 mV     438.0 mV     423.0 / 431.5 / 437.9 mV
+slow    462.0 mV     469.6 mV     475.3 mV     462.0 / 469.6 / 475.3 mV
+fast    380.3 mV     390.1 mV     397.5 mV     380.3 / 390.1 / 397.5 mV
+======  ===========  ===========  ===========  ==========================
 
 The specification's windows are 400 to 520 mV at tt and 350 to 600 mV at every corner.
 
@@ -91,33 +93,34 @@ The specification's windows are 400 to 520 mV at tt and 350 to 600 mV at every c
 Trim
 ----
 
-The code moves VREF at 27 C by about 1.6 mV a step, from 422.8 mV at code 0 to 446.5 mV at
-code 15 at tt (trim testbench). Its real purpose is the PTAT slope. The TC by the box method
-(0 to 70 C, divided by VREF at 27 C) against code is shown below, and the TC at each code is
-printed in the trim testbench's log.
+The code moves VREF at 27 C by about 1 mV a step, from 423.0 mV at code 0 to 438.0 mV at
+code 15 at tt (trim testbench). Its real purpose is the PTAT slope, which it moves by about
+2.6 µV/K a step. The TC by the box method (0 to 70 C, divided by VREF at 27 C) against code is
+shown below, and the TC at each code is printed in the trim testbench's log.
 
 .. image:: tc_code.png
 
 All rows come from the trim testbench, extracted core and stack, in the signoff run on a clean
-clone at commit 1be791d, with the trim constants that ``make calibrate`` fitted on the model. The
-model is compared with
-the circuit at codes 0, 8 and 15 and 0, 27 and 70 C at every corner: its worst error is 0.53 mV at
-tt, 0.53 mV at slow and 1.36 mV at fast (code 15, 70 C), against a limit of 2 mV.
+clone at commit 755ecec. The model is compared with the circuit at codes 0, 8 and 15 and 0, 27
+and 70 C at every corner: its worst error is 0.027 mV at tt, 0.033 mV at slow and 0.028 mV at
+fast, against a limit of 2 mV.
 
 =============================================  ==========  ==========  ==========
 Figure, box method, 0 to 70 C                  tt          slow        fast
 =============================================  ==========  ==========  ==========
-TC before trim, code 8                         36.9 ppm/C  38.7 ppm/C  75.3 ppm/C
-TC after trim, code from the procedure         20.7 ppm/C  20.8 ppm/C  45.2 ppm/C
-Code from the procedure                        5           5           5
-Best code                                      5           5           7
-TC at the best code                            20.7 ppm/C  20.8 ppm/C  31.0 ppm/C
-Largest step between adjacent codes            17.5 ppm/C  16.2 ppm/C  44.3 ppm/C
+TC before trim, code 8                         37.4 ppm/C  33.0 ppm/C  38.8 ppm/C
+TC after trim, code from the procedure         34.2 ppm/C  30.1 ppm/C  35.4 ppm/C
+Code from the procedure                        7           7           7
+Best code                                      7           7           7
+Largest step between adjacent codes            5.6 ppm/C   5.3 ppm/C   6.5 ppm/C
 =============================================  ==========  ==========  ==========
 
-Over the 30 mismatch samples at tt that the specification counts (same run), the TC after trim met
-150 ppm/C in all 30 (18.1 to 54.6 ppm/C), and the chosen code's TC lay 0 to 33.5 ppm/C above the
-best code's, over 20 ppm/C in 5 samples. The limit is 150 ppm/C after trim at every corner.
+The TC falls to code 7 and rises after it at every corner, and at the crossings of supply,
+temperature and passives as well (crossings record). Over the 30 mismatch samples at tt that the
+specification counts (same run), the TC after trim lies between 32.6 and 42.8 ppm/C, and the
+chosen code's TC lies 0 to 7.2 ppm/C above the best code's. The best code of those samples
+spreads with σ 0.91 codes. The limit is 150 ppm/C after trim at every corner and 20 ppm/C of
+regret.
 
 Trim procedure
 ~~~~~~~~~~~~~~
@@ -130,14 +133,15 @@ The tester trims each part in one insertion:
    non-volatile bits that the always-on domain holds static. Caelith has no code register, so
    the pins must not change once the supply is up.
 
-The code is round(offset + slope · (VREF27 − centre)), limited to 0 to 15, with the constants in
-caelith/trim_constants.json. ``make calibrate`` fits them on the model of VREF, to the best codes
-of 1000 mismatch samples at each of tt, slow and fast and of the nominal model at each corner
-(3003 points, model, commit 67346f0). The fitted slope is −0.0123 codes per mV about a centre of
-434.65 mV with an offset of 4.76, so the procedure returns code 5 for readings from 374 to
-455 mV, code 4 above and code 6 below. One reading at 27 C does not see the mismatch that moves the slope,
-which is why the regret over mismatch is open (see Open items). The mismatch record (doc/mismatch.rst)
-compares the model's spread with 100 transistor samples.
+A reading within ±15 mV of the typical reading (416.5 to 446.5 mV) gets the centred code 7.
+Mismatch moves the reading mostly by threshold offsets that do not move the slope, so inside the
+band one code serves every part. The centred code is the rounded mean best code of the typical
+trim testbench and 100 uncounted mismatch samples (``make mismatch``, mean 7.38). Outside the
+band, where a part's process sits away from typical, the code is round(6.75 + 0.0062 ·
+(VREF27 − 431.52 mV)), limited to 0 to 15, fitted by ``make calibrate`` on 1000 model samples at
+each of tt, slow and fast. It returns 7 from 391 to 553 mV outside the band and 6 from 229 to
+391 mV. The mismatch record (doc/mismatch.rst)
+gives the regret histograms of both runs.
 
 Supply current
 --------------
@@ -145,7 +149,7 @@ Supply current
 =================  =================  ========================  ==========
 Condition          Value              Source                    Model
 =================  =================  ========================  ==========
-tt, code 0 / 15    141.0 / 175.0 nA   extracted core and stack  not modelled
+tt, code 0 / 15    195.5 / 215.7 nA   extracted core and stack  not modelled
 =================  =================  ========================  ==========
 
 The current is the mean over the last 100 µs of a settled transient. The limit is 800 nA, and
@@ -157,16 +161,15 @@ Supply rejection
 =================  ============================  ============================  ============================
 Corner             code 0, 100 Hz / 1 k / 10 k   code 15, 100 Hz / 1 k / 10 k  Source
 =================  ============================  ============================  ============================
-tt                 47.0 / 36.5 / 18.8 dB         45.4 / 34.7 / 17.9 dB         extracted core and stack
-slow               52.4 / 34.7 / 19.5 dB         49.7 / 33.4 / 18.6 dB         extracted core and stack
-fast               44.7 / 38.0 / 18.7 dB         27.2 / 28.3 / 18.0 dB         extracted core and stack
+tt                 68.0 / 63.7 / 39.4 dB         66.5 / 63.2 / 40.2 dB         extracted core and stack
+slow               61.5 / 59.0 / 38.9 dB         59.2 / 57.5 / 39.7 dB         extracted core and stack
+fast               66.4 / 72.6 / 39.5 dB         68.5 / 78.3 / 40.4 dB         extracted core and stack
 =================  ============================  ============================  ============================
 
 The rejection is 20·log10 of the supply ripple over the ripple on VREF. The limit is 26 dB at
-1 kHz at every corner. At fast and code 15 the rejection is flat near 27 dB below 1 kHz, so the
-margin there is 1.2 dB at low frequency as well. The model does not cover this figure. The curves
-below come from ``signoff sim signoff/caelith.toml psrr``, whose values at
-100 Hz, 1 kHz and 10 kHz equal those of the clean-clone run in the table.
+1 kHz at every corner. The 1 kHz figures are those of the clean-clone run; the 100 Hz and 10 kHz
+figures and the curves below come from ``signoff sim signoff/caelith.toml psrr`` on the same
+circuits, whose 1 kHz figures equal the clean-clone run's. The model does not cover this figure.
 
 .. image:: psrr.png
 
@@ -179,9 +182,9 @@ the last time VREF is outside 1% of its final value.
 ======  ========================  ========================  ========================
 Corner  10 µs ramp, code 0 / 15   1 ms ramp, code 0 / 15    Source
 ======  ========================  ========================  ========================
-tt      207 / 131 µs              142 / 135 µs              extracted core and stack
-slow    179 / 342 µs              417 / 379 µs              extracted core and stack
-fast    154 / 101 µs              0 / 223 µs                extracted core and stack
+tt      109 / 108 µs              27 / 28 µs                extracted core and stack
+slow    317 / 322 µs              250 / 243 µs              extracted core and stack
+fast    85 / 75 µs                0 / 0 µs                  extracted core and stack
 ======  ========================  ========================  ========================
 
 The limit is 500 µs. A time of 0 means that VREF settled before the supply crossed 1.1 V. The
@@ -195,9 +198,9 @@ Loop stability
 ======  ==========================  ======================  ========================
 Corner  Phase margin, code 0 / 15   Crossing, code 0 / 15   Source
 ======  ==========================  ======================  ========================
-tt      67.1 / 64.2 degrees         1.21 / 1.35 kHz         extracted core and stack
-slow    70.7 / 68.0 degrees         0.76 / 0.88 kHz         extracted core and stack
-fast    69.0 / 65.5 degrees         1.43 / 1.49 kHz         extracted core and stack
+tt      83.0 / 82.9 degrees         3.76 / 4.02 kHz         extracted core and stack
+slow    83.7 / 83.5 degrees         3.54 / 3.79 kHz         extracted core and stack
+fast    83.8 / 83.5 degrees         3.52 / 3.77 kHz         extracted core and stack
 ======  ==========================  ======================  ========================
 
 The margin is measured by Tian's method on the error-amplifier loop. The limit is 50 degrees.
@@ -211,52 +214,52 @@ the operating point. ngspice's devices are silent in a transient, so no transien
 ======  ===========================  ===============================  ========================  ==========
 Corner  0.1 to 10 Hz, code 0 / 15    Density at 1 Hz / 1 kHz, code 0  Source                    Model
 ======  ===========================  ===============================  ========================  ==========
-tt      124.3 / 132.0 µVrms          57.5 µV/√Hz / 6.1 µV/√Hz         extracted core and stack  not modelled
-slow    124.5 / 130.9 µVrms          57.6 µV/√Hz / 5.5 µV/√Hz         extracted core and stack  not modelled
-fast    123.6 / 133.3 µVrms          57.2 µV/√Hz / 6.4 µV/√Hz         extracted core and stack  not modelled
+tt      66.5 / 67.3 µVrms            31.0 µV/√Hz / 1.38 µV/√Hz        extracted core and stack  not modelled
+slow    66.7 / 67.4 µVrms            31.0 µV/√Hz / 1.34 µV/√Hz        extracted core and stack  not modelled
+fast    66.9 / 67.7 µVrms            31.1 µV/√Hz / 1.45 µV/√Hz        extracted core and stack  not modelled
 ======  ===========================  ===============================  ========================  ==========
 
-The project's stretch goal of 100 µVrms is missed. Flicker noise makes up 97% of the band's
-power, mostly from M7, the mirror, M1 and the amplifier's input pair. The design notes (Output
-noise set by flicker noise of M7, M1 and the mirror) list the contributors and what a lower
-figure would cost. If your next stage needs less, filter VREF at its input.
+The project's stretch goal of 100 µVrms is met. Flicker noise makes up most of the band's power.
+The design notes (Output noise set by flicker noise of M7, M1 and the mirror) list the
+contributors of the earlier stack, which carried twice this noise. If your next stage needs less,
+filter VREF at its input.
 
 Output impedance and load
 -------------------------
 
-VREF is the diode M7 at the top of the stack, fed with a copy of IP near 17 nA at tt, so it is a
-high-impedance node meant for gates and capacitors. The figures come from the noise testbench
-(``signoff sim signoff/caelith.toml noise --corner CORNER``), extracted core and
-stack. The model does not cover this figure.
+VREF is the diode M7 at the top of the stack, fed with a copy of IP near 37 nA at tt, so it is a
+high-impedance node meant for gates and capacitors. The output impedance comes from the noise
+testbench (``signoff sim signoff/caelith.toml noise --corner CORNER``), extracted core and stack.
+The model does not cover this figure.
 
 ======  ================================
 Corner  Output impedance at 1 kHz
 ======  ================================
-tt      11.1 / 10.3 MΩ (code 0 / 15)
-slow    14.4 / 13.4 MΩ
-fast    8.9 / 8.6 MΩ
+tt      2.71 / 2.34 MΩ (code 0 / 15)
+slow    2.75 / 2.37 MΩ
+fast    2.84 / 2.45 MΩ
 ======  ================================
 
-VREF against a DC current drawn from VREF (positive) or pushed into it (negative), tt, from a DC
-sweep that starts at the operating point (``signoff sim benches/load.toml load --corner tt --at
-code=0,15``, extracted core and stack):
+VREF against a DC current drawn from VREF (source) or pushed into it (sink), from a DC sweep
+that starts at the operating point (``signoff sim benches/load.toml load --corner tt,slow,fast
+--at code=0,15``, extracted core and stack):
 
-==============  ==============  ==============
-Load current    Code 0          Code 15
-==============  ==============  ==============
-−2 nA           444.2 mV        466.1 mV
-−1 nA           434.1 mV        456.9 mV
-0               422.7 mV        446.6 mV
-0.1 nA          421.6 mV        445.4 mV
-1 nA            409.3 mV        434.7 mV
-2 nA            392.2 mV        420.5 mV
-==============  ==============  ==============
+======  ====  ========  ========  ==========  ==========  ========  ========
+Corner  Code  2 nA in   1 nA in   0           0.1 nA out  1 nA out  2 nA out
+======  ====  ========  ========  ==========  ==========  ========  ========
+tt      0     428.3 mV  425.7 mV  423.0 mV    422.8 mV    420.2 mV  417.2 mV
+tt      15    442.5 mV  440.3 mV  438.0 mV    437.7 mV    435.5 mV  433.0 mV
+slow    0     467.2 mV  464.7 mV  462.0 mV    461.7 mV    459.1 mV  456.0 mV
+slow    15    479.9 mV  477.7 mV  475.3 mV    475.1 mV    472.9 mV  470.3 mV
+fast    0     385.8 mV  383.1 mV  380.3 mV    380.0 mV    377.3 mV  374.2 mV
+fast    15    402.3 mV  400.0 mV  397.6 mV    397.3 mV    395.0 mV  392.4 mV
+======  ====  ========  ========  ==========  ==========  ========  ========
 
-A drawn current of 0.1 nA moves VREF by about 1.2 mV, so every DC path from VREF must stay in
-the picoampere range, gate leakage of the next stage included. At slow and code 0, 2 nA drawn
-pulls VREF down to 120 mV (noise testbench of the same commit, before the sweeps moved to the
-load testbench). Both sweeps start from the operating point of the load testbench, which lies
-within 0.1 mV of that of the start-up testbench.
+A drawn current of 1 nA moves VREF by about 2.7 mV at every corner. Before the stack moved into
+weak inversion the same sweep at tt and code 0 gave 409.3 mV at 1 nA drawn and 392.2 mV at 2 nA,
+about 6 to 15 mV a nanoampere, and at slow 2 nA drawn pulled VREF down to 120 mV, because the
+positive loop through MR multiplied the load's pull 2.6 times. Every DC path from VREF must
+still stay in the picoampere range, gate leakage of the next stage included.
 
 Area
 ----
@@ -264,8 +267,8 @@ Area
 =============  ================  =========  ===================
 Block          Size              Area       Wiring capacitance
 =============  ================  =========  ===================
-caelith_bmc    186.5 × 40.1 µm   7473 µm²   519 fF
-caelith_stack  141.0 × 75.6 µm   10652 µm²  1074 fF
+caelith_bmc    186.5 × 36.4 µm   6779 µm²   393 fF
+caelith_stack  76.4 × 89.5 µm    6842 µm²   614 fF
 =============  ================  =========  ===================
 
 The sizes are those of the drawn GDS, and the wiring capacitance is that of the extracted
@@ -283,17 +286,13 @@ The plots are written by ``make plots`` (caelith/plots.py) from a signoff run fo
 of ``make layout``. The plots in this document were made with::
 
     make plots PLOTS_RUN=/path/to/clean-clone/build/signoff/caelith \
-        PLOTS_SOURCE="signoff run, clean clone, commit 90933c0" \
-        PLOTS_PSRR_RUN=build/sim_psrr PLOTS_PSRR_SOURCE="signoff sim psrr at every corner, commit e678ff0"
+        PLOTS_SOURCE="signoff run, clean clone, commit 755ecec"
 
-because the clean-clone run predates the supply-rejection curve. Each plot's footnote names its
-run and whether its blocks are extracted or schematic.
+Each plot's footnote names its run and whether its blocks are extracted or schematic.
 
 Open items
 ----------
 
-The rows that are not met stand in signoff/pending with their figures, and CI prints them. They
-are the trim regret over mismatch (5 of 30 samples over 20 ppm/C), the model's design target of
-0.5 mV, the headroom and gate-current budgets, the largest trim step, the start-up
-hand-over and the records of the crossings and mismatch runs. The noise stretch goal is missed
-as well.
+Every row of the specification is met at every corner. One design target stands in
+signoff/pending, and CI prints it: the start-up hands over at 0.11 to 0.15 of the final IP at
+slow, under the 0.6 that the plan asks for, although it settles within 322 µs.

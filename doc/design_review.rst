@@ -183,8 +183,8 @@ on the commit that carries this table. "oplist" is ``make oplist`` (build/oplist
        (F13), and a procedure that returns one centred code inside a band of the reading (F18).
      - Trim testbench at every corner (largest_step_ppm), make mismatch on 100 samples of seed
        set 11.
-     - signoff run: largest step 5.6 / 5.3 / 6.5 ppm/C at tt / slow / fast; the counted 30
-       samples within 20 ppm/C of regret. make mismatch: 0 of 100 over 20 ppm/C (largest 8.6),
+     - signoff run: largest step 5.6 / 5.3 / 6.5 ppm/C at tt / slow / fast; regret of the
+       counted 30 samples 0 to 7.2 ppm/C. make mismatch: 0 of 100 over 20 ppm/C (largest 8.6),
        best code σ 0.86 codes (mismatch record).
    * - F4
      - Start-up and loop fired in bursts, and the ramp current of the Miller capacitor held the
@@ -195,9 +195,8 @@ on the commit that carries this table. "oplist" is ``make oplist`` (build/oplist
        post script counts the pulses of the start-up current above 10 nA.
      - Start-up testbench at every corner, both ramps, codes 0 and 15 (pulses, ip_release_na,
        ip_final_na).
-     - One pulse on every 10 µs ramp and none on every 1 ms ramp. signoff sim (schematic):
-       settling 37 to 100 µs at tt, 269 to 329 µs at slow and 0 to 86 µs at fast, all within
-       500 µs.
+     - One pulse on every 10 µs ramp and none on every 1 ms ramp. signoff run: settling 27 to
+       109 µs at tt, 243 to 322 µs at slow and 0 to 85 µs at fast, all within 500 µs.
    * - F5
      - psrr, loop and noise started from a transient operating point.
      - Minor
@@ -228,8 +227,8 @@ on the commit that carries this table. "oplist" is ``make oplist`` (build/oplist
      - Handing over at a tenth of the final current is too slow.
      - Serious
      - Not met: the latch releases on VREF, and the capacitor on D holds the push longer where
-       IP is small. IP at release is 0.12 to 0.18 of its final value at slow, 0.14 to 0.76 at
-       tt and 1.0 to 1.6 at fast (signoff sim startup, schematic).
+       IP is small. signoff run: IP at release is 0.11 to 0.15 of its final value at slow, 0.13
+       to 0.69 at tt and 1.0 to 1.56 at fast.
      - ip_release_share of the start-up testbench.
      - See F4; open in signoff/pending.
    * - F9

@@ -11,12 +11,16 @@ Transistors
 
 ``make mismatch`` runs the trim testbench at tt on 100 mismatch samples of seed set 11 (ngspice
 seeds 110001 to 110100). caelith/mismatch.py writes build/mismatch/mismatch.txt with the regret
-histogram, the spread of the best code and every miss. A sample whose run failed is listed as
-failed.
+histogram, the spread of the best code, the offset b of the centred code from the population's
+mean best code, and every miss. A sample whose run failed is listed as failed. The target then
+sets the centred code of the trim constants to the rounded mean best code of the typical run
+and the 100 samples.
 
-Run on commit 67346f0, with the trim constants of ``make calibrate`` below, as ``make mismatch
-MISMATCH_JOBS=6``. The core and stack are simulated from their extracted layouts, the other blocks
-from their schematics.
+Run as ``make mismatch MISMATCH_JOBS=5`` on the circuits of the stack in weak inversion and the
+steered trim, with the core and stack simulated from their extracted layouts and the other
+blocks from their schematics. The constants then held a provisional centred code of 8, and the
+run set it to 7. The regret at code 7 was read from the same samples' logs, which hold the TC of
+all 16 codes.
 
 .. list-table::
    :header-rows: 1
@@ -25,35 +29,28 @@ from their schematics.
      - Value
    * - Samples run / failed
      - 100 / 0
-   * - Code chosen by the procedure
-     - 5 in 93 samples, 4 in 7
-   * - Regret, mean / largest
-     - 13.5 / 55.2 ppm/C
+   * - Code chosen by the procedure in the run
+     - 8 in 98 samples, 5 in the 2 that read outside the band
+   * - Regret with the run's codes, mean / largest
+     - 1.8 / 8.6 ppm/C
+   * - Regret at the centred code 7, mean / largest
+     - 1.7 / 9.8 ppm/C
    * - Samples over 20 ppm/C of regret
-     - 28
+     - 0 with either code
    * - Samples over 150 ppm/C of TC
-     - 0 (largest 76.7 ppm/C)
-   * - Best code, mean / σ / range
-     - 5.18 / 2.64 / 0 to 12
+     - 0 (largest 44.1 ppm/C)
+   * - Best code, mean / σ / range (best_code_fine)
+     - 7.38 / 0.86 / 5.26 to 9.93
+   * - b of the centred code 7
+     - +0.38 codes, about 1 µV/K
    * - Correlation of the best code with VREF at 27 C
-     - −0.19
-   * - VREF at 27 C and code 8, σ
-     - 12.8 mV
-   * - Worst B-A of a sample, median / largest
-     - 1.0 / 3.4 mV
+     - 0.63
+   * - VREF at 27 C and code 8, mean / σ
+     - 431.6 / 7.1 mV, 96 of 100 inside the ±15 mV band
 
-The regret histogram in 2 ppm/C bins from 0 ppm/C: 19, 8, 13, 7, 9, 5, 3, 4, 0, 4 below
-20 ppm/C, then 2, 4, 4, 2, 2, 1, 4, 2 up to 36 ppm/C, 3 between 40 and 42, 2 between 44 and 46,
-1 between 46 and 48 and 1 between 54 and 56 ppm/C. The 28 misses are the samples whose best code
-lies at 0 to 2 or at 8 to 12 (build/mismatch/mismatch.txt lists each with its TC, code, best code
-and VREF). With the previous constants, fitted on transistor runs, the procedure chose code 6 in
-every sample and the same seeds gave 28 misses with a mean regret of 15.2 ppm/C.
-
-Every miss comes from the spread of the best code, not from the procedure, because VREF at 27 C
-does not follow the best code. The 30 counted samples of the signoff run show the same. The design
-notes trace the spread to the conductance of MR ("Trim regret over mismatch set by MR's width"),
-and the row stays open in signoff/pending. The worst B-A of a sample is the amplifier's offset and
-the mismatch of M1 and M2, which the 0.5 mV budget of the nominal circuit does not cover.
+The regret at code 7 in 2 ppm/C bins from 0 ppm/C is 57, 38, 2, 2 and 1 up to 10 ppm/C. The
+typical trim testbench's own best code is 6.82, and the slope's σ of 0.86 codes is about 2.5 µV/K
+at the centre's step of 2.9 µV/K a code, inside the 3 µV/K that a centred code needs.
 
 Model
 -----
@@ -61,47 +58,45 @@ Model
 ``make calibrate`` runs the model testbench at tt, slow and fast (``signoff sim
 signoff/caelith.toml model --corner tt,slow,fast``, extracted core and stack). Each run fits the
 three block laws and their mismatch sensitivities and writes them to model.json. The calibration
-(caelith/calibrate.py) then draws 1000 samples at each corner from numpy's generator (seeds 7000
-to 7002), finds the box TC of all 16 codes of every sample and of the nominal model, and fits the
-procedure's offset and slope to the 3003 best codes. Its report is build/calibration/calibration.txt.
+(caelith/calibrate.py) then draws 1000 samples at each corner from numpy's generator, finds the
+box TC of all 16 codes of every sample and of the nominal model, centres the band of ±15 mV on the
+nominal model's reading at tt, and fits the line for readings outside the band to the points that
+lie outside it. Its report is build/calibration/calibration.txt.
 
-Run on commit 67346f0. The fit gave an offset of 4.756 codes at a centre of 434.65 mV and a slope
-of −0.0123 codes per mV, which caelith/trim_constants.json now holds.
+Run after ``make mismatch`` above. The band runs from 416.52 to 446.52 mV, and outside it the
+line gives 6.75 codes at 431.52 mV with a slope of +0.0062 codes per mV (fitted to the 2071 of
+3003 points outside the band). caelith/trim_constants.json holds both with the centred code 7.
 
-==============================================  ========  ========  ========
-Figure, 1000 model samples a corner              tt        slow      fast
-==============================================  ========  ========  ========
-VREF at 27 C and code 8, σ (mV)                  13.1      14.4      12.1
-Best code, mean                                  4.76      4.63      4.88
-Best code, σ                                     2.42      2.25      2.61
-Correlation of the best code with VREF           −0.26     −0.16     0.04
-Regret, mean (ppm/C)                             13.4      13.5      7.5
-Regret, largest (ppm/C)                          85.8      68.3      46.1
-Samples over 20 ppm/C of regret                  266       268       57
-Largest TC after trim (ppm/C)                    112.5     108.6     145.7
-Nominal model: best code / chosen code           4.48 / 5  4.60 / 5  6.65 / 5
-==============================================  ========  ========  ========
-
-At tt the model's regret histogram in 2 ppm/C bins from 0 ppm/C, per 1000 samples, is 191, 91,
-121, 85, 62, 43, 38, 38, 34, 31 below 20 ppm/C, with 266 above.
+======================================  ========  ========  ========
+Figure, 1000 model samples a corner     tt        slow      fast
+======================================  ========  ========  ========
+VREF at 27 C and code 8, σ (mV)         7.84      7.86      7.92
+Best code, mean                         6.65      6.82      6.70
+Best code, σ                            0.95      0.98      1.26
+Correlation of the best code with VREF  0.70      0.71      0.83
+Regret, mean (ppm/C)                    1.9       1.7       2.2
+Regret, largest (ppm/C)                 12.8      10.8      12.2
+Samples over 20 ppm/C of regret         0         0         0
+Largest TC after trim (ppm/C)           48.6      43.8      47.7
+Codes chosen                            7 in all  7 in all  6 or 7
+Nominal model: best code / chosen code  6.72 / 7  6.89 / 7  6.80 / 7
+======================================  ========  ========  ========
 
 Model against transistors
 -------------------------
 
-At tt, with the same constants, the model and the transistors agree on the spread:
-
 ==============================================  ======================  ==========================
 Figure at tt                                     Model, 1000 samples     Transistors, 100 samples
 ==============================================  ======================  ==========================
-Best code, mean / σ                              4.76 / 2.42             5.18 / 2.64
-Regret, mean                                     13.4 ppm/C              13.5 ppm/C
-Share over 20 ppm/C of regret                    26.6%                   28%
-Share under 2 / 2 to 10 ppm/C of regret          19.1% / 35.9%           19% / 37%
-VREF at 27 C and code 8, σ                       13.1 mV                 12.8 mV
+Best code, mean / σ                              6.65 / 0.95             7.38 / 0.86
+Regret at code 7, mean / largest                 1.9 / 12.8 ppm/C        1.7 / 9.8 ppm/C
+Share over 20 ppm/C of regret                    0%                      0%
+VREF at 27 C and code 8, σ                       7.84 mV                 7.09 mV
+Correlation of the best code with VREF           0.70                    0.63
 ==============================================  ======================  ==========================
 
-The model's best codes sit about 0.5 code below those of the transistors. Its nominal best code
-is 4.48 against 5.11 in the trim testbench at tt, 4.60 against 5.21 at slow and 6.65 against
-6.74 at fast (model testbench and trim testbench, extracted core and stack), because the model's
-VREF runs up to 0.5 mV high at 70 C and code 15 at tt. 100 samples do not resolve the tails: the
-largest regret is 85.8 ppm/C in the model's 1000 samples and 55.2 ppm/C in the transistors' 100.
+The model's best codes sit about 0.7 code below those of the transistor samples, and its nominal
+best code of 6.72 lies 0.1 code below that of the trim testbench (6.82). The centred code is
+therefore taken from the transistor runs, and the model sets only the band and the line outside.
+Before the stack was moved into weak inversion the same comparison gave a best code σ of 2.42
+codes in the model and 2.64 in the transistors, with 28 of 100 samples over 20 ppm/C.

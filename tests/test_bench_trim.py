@@ -19,11 +19,16 @@ def test_walk_seeds_skip_device_nodes():
     assert not any("#" in node or node.startswith("n.") for node in seeds)
 
 
-def test_seed_lines_follow_the_code_on_trim_gates():
-    seeds = {"xdut.pg": 0.9, "xdut.xtrim.g3": 0.9, "xdut.xtrim.t3b": 0.0, "xdut.xtrim.g0": 1.2}
+def test_seed_lines_follow_the_code_on_inverted_pins():
+    seeds = {"xdut.pg": 0.9, "xdut.xtrim.t3b": 0.0, "xdut.xtrim.t0b": 1.2, "xdut.xtrim.u0": 0.48}
     lines = bench_trim.seed_lines(seeds, code=1, vdd=1.2, index="0")
+
+    # bit 3 off: its inverted line high; bit 0 on: low
     assert "alterparam seed_1 = 1.2" in lines
-    assert "alterparam seed_2 = 1.2" in lines
+    assert "alterparam seed_2 = 0" in lines
+
+    # every other node from the sweep
+    assert "let seed_value = v(xdut.xtrim.u0)[0]" in lines
     assert lines[-1] == "alterparam seed_3 = $&seed_value"
 
 
