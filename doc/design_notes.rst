@@ -885,3 +885,13 @@ Before the change the best code spread by 2.41 codes (about 11 µV/K) and MR's w
 only, but the reading it moves returns through MR as an IP error that the loop gain of 0.27
 turns into slope. The next lever is more area in M4 and M6, with M3, MC3 and M5 scaled to keep
 the ratios.
+
+Planted trim fault no longer caught
+-----------------------------------
+
+The planted fault that swapped TRIM3 and TRIM2 moved the tester's code by four codes. With the
+steered trim's steps of 5 to 6.5 ppm/C and the TC's flat bottom, that left the regret under
+20 ppm/C at every corner, and the faults check of the signoff run failed the entry ("no item of
+spec:trim_regret went from pass to fail"). The plant now swaps the steering of TRIM3 and TRIM0,
+which turns the centred code 7 into an effective code 14 (regret near 25 ppm/C at tt), and the
+model's trim law at code 8 falls from 0.41 to 0.05. The circuit was not changed for it.

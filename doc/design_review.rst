@@ -75,9 +75,11 @@ on the commit that carries this table. "oplist" is ``make oplist`` (build/oplist
      - The planted faults would not fail the rows named for them.
      - Serious
      - Each planted fault is a patch under tests/faults/ with the row it must fail:
-       the amplifier inputs swapped (spec:vref_typical), TRIM3 and TRIM2 swapped (spec:trim_regret
-       and spec:model_trim_law) and caelith_stack's ties at one end (the kit's DRC deck and
-       layout/rules.py).
+       the amplifier inputs swapped (spec:vref_typical), the steering of TRIM3 and TRIM0 swapped
+       (spec:trim_regret and spec:model_trim_law) and caelith_stack's ties at one end (the kit's
+       DRC deck and layout/rules.py). With the steered trim's even steps, TRIM3 and TRIM2 swapped
+       moved the tester's code by four codes only, under 20 ppm/C of regret at every corner, and
+       the faults check failed that entry, so the plant now swaps TRIM3 and TRIM0.
      - The faults check of signoff run on signoff/caelith.toml (three entries) and
        signoff/caelith_stack.toml (two).
      - signoff run (clean clone): the faults check passes every entry.
