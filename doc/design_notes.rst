@@ -819,6 +819,12 @@ ideal current and then in the whole circuit (scratch decks, not kept). These wer
 With the flat bias current of 30 nA the stack's slope then differed by 23 µV/K between the
 corners, and in the whole circuit the best code sat near 12 at tt and ss and near 8 at fast.
 
+The operating-point listing puts M7 at an inversion coefficient of 0.16 to 0.18 and M4 and M6 at
+0.07 to 0.15 at slow and fast, within the bar of 0.3 but above the 0.05 aimed at. At 0.05 the
+diode M7 would sit under 3 UT of VGS at ff and 70 C (a 1.5-square M7 read 2.7 UT), where its
+current leaves the exponential and VREF bows upward by several millivolts above 50 C. M7 is
+therefore five 0.5/8 µm units (0.31 squares), and its VGS is 4.1 UT at fast.
+
 IP followed MR's threshold across the corners
 ---------------------------------------------
 
