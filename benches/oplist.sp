@@ -85,7 +85,7 @@ let gmid_m4 = @n.xdut.xstack.xm4.nsg13_lv_nmos[gm]/@n.xdut.xstack.xm4.nsg13_lv_n
 let gmid_mc3 = @n.xdut.xstack.xmc3_16.nsg13_lv_nmos[gm]/@n.xdut.xstack.xmc3_16.nsg13_lv_nmos[ids]
 let gmid_m5 = @n.xdut.xstack.xm5_16.nsg13_lv_nmos[gm]/@n.xdut.xstack.xm5_16.nsg13_lv_nmos[ids]
 let gmid_m6 = @n.xdut.xstack.xm6.nsg13_lv_nmos[gm]/@n.xdut.xstack.xm6.nsg13_lv_nmos[ids]
-let gmid_mc5 = @n.xdut.xstack.xmc5_30.nsg13_lv_nmos[gm]/@n.xdut.xstack.xmc5_30.nsg13_lv_nmos[ids]
+let gmid_mc5 = @n.xdut.xstack.xmc5_40.nsg13_lv_nmos[gm]/@n.xdut.xstack.xmc5_40.nsg13_lv_nmos[ids]
 let gmid_m7 = @n.xdut.xstack.xm7_5.nsg13_lv_nmos[gm]/@n.xdut.xstack.xm7_5.nsg13_lv_nmos[ids]
 
 * take n from each plateau and IC from gm/ID n UT = 2/(1 + sqrt(1 + 4 IC))
