@@ -1,5 +1,6 @@
 * Caelith supply current after start-up
 .include circuits/caelith.spice
+.include circuits/caelith_wires.spice
 .include benches/fixture.spice
 
 .param vdd=1.2 code=0
@@ -11,6 +12,7 @@ Rsupply supply vdd 10
 Vmeas vdd vdd_dut DC 0
 Xpins trim3 trim2 trim1 trim0 caelith_pins code={code} vdd={vdd}
 Xdut vdd_dut 0 vref trim3 trim2 trim1 trim0 caelith
+Xwires 0 xdut.pg xdut.ng xdut.b xdut.itrim vref caelith_wires
 Xload vref vdd 0 caelith_load
 
 * start-up settles within 0.5 ms at typical; the mean is taken over the last 0.5 ms of 3 ms.

@@ -16,10 +16,7 @@ Xtrim VDD VSS PG TRIM3 TRIM2 TRIM1 TRIM0 ITRIM caelith_trim
 Xstartup VDD VSS NG PGU B VREF caelith_startup
 Vstartup PG PGU 0
 XCF VREF VSS cap_cmim w=18u l=18u
-XCPG PG VSS cparasitic c=100f
-XCNG NG VSS cparasitic c=20f
-XCITRIM ITRIM VSS cparasitic c=20f
-XCVREF VREF VSS cparasitic c=20f
+Xwires VSS PG NG B ITRIM VREF caelith_wires
 .ends caelith_core_probed
 
 * supply through 10 ohm, trim pins, next stage on the stack's output, MR's gate from VG

@@ -1,5 +1,6 @@
 * Caelith error-amplifier loop, Tian's method
 .include circuits/caelith.spice
+.include circuits/caelith_wires.spice
 .include benches/fixture.spice
 .include benches/seed.spice
 
@@ -17,11 +18,7 @@ Xstack VDD VSS PG ITRIM VREF caelith_stack
 Xtrim VDD VSS PG TRIM3 TRIM2 TRIM1 TRIM0 ITRIM caelith_trim
 Xstartup VDD VSS NGG PG B VREF caelith_startup
 XCF VREF VSS cap_cmim w=18u l=18u
-XCPG PG VSS cparasitic c=100f
-XCNG NG VSS cparasitic c=10f
-XCNGG NGG VSS cparasitic c=10f
-XCITRIM ITRIM VSS cparasitic c=20f
-XCVREF VREF VSS cparasitic c=20f
+Xwires VSS PG NG B ITRIM VREF caelith_wires
 .ends caelith_cut
 
 * supply through 10 ohm, trim pins, next stage

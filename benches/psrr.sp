@@ -1,5 +1,6 @@
 * Caelith supply rejection
 .include circuits/caelith.spice
+.include circuits/caelith_wires.spice
 .include benches/fixture.spice
 .include benches/seed.spice
 
@@ -14,6 +15,7 @@ Vsupply supply 0 DC {vdd} AC 1
 Rsupply supply vdd 10
 Xpins trim3 trim2 trim1 trim0 caelith_pins_dc code={code} vdd={vdd}
 Xdut vdd 0 vref trim3 trim2 trim1 trim0 caelith
+Xwires 0 xdut.pg xdut.ng xdut.b xdut.itrim vref caelith_wires
 Xload vref vdd 0 caelith_load
 .nodeset v(xdut.ng)={seed_ng}
 

@@ -1,5 +1,6 @@
 * Caelith start-up from a supply ramp
 .include circuits/caelith.spice
+.include circuits/caelith_wires.spice
 .include benches/fixture.spice
 
 .param vdd=1.2 code=0 ramp_us=10
@@ -11,7 +12,22 @@ Rsupply supply vdd 10
 * trim pins from the code
 Xpins trim3 trim2 trim1 trim0 caelith_pins code={code} vdd={vdd}
 
-Xdut vdd 0 vref trim3 trim2 trim1 trim0 caelith
+* caelith with two probes: the core's supply current (2 IP) and the start-up's current into NG
+* The blocks are simulated from their extracted netlists, whose devices are renumbered, so the
+* currents are read from zero-volt sources at the blocks' pins.
+.subckt caelith_probed VDD VSS VREF TRIM3 TRIM2 TRIM1 TRIM0
+Vcore VDD VDDC 0
+Xbmc VDDC VSS PG NG PG B VREF caelith_bmc
+Xea VDD VSS PG PG B NG caelith_ea
+Xstack VDD VSS PG ITRIM VREF caelith_stack
+Xtrim VDD VSS PG TRIM3 TRIM2 TRIM1 TRIM0 ITRIM caelith_trim
+Vpush NGS NG 0
+Xstartup VDD VSS NGS PG B VREF caelith_startup
+XCF VREF VSS cap_cmim w=18u l=18u
+Xwires VSS PG NG B ITRIM VREF caelith_wires
+.ends caelith_probed
+
+Xdut vdd 0 vref trim3 trim2 trim1 trim0 caelith_probed
 Xload vref vdd 0 caelith_load
 
 * Cap the step at 0.5 us. With 2 us the integrator stops with a time step too small at tt, code 15 and
@@ -21,19 +37,14 @@ Xload vref vdd 0 caelith_load
 
 .control
 * save the figures' inputs only
-* caelith_bmc will be simulated from its extracted netlist, whose devices are renumbered, so IP is read
-* from the amplifier tail and the start-up current from the start-up's own devices.
-save v(supply) v(vref) @n.xdut.xea.xmt_1.nsg13_lv_pmos[ids] @n.xdut.xea.xmt_2.nsg13_lv_pmos[ids] @n.xdut.xstartup.xms_1.nsg13_lv_pmos[ids] @n.xdut.xstartup.xmz.nsg13_lv_nmos[ids]
+save v(supply) v(vref) i(v.xdut.vcore) i(v.xdut.vpush)
 run
 echo "startup: transient done, writing startup.dat"
 
-* scale the tail to IP: MP1 has 10 mirror units, the tail 2
-let mirror_units = 10
-let tail_units = 2
-let ip = mirror_units / tail_units * (@n.xdut.xea.xmt_1.nsg13_lv_pmos[ids] + @n.xdut.xea.xmt_2.nsg13_lv_pmos[ids])
-
-* add the push string and the latch device, both into NG
-let istart = @n.xdut.xstartup.xms_1.nsg13_lv_pmos[ids] + @n.xdut.xstartup.xmz.nsg13_lv_nmos[ids]
+* IP is half the core's supply current (MP1 and MP2); the push string and the latch device both
+* feed NG through the start-up's NG pin
+let ip = i(v.xdut.vcore) / 2
+let istart = i(v.xdut.vpush)
 
 * write the columns for the post script
 set wr_singlescale

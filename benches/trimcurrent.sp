@@ -1,5 +1,6 @@
 * Caelith trim current against code
 .include circuits/caelith.spice
+.include circuits/caelith_wires.spice
 .include benches/fixture.spice
 .include benches/seed.spice
 
@@ -17,10 +18,7 @@ Xstartup VDD VSS NG PG B VREF caelith_startup
 Vpg PG PGT 0
 Vitrim ITT ITRIM 0
 XCF VREF VSS cap_cmim w=18u l=18u
-XCPG PG VSS cparasitic c=100f
-XCNG NG VSS cparasitic c=20f
-XCITRIM ITRIM VSS cparasitic c=20f
-XCVREF VREF VSS cparasitic c=20f
+Xwires VSS PG NG B ITRIM VREF caelith_wires
 .ends caelith_probed
 
 * supply through 10 ohm, trim pins, next stage

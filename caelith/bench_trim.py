@@ -1,6 +1,7 @@
 """Caelith trim search bench"""
 
 import os
+import re
 import subprocess
 import sys
 import time
@@ -68,6 +69,10 @@ POWERUP_S = 1e-3
 # nodes that the seeds leave alone: driven by sources, or set by the code
 UNSEEDED = ("supply", "vdd", "trim0", "trim1", "trim2", "trim3")
 TRIM_NODES = "xdut.xtrim."
+# Inner nodes of the pin inverters' NMOS strings float while their pin is low. Seeded from another
+# code's state they left Newton with a singular matrix at ss once the trim was extracted, so the
+# code sets them.
+INVERTER_CHAIN = re.compile(r"^xdut\.xtrim\.t[0-3]s[1-7]$")
 
 
 def circuit_text(header, netlist, solver, seeds):
@@ -85,6 +90,7 @@ def circuit_text(header, netlist, solver, seeds):
 .include {header}
 .include {netlist}
 .include {ROOT}/circuits/caelith.spice
+.include {ROOT}/circuits/caelith_wires.spice
 .include {ROOT}/benches/fixture.spice
 .option itl2=500 rshunt=1e15 {solver}
 
@@ -94,6 +100,7 @@ Vsupply supply 0 {{vdd}}
 Rsupply supply vdd 10
 Xpins trim3 trim2 trim1 trim0 caelith_pins_dc code={{code}} vdd={{vdd}}
 Xdut vdd 0 vref trim3 trim2 trim1 trim0 caelith
+Xwires 0 xdut.pg xdut.ng xdut.b xdut.itrim vref caelith_wires
 Xload vref vdd 0 caelith_load
 {seed_text}
 """
@@ -166,7 +173,7 @@ def read_walk(path):
         if not (name.startswith("v(") and name.endswith(")")) or "#" in name:
             continue
         node = name[2:-1]
-        if node in UNSEEDED or node.startswith("n.") or node.startswith("xpins."):
+        if node in UNSEEDED or node.startswith("n.") or node.startswith("xpins.") or INVERTER_CHAIN.match(node):
             continue
         seeds[node] = value
     for node in ("vref", "xdut.pg", "xdut.b", "xdut.ng"):

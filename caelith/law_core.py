@@ -68,6 +68,7 @@ def circuit_text(header, netlist, vdd):
     return f"""* Caelith core law
 .include {Path(header).resolve()}
 .include {Path(netlist).resolve()}
+.include {ROOT}/circuits/caelith_wires.spice
 .include {ROOT}/benches/fixture.spice
 .option {OPTIONS}
 .param vdd={float(vdd):.6g}

@@ -19,10 +19,10 @@ STARTUP_RUNS = ("tt_code_0", "tt_code_15", "slow_code_0", "slow_code_15")
 STARTUP_RAMP_US = 10
 STARTUP_WINDOW_US = 600
 PSRR_RUNS = tuple(f"{corner}_code_{code}" for corner in CORNERS for code in (0, 15))
-DRAWN_BLOCKS = ("caelith_bmc", "caelith_stack")
+TOP_CELL = "caelith"
 SIZE_IN = (6.0, 4.0)
 DPI = 100
-MIXED = "extracted caelith_bmc and caelith_stack, other blocks schematic"
+EXTRACTED = "all five blocks extracted"
 
 # GDS layer, colour and stacking order of the layout picture
 LAYERS = (
@@ -32,6 +32,8 @@ LAYERS = (
     ((5, 0), "GatPoly", "#d04040"),
     ((8, 0), "Metal1", "#4060c0"),
     ((10, 0), "Metal2", "#c0a040"),
+    ((30, 0), "Metal3", "#a050c0"),
+    ((36, 0), "MIM", "#e0e0a0"),
 )
 
 
@@ -75,7 +77,7 @@ def plot_vref(sweeps, path, source):
     axes.set_title("VREF against temperature, tt, 1.2 V")
     axes.grid(True, alpha=0.3)
     axes.legend(fontsize=8, ncol=3)
-    finish(figure, path, f"{MIXED}; trim testbench, {source}")
+    finish(figure, path, f"{EXTRACTED}; trim testbench, {source}")
 
 
 def plot_tc(all_sweeps, path, source):
@@ -91,7 +93,7 @@ def plot_tc(all_sweeps, path, source):
     axes.set_ylim(bottom=0)
     axes.grid(True, alpha=0.3)
     axes.legend(fontsize=8)
-    finish(figure, path, f"{MIXED}; trim testbench, {source}")
+    finish(figure, path, f"{EXTRACTED}; trim testbench, {source}")
 
 
 def plot_startup(spec_folder, path, source):
@@ -111,7 +113,7 @@ def plot_startup(spec_folder, path, source):
     for axes in (supply_axes, vref_axes):
         axes.grid(True, alpha=0.3)
     vref_axes.legend(fontsize=7, ncol=2)
-    finish(figure, path, f"{MIXED}; startup testbench, {source}")
+    finish(figure, path, f"{EXTRACTED}; startup testbench, {source}")
 
 
 def plot_psrr(spec_folder, path, source):
@@ -128,35 +130,40 @@ def plot_psrr(spec_folder, path, source):
     axes.set_title("Supply rejection against frequency")
     axes.grid(True, which="both", alpha=0.3)
     axes.legend(fontsize=7, ncol=2)
-    finish(figure, path, f"{MIXED}; psrr testbench, {source}")
+    finish(figure, path, f"{EXTRACTED}; psrr testbench, {source}")
 
 
 def plot_layout(layout_folder, path):
-    figure, all_axes = new_figure(2, 1)
-    for axes, name in zip(all_axes, DRAWN_BLOCKS):
-        gds = Path(layout_folder) / f"{name}.gds"
-        if not gds.is_file():
-            raise PlotError(f"{gds} is missing; run make layout")
-        library = gdstk.read_gds(str(gds))
-        cells = [cell for cell in library.top_level() if cell.name == name]
-        if not cells:
-            raise PlotError(f"{gds} has no top cell {name}")
-        cell = cells[0]
+    gds = Path(layout_folder) / f"{TOP_CELL}.gds"
+    if not gds.is_file():
+        raise PlotError(f"{gds} is missing; run make layout")
+    library = gdstk.read_gds(str(gds))
+    cells = [cell for cell in library.top_level() if cell.name == TOP_CELL]
+    if not cells:
+        raise PlotError(f"{gds} has no top cell {TOP_CELL}")
+    cell = cells[0]
+    figure, axes = new_figure()
 
-        # Draw each layer in stacking order
-        for (layer, datatype), label, colour in LAYERS:
-            polygons = cell.get_polygons(layer=layer, datatype=datatype)
-            outlines = [polygon.points for polygon in polygons]
-            if outlines:
-                axes.add_collection(PolyCollection(outlines, facecolors=colour, edgecolors="none",
-                                                   alpha=0.8, label=label))
-        (x0, y0), (x1, y1) = cell.bounding_box()
-        axes.set_xlim(x0, x1)
-        axes.set_ylim(y0, y1)
-        axes.set_aspect("equal")
-        axes.set_title(f"{name}, {x1 - x0:.1f} x {y1 - y0:.1f} um", fontsize=9)
-        axes.tick_params(labelsize=7)
-    all_axes[0].legend(fontsize=6, ncol=6, loc="upper center", bbox_to_anchor=(0.5, -0.12))
+    # Draw each layer in stacking order, through the blocks
+    for (layer, datatype), label, colour in LAYERS:
+        polygons = cell.get_polygons(layer=layer, datatype=datatype)
+        outlines = [polygon.points for polygon in polygons]
+        if outlines:
+            axes.add_collection(PolyCollection(outlines, facecolors=colour, edgecolors="none",
+                                               alpha=0.8, label=label))
+
+    # Name each block at its centre
+    for reference in cell.references:
+        (bx0, by0), (bx1, by1) = reference.bounding_box()
+        axes.text((bx0 + bx1) / 2, (by0 + by1) / 2, reference.cell.name, fontsize=8, ha="center",
+                  va="center", bbox={"facecolor": "white", "alpha": 0.7, "edgecolor": "none"})
+    (x0, y0), (x1, y1) = cell.bounding_box()
+    axes.set_xlim(x0, x1)
+    axes.set_ylim(y0, y1)
+    axes.set_aspect("equal")
+    axes.set_title(f"{TOP_CELL}, {x1 - x0:.1f} x {y1 - y0:.1f} um ({(x1 - x0) * (y1 - y0):.0f} um2)", fontsize=9)
+    axes.tick_params(labelsize=7)
+    axes.legend(fontsize=6, ncol=8, loc="upper center", bbox_to_anchor=(0.5, -0.08))
     finish(figure, path, f"drawn layout, GDS written by make layout into {layout_folder}")
 
 

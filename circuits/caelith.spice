@@ -12,10 +12,4 @@ Xstartup VDD VSS NG PG B VREF caelith_startup
 * VREF filter, 0.5 pF
 XCF VREF VSS cap_cmim w=18u l=18u
 
-* wire loads
-XCPG PG VSS cparasitic c=100f
-XCNG NG VSS cparasitic c=20f
-XCITRIM ITRIM VSS cparasitic c=20f
-XCVREF VREF VSS cparasitic c=20f
-
 .ends caelith

@@ -37,17 +37,4 @@ XML2_5 L8 D1 VSS VSS sg13_lv_nmos w=0.3u l=10u as=0.102p ad=0.102p ps=1.28u pd=1
 XCC_1 OUT VSS cap_cmim w=40u l=40u
 XCC_2 OUT VSS cap_cmim w=40u l=40u
 
-* wire loads
-XCTAIL TAIL VSS cparasitic c=10f
-XCD1 D1 VSS cparasitic c=5f
-XCL1 L1 VSS cparasitic c=1f
-XCL2 L2 VSS cparasitic c=1f
-XCL3 L3 VSS cparasitic c=1f
-XCL4 L4 VSS cparasitic c=1f
-XCL5 L5 VSS cparasitic c=1f
-XCL6 L6 VSS cparasitic c=1f
-XCL7 L7 VSS cparasitic c=1f
-XCL8 L8 VSS cparasitic c=1f
-XCOUT OUT VSS cparasitic c=10f
-
 .ends caelith_ea

@@ -33,11 +33,4 @@ XMZ D Y NG VSS sg13_lv_nmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * VREF detector: one M1 unit, sinks MU's current once VREF passes its VGS, clearing the latch
 XMV_1 Y VREF VSS VSS sg13_lv_nmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* wire loads
-XCY Y VSS cparasitic c=2f
-XCU1 U1 VSS cparasitic c=1f
-XCS1 S1 VSS cparasitic c=1f
-XCS2 S2 VSS cparasitic c=1f
-XCS3 S3 VSS cparasitic c=1f
-
 .ends caelith_startup

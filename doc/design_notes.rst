@@ -4,7 +4,8 @@ Design notes
 Each entry is a failure met while the design was built, with its cause and the fix that the
 circuits and testbenches now carry, or the attempts that did not fix it. Figures are from the
 schematic at the corner named, except where an entry names a signoff run of signoff/caelith.toml,
-which simulates caelith_bmc and caelith_stack from their extracted layouts.
+which simulates the drawn blocks from their extracted layouts: caelith_bmc and caelith_stack in
+the entries before "Contacts off the grid in the wide pair units", all five blocks from it on.
 
 VREF window and flat TC off centre
 ----------------------------------
@@ -901,3 +902,54 @@ steered trim's steps of 5 to 6.5 ppm/C and the TC's flat bottom, that left the r
 spec:trim_regret went from pass to fail"). The plant now swaps the steering of TRIM3 and TRIM0,
 which turns the centred code 7 into an effective code 14 (regret near 25 ppm/C at tt), and the
 model's trim law at code 8 falls from 0.41 to 0.05. The circuit was not changed for it.
+
+Contacts off the grid in the wide pair units
+--------------------------------------------
+
+The layout script spreads each source and drain contact column evenly over the unit's width. For
+the amplifier's 10 µm pair units the pitch came out off the 5 nm grid, and the kit's deck flagged
+1920 contacts (cont_drw_Offgrid). Each contact's position is now rounded to the grid, and the
+column keeps at least the 0.18 µm contact space.
+
+A capacitor's bottom plate left open
+------------------------------------
+
+The Metal2 track that joins the capacitors' plates to their spine ran from the spine to the
+farthest tab only. The first compensation capacitor's bottom plate lies on the other side of the
+VSS spine, so LVS found one cap_cmim on a net of its own ("unmatched nets of the layout ... 1
+cap_cmim bottom plate"). The track now spans the spine and every tab of its net.
+
+Start-up testbench lost its current probes
+------------------------------------------
+
+The start-up testbench read IP from the amplifier tail's device currents and the start-up current
+from the push string and the latch device. With caelith_ea and caelith_startup extracted, their
+devices are renumbered, and every run ended with "no such vector". The testbench now instantiates
+a copy of the top cell with a zero-volt source in the core's supply (2 IP) and one in the
+start-up's NG pin, which carries the push string and the latch device together.
+
+Transient operating point failed at ss with the trim extracted
+--------------------------------------------------------------
+
+The first signoff run with all five blocks extracted failed the trim testbench's walk at slow and
+the noise testbench at slow and code 15, both with "Transient op failed, timestep too small" and
+a singular matrix reported at the middle node of bit 0's inverter string. Each eight-unit NMOS
+string had been split over two rows, so its middle node ran on a spine beside the TRIM spines.
+Its 0.1 to 0.3 fF of coupling to the pins stopped ngspice's transient operating point: the same
+noise deck ran with the extracted trim when the capacitors on the strings' inner nodes were
+removed, and with the trim's schematic. Each string now has a row of its own, so that its inner
+nodes close between neighbours and need no track. The trim testbench's walk at slow also ran
+with the split strings once the seeds of their inner nodes were removed. Those nodes float while
+the pin is low, so the testbench now leaves them unseeded.
+After the change the trim testbench at slow gave 30.1 ppm/C with regret 0, and the noise
+testbench at slow and code 15 gave 67.4 µVrms (``signoff sim`` of each). The trim block grew
+from 81 to 124 µm in width.
+
+Planted circuit faults did not reach the rows
+---------------------------------------------
+
+The planted faults that swap the amplifier's inputs and the steering of TRIM3 and TRIM0 patched
+the schematics only. Once caelith_ea and caelith_trim were drawn, every row simulated their
+extractions, and the faults check found that no item of vref_typical went from pass to fail.
+Each patch now changes the layout script in the same way, and its entry builds the layout, so the
+drawn block still matches its schematic and carries the slip.

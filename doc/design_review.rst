@@ -327,3 +327,24 @@ on the commit that carries this table. "oplist" is ``make oplist`` (build/oplist
      - Steered trim (F13): no device between VDD and PG, A, B or NG switches.
      - Supply-rejection testbench at 100 Hz at every corner and code.
      - signoff sim psrr: 59.2 to 68.5 dB at 100 Hz and 57.5 to 78.3 dB at 1 kHz.
+   * - F21
+     - A matched group drawn off its common centre passes DRC, LVS and every simulation, because
+       the netlist carries no position.
+     - Serious
+     - The layout script marks the gate of every unit of each matched group, and layout/rules.py
+       measures, on every GDS, the distance from each member's centroid to the group's common
+       centre against a tolerance of a tenth of the track pitch (0.06 µm).
+     - make rules on the five blocks and the top cell, and the planted fault that draws every MI1
+       unit of the amplifier's pair on one side (faults check of signoff/caelith_ea.toml).
+     - make rules: 0.000 µm in every group of the five blocks; the planted fault reads 4.06 µm.
+   * - F22
+     - The amplifier, the trim, the start-up and the top cell's wires were simulated with
+       estimated wire loads, so the rows did not see their drawn capacitance.
+     - Moderate
+     - The three blocks are drawn and extracted in every row; the top cell's own wires come from
+       the whole reference's extraction less the blocks' (make wireloads into
+       circuits/caelith_wires.spice).
+     - signoff run on every configuration; the top cell's configuration simulates the whole
+       reference extracted.
+     - make wireloads: PG 31.6 fF, NG 10.7 fF, B 10.8 fF, ITRIM 17.8 fF, VREF 30.5 fF (against
+       100, 20, none, 20 and 20 fF estimated before).

@@ -1,6 +1,7 @@
-# Latch-up and wide-metal rule measurements
+# Latch-up, wide-metal and centroid rule measurements
 import argparse
 import heapq
+import re
 import sys
 
 import klayout.db as db
@@ -21,6 +22,16 @@ METALS = {
     "Metal5": (67, 0),
     "TopMetal2": (134, 0),
 }
+
+# Centroid labels, on a layer that neither the PDK's DRC nor Magic reads. Every listed cell
+# carries "centroid CELL tolerance=T groups=N" (T in um), and every unit of group K of that cell
+# carries "unit CELL/K MEMBER" at its gate centre. The summary must sit in the cell it names,
+# because each placement of that cell is judged on its own.
+CENTROID_TEXT = (63, 1)
+CENTROID_SUMMARY = re.compile(r"centroid (\S+) tolerance=([0-9]+(?:\.[0-9]*)?) groups=([0-9]+)")
+CENTROID_UNIT = re.compile(r"unit (\S+)/([0-9]+) (\S+)")
+# Ignore float error far below one database unit, so a distance that prints as the tolerance passes
+CENTROID_SLACK = 1e-9
 
 LU_B_LIMIT = 20.0
 LU_B_TOLERANCE = 0.005
@@ -176,8 +187,111 @@ def measure_spacing(layout, layer):
     return total
 
 
+def placement(layout, top, path, name):
+    """Transformation of the placement of cell name that holds a label, or None outside it."""
+    if top.name == name:
+        return db.ICplxTrans()
+    trans = db.ICplxTrans()
+    for element in path:
+        trans = trans * element.specific_cplx_trans()
+        if layout.cell(element.cell_inst().cell_index).name == name:
+            return trans
+    return None
+
+
+def read_centroid_labels(layout, top):
+    summaries = {}         # (cell, placement) -> (tolerance, group count)
+    units = {}             # (cell, placement) -> group -> member -> unit positions
+    index = layout.find_layer(*CENTROID_TEXT)
+    if index is None:
+        return summaries, units
+    shapes = top.begin_shapes_rec(index)
+    shapes.shape_flags = db.Shapes.STexts
+    while not shapes.at_end():
+        text = shapes.trans() * shapes.shape().text
+        holder = layout.cell(shapes.cell_index()).name
+        summary = CENTROID_SUMMARY.fullmatch(text.string)
+        unit = CENTROID_UNIT.fullmatch(text.string)
+
+        if summary:
+            name, tolerance, count = summary.group(1), float(summary.group(2)), int(summary.group(3))
+            if tolerance <= 0:
+                raise Unrunnable(f"centroid tolerance of {name} is {tolerance}, not positive")
+            key = (name, placement(layout, top, shapes.path(), name))
+            if key in summaries:
+                raise Unrunnable(f"two centroid summary labels for {name} in one placement")
+            summaries[key] = (tolerance, count)
+        elif unit:
+            name, group, member = unit.group(1), int(unit.group(2)), unit.group(3)
+            key = (name, placement(layout, top, shapes.path(), name))
+            members = units.setdefault(key, {}).setdefault(group, {})
+            members.setdefault(member, []).append(text.position())
+        else:
+            raise Unrunnable(f"cannot parse label '{text.string}' on layer "
+                             f"{CENTROID_TEXT[0]}/{CENTROID_TEXT[1]} in {holder}")
+        shapes.next()
+    return summaries, units
+
+
+def member_distances(members, dbu):
+    """Distance of each member's mean unit position from the mean of all units, in um."""
+    points = {member: numpy.array([(p.x, p.y) for p in positions], float) for member, positions in members.items()}
+    centre = numpy.concatenate(list(points.values())).mean(axis=0)
+    return {member: float(numpy.hypot(*(unit.mean(axis=0) - centre))) * dbu for member, unit in points.items()}
+
+
+def measure_centroid(layout, top):
+    summaries, units = read_centroid_labels(layout, top)
+    if not summaries:
+        raise Unrunnable(f"no centroid summary label on layer {CENTROID_TEXT[0]}/{CENTROID_TEXT[1]}")
+
+    # Check the labels against each summary
+    for (name, trans), groups in units.items():
+        if (name, trans) not in summaries:
+            raise Unrunnable(f"unit labels for {name}/{min(groups)} but no centroid summary label in {name}")
+    for (name, trans), (tolerance, count) in summaries.items():
+        groups = units.get((name, trans), {})
+        if sorted(groups) != list(range(1, count + 1)):
+            found = ", ".join(str(group) for group in sorted(groups)) or "none"
+            raise Unrunnable(f"{name} lists {count} matched groups, unit labels found for groups {found}")
+        for group, members in groups.items():
+            if len(members) < 2:
+                raise Unrunnable(f"matched group {name}/{group} has only {len(members)} member")
+
+    # Judge each group, naming the placement when a cell is placed more than once
+    placed = {}
+    for name, trans in summaries:
+        placed[name] = placed.get(name, 0) + 1
+    violations = 0
+    worst = None
+    for key in sorted(summaries, key=lambda key: (key[0], str(key[1]))):
+        name, trans = key
+        tolerance, count = summaries[key]
+        where = ""
+        if placed[name] > 1 and trans is not None:
+            where = f" at ({trans.disp.x * layout.dbu:.3f}, {trans.disp.y * layout.dbu:.3f})"
+        if count == 0:
+            print(f"centroid {name}{where}: no matched group")
+            continue
+        for group in range(1, count + 1):
+            distances = member_distances(units[key][group], layout.dbu)
+            member = max(sorted(distances), key=distances.get)
+            distance = distances[member]
+            print(f"centroid {name}/{group}{where} worst {distance:.3f} um ({member}) (max {tolerance:.3f})")
+            violations += distance > tolerance + CENTROID_SLACK
+            if worst is None or distance / tolerance > worst[0] / worst[1]:
+                worst = (distance, tolerance)
+
+    if worst is None:
+        print(f"centroid no matched group, {violations} violations")
+    else:
+        print(f"centroid worst {worst[0]:.3f} um (max {worst[1]:.3f}), {violations} violations")
+    return violations
+
+
 def main(arguments=None):
-    parser = argparse.ArgumentParser(description="Measure LU.b and the wide-metal spacing rules on a GDS.")
+    parser = argparse.ArgumentParser(
+        description="Measure LU.b, the wide-metal spacing rules and the matched-group centroids on a GDS.")
     parser.add_argument("gds")
     parser.add_argument("top", nargs="?", help="top cell (default: the only top cell)")
     options = parser.parse_args(arguments)
@@ -193,6 +307,7 @@ def main(arguments=None):
             return db.Region(cell.begin_shapes_rec(index))
 
         violations = measure_latchup(layout, layer) + measure_spacing(layout, layer)
+        violations += measure_centroid(layout, cell)
     except Unrunnable as error:
         print(f"rules: FAIL, {error}")
         return 2
