@@ -8,9 +8,10 @@
 
 .param vdd=1.2 code=0
 
-* caelith with ammeters in the trim's PG and ITRIM pins
+* caelith with ammeters in the trim's PG and ITRIM pins and in the core's supply (2 IP)
 .subckt caelith_probed VDD VSS VREF TRIM3 TRIM2 TRIM1 TRIM0
-Xbmc VDD VSS PG NG PG B VREF caelith_bmc
+Vcore VDD VDDC 0
+Xbmc VDDC VSS PG NG PG B VREF caelith_bmc
 Xea VDD VSS PG PG B NG caelith_ea
 Xstack VDD VSS PG ITRIM VREF caelith_stack
 Xtrim VDD VSS PGT TRIM3 TRIM2 TRIM1 TRIM0 ITT caelith_trim
@@ -34,17 +35,12 @@ set seed_ng_node = xdut.ng
 .include benches/seed.control
 let corner_temp = $temp
 
-* save VREF, B against A, the trim's pin currents, its switches into ITRIM and ten MF4 units for IP
-save v(vref) v(xdut.b) v(xdut.pg) v(xdut.itrim) i(v.xdut.vpg) i(v.xdut.vitrim)
+* save VREF, B against A, the trim's pin currents, the core's supply and the trim's unit groups
+save v(vref) v(xdut.b) v(xdut.pg) v(xdut.itrim) i(v.xdut.vpg) i(v.xdut.vitrim) i(v.xdut.vcore)
 save @n.xdut.xtrim.xmu3_1.nsg13_lv_pmos[ide] @n.xdut.xtrim.xmu3_2.nsg13_lv_pmos[ide]
 save @n.xdut.xtrim.xmu3_3.nsg13_lv_pmos[ide] @n.xdut.xtrim.xmu3_4.nsg13_lv_pmos[ide]
 save @n.xdut.xtrim.xmu2_1.nsg13_lv_pmos[ide] @n.xdut.xtrim.xmu2_2.nsg13_lv_pmos[ide]
 save @n.xdut.xtrim.xmu1_1.nsg13_lv_pmos[ide] @n.xdut.xtrim.xmu0_1.nsg13_lv_pmos[ide]
-save @n.xdut.xstack.xmf4_1.nsg13_lv_pmos[ide] @n.xdut.xstack.xmf4_2.nsg13_lv_pmos[ide]
-save @n.xdut.xstack.xmf4_3.nsg13_lv_pmos[ide] @n.xdut.xstack.xmf4_4.nsg13_lv_pmos[ide]
-save @n.xdut.xstack.xmf4_5.nsg13_lv_pmos[ide] @n.xdut.xstack.xmf4_6.nsg13_lv_pmos[ide]
-save @n.xdut.xstack.xmf4_7.nsg13_lv_pmos[ide] @n.xdut.xstack.xmf4_8.nsg13_lv_pmos[ide]
-save @n.xdut.xstack.xmf4_9.nsg13_lv_pmos[ide] @n.xdut.xstack.xmf4_10.nsg13_lv_pmos[ide]
 
 * sweep from the corner's temperature up to 70 C and down to 0 C in 1 C steps
 * Both sweeps start from the seeded point at the corner's temperature, so that 0, 27 and 70 C
@@ -73,7 +69,7 @@ foreach stop 70 0
 
       * currents into ITRIM and PG, each positive into the node
       * The PMOS model gives each terminal current as the current out of the terminal into its node.
-      let ip = (@n.xdut.xstack.xmf4_1.nsg13_lv_pmos[ide][index] + @n.xdut.xstack.xmf4_2.nsg13_lv_pmos[ide][index] + @n.xdut.xstack.xmf4_3.nsg13_lv_pmos[ide][index] + @n.xdut.xstack.xmf4_4.nsg13_lv_pmos[ide][index] + @n.xdut.xstack.xmf4_5.nsg13_lv_pmos[ide][index] + @n.xdut.xstack.xmf4_6.nsg13_lv_pmos[ide][index] + @n.xdut.xstack.xmf4_7.nsg13_lv_pmos[ide][index] + @n.xdut.xstack.xmf4_8.nsg13_lv_pmos[ide][index] + @n.xdut.xstack.xmf4_9.nsg13_lv_pmos[ide][index] + @n.xdut.xstack.xmf4_10.nsg13_lv_pmos[ide][index])
+      let ip = i(v.xdut.vcore)[index]/2
       let bit3 = (@n.xdut.xtrim.xmu3_1.nsg13_lv_pmos[ide][index] + @n.xdut.xtrim.xmu3_2.nsg13_lv_pmos[ide][index] + @n.xdut.xtrim.xmu3_3.nsg13_lv_pmos[ide][index] + @n.xdut.xtrim.xmu3_4.nsg13_lv_pmos[ide][index])
       let bit2 = (@n.xdut.xtrim.xmu2_1.nsg13_lv_pmos[ide][index] + @n.xdut.xtrim.xmu2_2.nsg13_lv_pmos[ide][index])
       let bit1 = @n.xdut.xtrim.xmu1_1.nsg13_lv_pmos[ide][index]

@@ -14,16 +14,15 @@ Sources of the figures
 ----------------------
 
 Every figure names its run. Unless a row says otherwise, it comes from the signoff run of
-signoff/caelith.toml on a clean clone at commit 755ecec, in which caelith_bmc and caelith_stack
-are simulated from their extracted layouts (capacitance only) and caelith_ea, caelith_trim and
-caelith_startup from their schematics with junction areas and estimated wire loads. This is
-written "extracted core and stack" below. signoff labels such runs "schematic" in its own table.
-Rows marked "signoff sim" come from ``signoff sim`` runs of the same circuits, which add the
-supply rejection at 100 Hz and 10 kHz, and from the load testbench (``signoff sim
-benches/load.toml load``).
+signoff/caelith.toml on a clean clone at commit 0a2c879, in which all five blocks are simulated
+from their extracted layouts (capacitance only) and the top cell's own wires from the wire loads
+that ``make wireloads`` takes from the whole reference's extraction. This is written "extracted"
+below. The top cell's configuration (signoff/caelith_top.toml) simulates the whole reference as
+one extracted netlist. Rows marked "signoff sim" come from ``signoff sim`` runs of the same
+circuits, from the load testbench (``signoff sim benches/load.toml load``).
 
 The Python model (caelith/model.py) gives VREF against temperature and code from three block
-laws that the model testbench fits at each corner to the same extracted core and stack, and
+laws that the model testbench fits at each corner to the same extracted blocks, and
 compares with the whole circuit (``signoff sim signoff/caelith.toml model``, in the same signoff
 run). Its figures are marked "model". It predicts VREF only, so other tables read "not
 modelled". It also carries the kit's mismatch as offsets of each block law, so it gives VREF
@@ -76,15 +75,16 @@ VREF
 
 VREF at each corner's own supply and temperature. Codes 0 and 15 are the end values of the
 start-up testbench (10 µs ramp) and code 8 is the model testbench's circuit run at the corner's
-temperature, all extracted core and stack.
+temperature, all extracted. The last column is the whole reference extracted as one netlist, 1 ms
+after a 10 µs supply ramp at code 8 (signoff run of signoff/caelith_top.toml, same clean clone).
 
-======  ===========  ===========  ===========  ==========================
-Corner  Code 0       Code 8       Code 15      Model, codes 0 / 8 / 15
-======  ===========  ===========  ===========  ==========================
-tt      423.0 mV     431.5 mV     438.0 mV     423.0 / 431.5 / 437.9 mV
-slow    462.0 mV     469.6 mV     475.3 mV     462.0 / 469.6 / 475.3 mV
-fast    380.3 mV     390.1 mV     397.5 mV     380.3 / 390.1 / 397.5 mV
-======  ===========  ===========  ===========  ==========================
+======  ===========  ===========  ===========  ==========================  ==================
+Corner  Code 0       Code 8       Code 15      Model, codes 0 / 8 / 15     Top cell, code 8
+======  ===========  ===========  ===========  ==========================  ==================
+tt      423.0 mV     431.5 mV     438.0 mV     423.0 / 431.5 / 437.9 mV    431.5 mV
+slow    462.0 mV     469.6 mV     475.3 mV     462.0 / 469.6 / 475.3 mV    469.6 mV
+fast    380.2 mV     390.1 mV     397.5 mV     380.2 / 390.1 / 397.5 mV    390.0 mV
+======  ===========  ===========  ===========  ==========================  ==================
 
 The specification's windows are 400 to 520 mV at tt and 350 to 600 mV at every corner.
 
@@ -100,26 +100,26 @@ shown below, and the TC at each code is printed in the trim testbench's log.
 
 .. image:: tc_code.png
 
-All rows come from the trim testbench, extracted core and stack, in the signoff run on a clean
-clone at commit 755ecec. The model is compared with the circuit at codes 0, 8 and 15 and 0, 27
-and 70 C at every corner: its worst error is 0.027 mV at tt, 0.033 mV at slow and 0.028 mV at
-fast, against a limit of 2 mV.
+All rows come from the trim testbench, extracted, in the signoff run on a clean clone at commit
+0a2c879. The model is compared with the circuit at codes 0, 8 and 15 and 0, 27 and 70 C at every
+corner: its worst error is 0.027 mV at tt, 0.033 mV at slow and 0.029 mV at fast, against a
+limit of 2 mV.
 
 =============================================  ==========  ==========  ==========
 Figure, box method, 0 to 70 C                  tt          slow        fast
 =============================================  ==========  ==========  ==========
-TC before trim, code 8                         37.4 ppm/C  33.0 ppm/C  38.8 ppm/C
-TC after trim, code from the procedure         34.2 ppm/C  30.1 ppm/C  35.4 ppm/C
+TC before trim, code 8                         37.3 ppm/C  33.0 ppm/C  38.4 ppm/C
+TC after trim, code from the procedure         34.1 ppm/C  30.1 ppm/C  34.9 ppm/C
 Code from the procedure                        7           7           7
 Best code                                      7           7           7
-Largest step between adjacent codes            5.6 ppm/C   5.3 ppm/C   6.5 ppm/C
+Largest step between adjacent codes            5.7 ppm/C   5.2 ppm/C   6.6 ppm/C
 =============================================  ==========  ==========  ==========
 
 The TC falls to code 7 and rises after it at every corner, and at the crossings of supply,
 temperature and passives as well (crossings record). Over the 30 mismatch samples at tt that the
-specification counts (same run), the TC after trim lies between 32.6 and 42.8 ppm/C, and the
-chosen code's TC lies 0 to 7.2 ppm/C above the best code's. The best code of those samples
-spreads with σ 0.91 codes. The limit is 150 ppm/C after trim at every corner and 20 ppm/C of
+specification counts (same run), the TC after trim lies between 32.8 and 40.9 ppm/C, and the
+chosen code's TC lies 0 to 7.7 ppm/C above the best code's. The best code of those samples
+spreads with σ 1.07 codes. The limit is 150 ppm/C after trim at every corner and 20 ppm/C of
 regret.
 
 Trim procedure
@@ -149,7 +149,7 @@ Supply current
 =================  =================  ========================  ==========
 Condition          Value              Source                    Model
 =================  =================  ========================  ==========
-tt, code 0 / 15    195.5 / 215.7 nA   extracted core and stack  not modelled
+tt, code 0 / 15    195.5 / 215.7 nA   extracted                 not modelled
 =================  =================  ========================  ==========
 
 The current is the mean over the last 100 µs of a settled transient. The limit is 800 nA, and
@@ -161,15 +161,21 @@ Supply rejection
 =================  ============================  ============================  ============================
 Corner             code 0, 100 Hz / 1 k / 10 k   code 15, 100 Hz / 1 k / 10 k  Source
 =================  ============================  ============================  ============================
-tt                 68.0 / 63.7 / 39.4 dB         66.5 / 63.2 / 40.2 dB         extracted core and stack
-slow               61.5 / 59.0 / 38.9 dB         59.2 / 57.5 / 39.7 dB         extracted core and stack
-fast               66.4 / 72.6 / 39.5 dB         68.5 / 78.3 / 40.4 dB         extracted core and stack
+tt                 67.3 / 57.1 / 39.3 dB         66.1 / 57.5 / 39.8 dB         extracted
+slow               61.3 / 55.2 / 39.0 dB         59.1 / 54.9 / 39.5 dB         extracted
+fast               68.1 / 57.2 / 39.1 dB         70.5 / 57.9 / 39.6 dB         extracted
 =================  ============================  ============================  ============================
 
 The rejection is 20·log10 of the supply ripple over the ripple on VREF. The limit is 26 dB at
-1 kHz at every corner. The 1 kHz figures are those of the clean-clone run; the 100 Hz and 10 kHz
-figures and the curves below come from ``signoff sim signoff/caelith.toml psrr`` on the same
-circuits, whose 1 kHz figures equal the clean-clone run's. The model does not cover this figure.
+1 kHz at every corner. All figures and the curves below come from the supply-rejection testbench
+of the clean-clone run. The model does not cover this figure.
+
+The rejection at 1 kHz depends on the capacitance on PG and B. With the estimated wire loads of
+the schematic top cell (100 fF on PG, none on B) the fast corner gave 72.6 and 78.3 dB at codes 0
+and 15 (clean-clone run at commit 755ecec, core and stack extracted). With the drawn top cell's
+35 fF on PG and 11 fF on B it gives 57.2 and 57.9 dB. The same run with the old loads on the
+extracted blocks gave 66.9 and 68.8 dB (``signoff sim``), so the drawn wires, not the blocks'
+extraction, account for most of the change.
 
 .. image:: psrr.png
 
@@ -182,9 +188,9 @@ the last time VREF is outside 1% of its final value.
 ======  ========================  ========================  ========================
 Corner  10 µs ramp, code 0 / 15   1 ms ramp, code 0 / 15    Source
 ======  ========================  ========================  ========================
-tt      109 / 108 µs              27 / 28 µs                extracted core and stack
-slow    317 / 322 µs              250 / 243 µs              extracted core and stack
-fast    85 / 75 µs                0 / 0 µs                  extracted core and stack
+tt      93 / 94 µs                0 / 0 µs                  extracted
+slow    294 / 294 µs              208 / 200 µs              extracted
+fast    89 / 80 µs                0 / 0 µs                  extracted
 ======  ========================  ========================  ========================
 
 The limit is 500 µs. A time of 0 means that VREF settled before the supply crossed 1.1 V. The
@@ -198,9 +204,9 @@ Loop stability
 ======  ==========================  ======================  ========================
 Corner  Phase margin, code 0 / 15   Crossing, code 0 / 15   Source
 ======  ==========================  ======================  ========================
-tt      83.0 / 82.9 degrees         3.76 / 4.02 kHz         extracted core and stack
-slow    83.7 / 83.5 degrees         3.54 / 3.79 kHz         extracted core and stack
-fast    83.8 / 83.5 degrees         3.52 / 3.77 kHz         extracted core and stack
+tt      82.0 / 81.9 degrees         3.73 / 3.99 kHz         extracted
+slow    82.8 / 82.7 degrees         3.52 / 3.76 kHz         extracted
+fast    82.7 / 82.4 degrees         3.49 / 3.74 kHz         extracted
 ======  ==========================  ======================  ========================
 
 The margin is measured by Tian's method on the error-amplifier loop. The limit is 50 degrees.
@@ -214,9 +220,9 @@ the operating point. ngspice's devices are silent in a transient, so no transien
 ======  ===========================  ===============================  ========================  ==========
 Corner  0.1 to 10 Hz, code 0 / 15    Density at 1 Hz / 1 kHz, code 0  Source                    Model
 ======  ===========================  ===============================  ========================  ==========
-tt      66.5 / 67.3 µVrms            31.0 µV/√Hz / 1.38 µV/√Hz        extracted core and stack  not modelled
-slow    66.7 / 67.4 µVrms            31.0 µV/√Hz / 1.34 µV/√Hz        extracted core and stack  not modelled
-fast    66.9 / 67.7 µVrms            31.1 µV/√Hz / 1.45 µV/√Hz        extracted core and stack  not modelled
+tt      66.6 / 67.3 µVrms            31.0 µV/√Hz / 1.38 µV/√Hz        extracted                 not modelled
+slow    66.7 / 67.4 µVrms            31.0 µV/√Hz / 1.34 µV/√Hz        extracted                 not modelled
+fast    66.9 / 67.8 µVrms            31.2 µV/√Hz / 1.45 µV/√Hz        extracted                 not modelled
 ======  ===========================  ===============================  ========================  ==========
 
 The project's stretch goal of 100 µVrms is met. Flicker noise makes up most of the band's power.
@@ -229,20 +235,20 @@ Output impedance and load
 
 VREF is the diode M7 at the top of the stack, fed with a copy of IP near 37 nA at tt, so it is a
 high-impedance node meant for gates and capacitors. The output impedance comes from the noise
-testbench (``signoff sim signoff/caelith.toml noise --corner CORNER``), extracted core and stack.
+testbench of the clean-clone run, extracted.
 The model does not cover this figure.
 
 ======  ================================
 Corner  Output impedance at 1 kHz
 ======  ================================
-tt      2.71 / 2.34 MΩ (code 0 / 15)
+tt      2.72 / 2.34 MΩ (code 0 / 15)
 slow    2.75 / 2.37 MΩ
-fast    2.84 / 2.45 MΩ
+fast    2.85 / 2.46 MΩ
 ======  ================================
 
 VREF against a DC current drawn from VREF (source) or pushed into it (sink), from a DC sweep
 that starts at the operating point (``signoff sim benches/load.toml load --corner tt,slow,fast
---at code=0,15``, extracted core and stack):
+--at code=0,15``, on the circuits and layout of commit 0a2c879, extracted):
 
 ======  ====  ========  ========  ==========  ==========  ========  ========
 Corner  Code  2 nA in   1 nA in   0           0.1 nA out  1 nA out  2 nA out
@@ -251,8 +257,8 @@ tt      0     428.3 mV  425.7 mV  423.0 mV    422.8 mV    420.2 mV  417.2 mV
 tt      15    442.5 mV  440.3 mV  438.0 mV    437.7 mV    435.5 mV  433.0 mV
 slow    0     467.2 mV  464.7 mV  462.0 mV    461.7 mV    459.1 mV  456.0 mV
 slow    15    479.9 mV  477.7 mV  475.3 mV    475.1 mV    472.9 mV  470.3 mV
-fast    0     385.8 mV  383.1 mV  380.3 mV    380.0 mV    377.3 mV  374.2 mV
-fast    15    402.3 mV  400.0 mV  397.6 mV    397.3 mV    395.0 mV  392.4 mV
+fast    0     385.7 mV  383.0 mV  380.2 mV    379.9 mV    377.2 mV  374.1 mV
+fast    15    402.3 mV  399.9 mV  397.5 mV    397.2 mV    395.0 mV  392.3 mV
 ======  ====  ========  ========  ==========  ==========  ========  ========
 
 A drawn current of 1 nA moves VREF by about 2.7 mV at every corner. Before the stack moved into
@@ -264,18 +270,31 @@ still stay in the picoampere range, gate leakage of the next stage included.
 Area
 ----
 
-=============  ================  =========  ===================
-Block          Size              Area       Wiring capacitance
-=============  ================  =========  ===================
-caelith_bmc    186.5 × 36.4 µm   6779 µm²   393 fF
-caelith_stack  76.4 × 89.5 µm    6842 µm²   614 fF
-=============  ================  =========  ===================
+The reference is one top cell, caelith, which holds the five blocks and the 0.5 pF VREF filter.
+The amplifier's pair and load, the core's mirror and pair, the stack's pairs and feeds and the
+trim's unit groups are drawn in common centroid, and layout/rules.py measures each group's
+centroids from the GDS. The top cell's pins are on Metal3 at its edges: TRIM3 to TRIM0 on the
+left, VDD, VSS and VREF on the right. Its LEF abstract comes from ``make lef``
+(build/lef/caelith.lef). It obstructs GatPoly to Metal3 over the whole cell and Metal4 to
+TopMetal1 over the right third, where the capacitors lie (their plates are Metal5 and
+TopMetal1), so TopMetal2 and the other upper metals elsewhere stay free for the SoC's routing.
 
-The sizes are those of the drawn GDS, and the wiring capacitance is that of the extracted
-netlists in the clean-clone signoff run.
+=================  ==================  ==========  ===================
+Cell               Size                Area        Wiring capacitance
+=================  ==================  ==========  ===================
+caelith_bmc        186.5 × 36.4 µm     6779 µm²    393 fF
+caelith_stack      76.4 × 89.5 µm      6842 µm²    614 fF
+caelith_ea         97.2 × 80.5 µm      7830 µm²    201 fF
+caelith_trim       124.2 × 67.6 µm     8397 µm²    476 fF
+caelith_startup    52.0 × 48.5 µm      2521 µm²    117 fF
+caelith            307.9 × 151.7 µm    46715 µm²   1912 fF
+=================  ==================  ==========  ===================
 
-caelith_ea, caelith_trim, caelith_startup and the capacitors of the top cell are not drawn yet,
-so the area of the whole reference is not known.
+The sizes are those of the drawn GDS, and the wiring capacitance is that of each cell's extracted
+netlist in the signoff run of its own configuration on the clean clone at commit 0a2c879. The
+top cell's own wires add 35.3 fF on PG, 11.1 fF on NG, 11.3 fF on B, 25.6 fF on ITRIM and
+30.3 fF on VREF (``make wireloads``, the same layout). The kit's antenna deck finds no violation
+in any cell (``make antenna``).
 
 .. image:: layout.png
 
@@ -286,13 +305,15 @@ The plots are written by ``make plots`` (caelith/plots.py) from a signoff run fo
 of ``make layout``. The plots in this document were made with::
 
     make plots PLOTS_RUN=/path/to/clean-clone/build/signoff/caelith \
-        PLOTS_SOURCE="signoff run, clean clone, commit 755ecec"
+        PLOTS_SOURCE="signoff run, clean clone, commit 0a2c879"
 
-Each plot's footnote names its run and whether its blocks are extracted or schematic.
+Each plot's footnote names its run and whether its blocks are extracted or schematic. The layout
+picture is the top cell as ``make layout`` draws it.
 
 Open items
 ----------
 
 Every row of the specification is met at every corner. One design target stands in
-signoff/pending, and CI prints it: the start-up hands over at 0.11 to 0.15 of the final IP at
-slow, under the 0.6 that the plan asks for, although it settles within 322 µs.
+signoff/pending, and CI prints it: the start-up hands over at 0.18 to 0.20 of the final IP at
+slow with the 10 µs ramp, under the 0.6 that the plan asks for, although it settles within
+294 µs.

@@ -953,3 +953,13 @@ the schematics only. Once caelith_ea and caelith_trim were drawn, every row simu
 extractions, and the faults check found that no item of vref_typical went from pass to fail.
 Each patch now changes the layout script in the same way, and its entry builds the layout, so the
 drawn block still matches its schematic and carries the slip.
+
+Amplifier testbench voided its run under the swapped inputs
+-----------------------------------------------------------
+
+The amplifier's own testbench holds OUT at the NG target with a DC feedback on INN and stopped
+with an error when the feedback could not reach it. With the planted fault that swaps the
+inputs, the feedback ran to its 20 mV stop, the run was voided instead of failing, and the faults
+check of signoff/caelith_ea.toml found no item of the offset row that went from pass to fail. The
+testbench now prints the offset at the stop, which fails the ±1 mV row, and leaves the gain
+unprinted.

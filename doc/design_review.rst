@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before any circuit was drawn, by hand calculation against the
 specification and the locked rows, and the first cut was reviewed again with probe runs (findings
 F1 to F10). The drawn design and its revision, with the stack in weak inversion, the steered trim
-and the mismatch budget, were reviewed twice more (F11 to F20). The R rows give the figures of the first cut; the F rows give the figures of the
+and the mismatch budget, were reviewed twice more (F11 to F20), and the drawing of the whole
+reference added F21 and F22. The R rows give the figures of the first cut; the F rows give the figures of the
 resized circuits, from ``signoff sim`` runs of single testbenches with the drawn core and stack
 extracted, as named in each row. The table keeps each finding, its severity, the fix that the
 circuits carry or the reason for none, and the test or run that covers it. Figures are from the
@@ -75,13 +76,16 @@ on the commit that carries this table. "oplist" is ``make oplist`` (build/oplist
      - The planted faults would not fail the rows named for them.
      - Serious
      - Each planted fault is a patch under tests/faults/ with the row it must fail:
-       the amplifier inputs swapped (spec:vref_typical), the steering of TRIM3 and TRIM0 swapped
-       (spec:trim_regret and spec:model_trim_law) and caelith_stack's ties at one end (the kit's
-       DRC deck and layout/rules.py). With the steered trim's even steps, TRIM3 and TRIM2 swapped
+       the amplifier inputs swapped (spec:vref_typical, and the amplifier's offset row), the
+       steering of TRIM3 and TRIM0 swapped (spec:trim_regret, spec:model_trim_law and the trim's
+       law row), caelith_stack's ties at one end (the kit's DRC deck and layout/rules.py) and
+       the amplifier's pair drawn one-sided (layout/rules.py). The circuit faults change the
+       layout script with the schematic, since the rows simulate the drawn blocks. With the steered trim's even steps, TRIM3 and TRIM2 swapped
        moved the tester's code by four codes only, under 20 ppm/C of regret at every corner, and
        the faults check failed that entry, so the plant now swaps TRIM3 and TRIM0.
-     - The faults check of signoff run on signoff/caelith.toml (three entries) and
-       signoff/caelith_stack.toml (two).
+     - The faults check of signoff run on signoff/caelith.toml (three entries),
+       signoff/caelith_stack.toml (two), signoff/caelith_ea.toml (two) and
+       signoff/caelith_trim.toml (one).
      - signoff run (clean clone): the faults check passes every entry.
    * - R6
      - startup row with the 1 ms ramp: VREF settles before the supply crosses 1.1 V and the
@@ -326,7 +330,8 @@ on the commit that carries this table. "oplist" is ``make oplist`` (build/oplist
      - Serious
      - Steered trim (F13): no device between VDD and PG, A, B or NG switches.
      - Supply-rejection testbench at 100 Hz at every corner and code.
-     - signoff sim psrr: 59.2 to 68.5 dB at 100 Hz and 57.5 to 78.3 dB at 1 kHz.
+     - signoff run (all five blocks extracted): 59.1 to 70.5 dB at 100 Hz and 54.9 to 57.9 dB at
+       1 kHz.
    * - F21
      - A matched group drawn off its common centre passes DRC, LVS and every simulation, because
        the netlist carries no position.
@@ -346,5 +351,6 @@ on the commit that carries this table. "oplist" is ``make oplist`` (build/oplist
        circuits/caelith_wires.spice).
      - signoff run on every configuration; the top cell's configuration simulates the whole
        reference extracted.
-     - make wireloads: PG 31.6 fF, NG 10.7 fF, B 10.8 fF, ITRIM 17.8 fF, VREF 30.5 fF (against
-       100, 20, none, 20 and 20 fF estimated before).
+     - make wireloads: PG 35.3 fF, NG 11.1 fF, B 11.3 fF, ITRIM 25.6 fF, VREF 30.3 fF (against
+       100, 20, none, 20 and 20 fF estimated before). Supply rejection at 1 kHz, fast, codes 0
+       and 15: 72.6 and 78.3 dB with the estimates, 57.2 and 57.9 dB drawn (signoff run).
