@@ -111,8 +111,9 @@ BLOCKS = {
         ],
     },
     "caelith_trim": {
-        # TRIM spines outermost: in the top cell their wires leave to the left edge and cross no other net
-        "ports": ["ITRIM", "PG", "VSS", "VDD", "TRIM0", "TRIM1", "TRIM2", "TRIM3"],
+        # The top cell places this block flipped, so the first spines land farthest from the stack:
+        # the TRIM pins' wires leave to the left edge past no other pin, and ITRIM meets the stack.
+        "ports": ["TRIM3", "TRIM2", "TRIM1", "TRIM0", "VDD", "VSS", "PG", "ITRIM"],
         "devices": {
             "MU3": {"type": "pmos", "w": 1.26, "l": 3.15, "d": "U3", "g": "PG", "s": "VDD", "units": 4},
             "MU2": {"type": "pmos", "w": 1.26, "l": 3.15, "d": "U2", "g": "PG", "s": "VDD", "units": 2},
@@ -184,7 +185,8 @@ BLOCKS = {
 # down, both onto one channel of Metal3 tracks. Block ports join the top cell's nets of the same
 # name unless mapped here.
 TOP = {
-    "lower": [("caelith_trim", "upright"), ("caelith_stack", "upright"), ("caelith_ea", "upright")],
+    # The trim is flipped left for right, so that its pins sit at its right edge beside the stack's.
+    "lower": [("caelith_trim", "flipped"), ("caelith_stack", "upright"), ("caelith_ea", "upright")],
     "upper": [("caelith_bmc", "turned"), ("caelith_startup", "mirrored")],
     "nets": {
         "caelith_bmc": {"A": "PG"},
@@ -195,8 +197,8 @@ TOP = {
     # the trim block to the left edge, so no analog net runs beside them.
     "tracks": ["TRIM3", "TRIM2", "TRIM1", "TRIM0", "VSS", "ITRIM", "PG", "NG", "B", "VREF", "VDD"],
     "rails": ["VDD", "VSS"],
-    # The upper tier starts this far right of the lower one, so that the core's pins land over the
-    # amplifier's and NG and B stay short.
+    # x of the upper tier's left edge. At 0 the core's turned pin edge ends near the amplifier's
+    # pins, so that NG and B, the loop's high-impedance nodes, stay short.
     "upper_offset": 0.0,
     # VREF filter, beside the start-up at the right end of the upper tier
     "cap": {"name": "XCF", "top": "VREF", "bottom": "VSS", "w": 18.0, "l": 18.0},
@@ -638,7 +640,8 @@ def draw_block(name, block):
 
 def place(cell, pins, how, x_left, y_edge, facing_up):
     """Reference one block with its bounding box left at x_left and its pin edge at y_edge."""
-    rotation, reflect = {"upright": (0, False), "mirrored": (0, True), "turned": (math.pi, False)}[how]
+    rotation, reflect = {"upright": (0, False), "mirrored": (0, True), "turned": (math.pi, False),
+                         "flipped": (math.pi, True)}[how]
     probe = gdstk.Reference(cell, (0, 0), rotation=rotation, x_reflection=reflect)
     (x0, y0), (x1, y1) = probe.bounding_box()
     origin = (x_left - x0, y_edge - (y1 if facing_up else y0))
@@ -731,6 +734,7 @@ def draw_top(blocks):
             right = x_edge
         width = RAIL_WIDTH if net in TOP["rails"] else TRACK_WIDTH
         rect(top, METAL3, left, ty - width / 2, right, ty + width / 2)
+        print(f"caelith: {net} track {right - left:.1f} um, {len(points)} pins")
         if net in TOP["left_pins"] + TOP["right_pins"]:
             pin_x = left if net in TOP["left_pins"] else right - 1.0
             rect(top, METAL3_PIN, pin_x, ty - width / 2, pin_x + 1.0, ty + width / 2)
