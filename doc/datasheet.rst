@@ -14,7 +14,7 @@ Sources of the figures
 ----------------------
 
 Every figure names its run. Unless a row says otherwise, it comes from the signoff run of
-signoff/caelith.toml on a clean clone at commit 0a2c879, in which all five blocks are simulated
+signoff/caelith.toml on a clean clone at commit 1e86434, in which all five blocks are simulated
 from their extracted layouts (capacitance only) and the top cell's own wires from the wire loads
 that ``make wireloads`` takes from the whole reference's extraction. This is written "extracted"
 below. The top cell's configuration (signoff/caelith_top.toml) simulates the whole reference as
@@ -101,8 +101,8 @@ shown below, and the TC at each code is printed in the trim testbench's log.
 .. image:: tc_code.png
 
 All rows come from the trim testbench, extracted, in the signoff run on a clean clone at commit
-0a2c879. The model is compared with the circuit at codes 0, 8 and 15 and 0, 27 and 70 C at every
-corner: its worst error is 0.027 mV at tt, 0.033 mV at slow and 0.029 mV at fast, against a
+1e86434. The model is compared with the circuit at codes 0, 8 and 15 and 0, 27 and 70 C at every
+corner: its worst error is 0.027 mV at tt, 0.033 mV at slow and 0.028 mV at fast, against a
 limit of 2 mV.
 
 =============================================  ==========  ==========  ==========
@@ -161,9 +161,9 @@ Supply rejection
 =================  ============================  ============================  ============================
 Corner             code 0, 100 Hz / 1 k / 10 k   code 15, 100 Hz / 1 k / 10 k  Source
 =================  ============================  ============================  ============================
-tt                 67.3 / 57.1 / 39.3 dB         66.1 / 57.5 / 39.8 dB         extracted
-slow               61.3 / 55.2 / 39.0 dB         59.1 / 54.9 / 39.5 dB         extracted
-fast               68.1 / 57.2 / 39.1 dB         70.5 / 57.9 / 39.6 dB         extracted
+tt                 67.3 / 56.4 / 39.5 dB         66.0 / 56.8 / 40.0 dB         extracted
+slow               61.3 / 54.6 / 39.2 dB         59.1 / 54.4 / 39.6 dB         extracted
+fast               68.0 / 56.4 / 39.3 dB         70.4 / 57.2 / 39.8 dB         extracted
 =================  ============================  ============================  ============================
 
 The rejection is 20·log10 of the supply ripple over the ripple on VREF. The limit is 26 dB at
@@ -173,9 +173,9 @@ of the clean-clone run. The model does not cover this figure.
 The rejection at 1 kHz depends on the capacitance on PG and B. With the estimated wire loads of
 the schematic top cell (100 fF on PG, none on B) the fast corner gave 72.6 and 78.3 dB at codes 0
 and 15 (clean-clone run at commit 755ecec, core and stack extracted). With the drawn top cell's
-35 fF on PG and 11 fF on B it gives 57.2 and 57.9 dB. The same run with the old loads on the
-extracted blocks gave 66.9 and 68.8 dB (``signoff sim``), so the drawn wires, not the blocks'
-extraction, account for most of the change.
+23 fF on PG and 11 fF on B it gives 56.4 and 57.2 dB. The same testbench with the old loads on
+the extracted blocks gave 66.9 and 69.0 dB (``signoff sim``, same commit), so the drawn wires,
+not the blocks' extraction, account for most of the change.
 
 .. image:: psrr.png
 
@@ -188,9 +188,9 @@ the last time VREF is outside 1% of its final value.
 ======  ========================  ========================  ========================
 Corner  10 µs ramp, code 0 / 15   1 ms ramp, code 0 / 15    Source
 ======  ========================  ========================  ========================
-tt      93 / 94 µs                0 / 0 µs                  extracted
-slow    294 / 294 µs              208 / 200 µs              extracted
-fast    89 / 80 µs                0 / 0 µs                  extracted
+tt      91 / 93 µs                0 / 0 µs                  extracted
+slow    292 / 292 µs              205 / 197 µs              extracted
+fast    89 / 81 µs                0 / 0 µs                  extracted
 ======  ========================  ========================  ========================
 
 The limit is 500 µs. A time of 0 means that VREF settled before the supply crossed 1.1 V. The
@@ -204,9 +204,9 @@ Loop stability
 ======  ==========================  ======================  ========================
 Corner  Phase margin, code 0 / 15   Crossing, code 0 / 15   Source
 ======  ==========================  ======================  ========================
-tt      82.0 / 81.9 degrees         3.73 / 3.99 kHz         extracted
+tt      82.1 / 81.9 degrees         3.73 / 3.99 kHz         extracted
 slow    82.8 / 82.7 degrees         3.52 / 3.76 kHz         extracted
-fast    82.7 / 82.4 degrees         3.49 / 3.74 kHz         extracted
+fast    82.7 / 82.5 degrees         3.49 / 3.74 kHz         extracted
 ======  ==========================  ======================  ========================
 
 The margin is measured by Tian's method on the error-amplifier loop. The limit is 50 degrees.
@@ -248,7 +248,7 @@ fast    2.85 / 2.46 MΩ
 
 VREF against a DC current drawn from VREF (source) or pushed into it (sink), from a DC sweep
 that starts at the operating point (``signoff sim benches/load.toml load --corner tt,slow,fast
---at code=0,15``, on the circuits and layout of commit 0a2c879, extracted):
+--at code=0,15``, on the circuits and layout of commit 1e86434, extracted):
 
 ======  ====  ========  ========  ==========  ==========  ========  ========
 Corner  Code  2 nA in   1 nA in   0           0.1 nA out  1 nA out  2 nA out
@@ -273,7 +273,12 @@ Area
 The reference is one top cell, caelith, which holds the five blocks and the 0.5 pF VREF filter.
 The amplifier's pair and load, the core's mirror and pair, the stack's pairs and feeds and the
 trim's unit groups are drawn in common centroid, and layout/rules.py measures each group's
-centroids from the GDS. The top cell's pins are on Metal3 at its edges: TRIM3 to TRIM0 on the
+centroids from the GDS. The trim's four groups sit in a 3 × 3 array about bit 1, with bit 3 at
+the corners. The trim has no base units of its own, because the stack's M4 carries its own feed
+of 2 IP. The blocks face one channel of Metal3 tracks: the amplifier, the stack and the trim
+(flipped, so that its ITRIM pin meets the stack's) below it, the core and the start-up turned
+over above it. NG and B run 29 µm, ITRIM 16 µm, PG 96 µm and VREF 174 µm, and the trim pins'
+wires leave to the left edge past no other pin. The top cell's pins are on Metal3 at its edges: TRIM3 to TRIM0 on the
 left, VDD, VSS and VREF on the right. Its LEF abstract comes from ``make lef``
 (build/lef/caelith.lef). It obstructs GatPoly to Metal3 over the whole cell and Metal4 to
 TopMetal1 over the right third, where the capacitors lie (their plates are Metal5 and
@@ -285,14 +290,14 @@ Cell               Size                Area        Wiring capacitance
 caelith_bmc        186.5 × 36.4 µm     6779 µm²    393 fF
 caelith_stack      76.4 × 89.5 µm      6842 µm²    614 fF
 caelith_ea         97.2 × 80.5 µm      7830 µm²    201 fF
-caelith_trim       124.2 × 67.6 µm     8397 µm²    476 fF
+caelith_trim       124.2 × 67.6 µm     8397 µm²    479 fF
 caelith_startup    52.0 × 48.5 µm      2521 µm²    117 fF
-caelith            307.9 × 151.7 µm    46715 µm²   1912 fF
+caelith            307.9 × 151.7 µm    46715 µm²   1922 fF
 =================  ==================  ==========  ===================
 
 The sizes are those of the drawn GDS, and the wiring capacitance is that of each cell's extracted
-netlist in the signoff run of its own configuration on the clean clone at commit 0a2c879. The
-top cell's own wires add 35.3 fF on PG, 11.1 fF on NG, 11.3 fF on B, 25.6 fF on ITRIM and
+netlist in the signoff run of its own configuration on the clean clone at commit 1e86434. The
+top cell's own wires add 23.1 fF on PG, 11.1 fF on NG, 11.3 fF on B, 6.9 fF on ITRIM and
 30.3 fF on VREF (``make wireloads``, the same layout). The kit's antenna deck finds no violation
 in any cell (``make antenna``).
 
@@ -305,7 +310,7 @@ The plots are written by ``make plots`` (caelith/plots.py) from a signoff run fo
 of ``make layout``. The plots in this document were made with::
 
     make plots PLOTS_RUN=/path/to/clean-clone/build/signoff/caelith \
-        PLOTS_SOURCE="signoff run, clean clone, commit 0a2c879"
+        PLOTS_SOURCE="signoff run, clean clone, commit 1e86434"
 
 Each plot's footnote names its run and whether its blocks are extracted or schematic. The layout
 picture is the top cell as ``make layout`` draws it.
@@ -314,6 +319,6 @@ Open items
 ----------
 
 Every row of the specification is met at every corner. One design target stands in
-signoff/pending, and CI prints it: the start-up hands over at 0.18 to 0.20 of the final IP at
+signoff/pending, and CI prints it: the start-up hands over at 0.18 to 0.21 of the final IP at
 slow with the 10 µs ramp, under the 0.6 that the plan asks for, although it settles within
-294 µs.
+292 µs.

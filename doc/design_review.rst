@@ -330,7 +330,7 @@ on the commit that carries this table. "oplist" is ``make oplist`` (build/oplist
      - Serious
      - Steered trim (F13): no device between VDD and PG, A, B or NG switches.
      - Supply-rejection testbench at 100 Hz at every corner and code.
-     - signoff run (all five blocks extracted): 59.1 to 70.5 dB at 100 Hz and 54.9 to 57.9 dB at
+     - signoff run (all five blocks extracted): 59.1 to 70.4 dB at 100 Hz and 54.4 to 57.2 dB at
        1 kHz.
    * - F21
      - A matched group drawn off its common centre passes DRC, LVS and every simulation, because
@@ -351,6 +351,6 @@ on the commit that carries this table. "oplist" is ``make oplist`` (build/oplist
        circuits/caelith_wires.spice).
      - signoff run on every configuration; the top cell's configuration simulates the whole
        reference extracted.
-     - make wireloads: PG 35.3 fF, NG 11.1 fF, B 11.3 fF, ITRIM 25.6 fF, VREF 30.3 fF (against
+     - make wireloads: PG 23.1 fF, NG 11.1 fF, B 11.3 fF, ITRIM 6.9 fF, VREF 30.3 fF (against
        100, 20, none, 20 and 20 fF estimated before). Supply rejection at 1 kHz, fast, codes 0
-       and 15: 72.6 and 78.3 dB with the estimates, 57.2 and 57.9 dB drawn (signoff run).
+       and 15: 72.6 and 78.3 dB with the estimates, 56.4 and 57.2 dB drawn (signoff run).

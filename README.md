@@ -47,7 +47,7 @@ the final current.
 ## Results
 
 The figures come from `signoff run signoff/caelith.toml` as .ci/run made it on a clean clone
-(2026-12-26, commit 0a2c879, SIGNOFF PASS), with all five blocks simulated from their extracted
+(2026-12-26, commit 1e86434, SIGNOFF PASS), with all five blocks simulated from their extracted
 layouts (capacitance only) and the top cell's own wires as the wire loads of
 circuits/caelith_wires.spice. Corners: tt (1.2 V, 27 C), slow (ss, 1.1 V, 0 C), fast (ff, 1.32 V,
 70 C).
@@ -66,12 +66,12 @@ circuits/caelith_wires.spice. Corners: tt (1.2 V, 27 C), slow (ss, 1.1 V, 0 C), 
 | Largest step between codes | tt / slow / fast | 5.7 / 5.2 / 6.6 ppm/C | design target 15 ppm/C | trim |
 | Worst B−A, 0 to 70 C | tt / slow / fast | 0.01 / 0.06 / 0.20 mV | design target 0.5 mV | trim |
 | Supply current | tt, codes 0 / 15 | 195.5 / 215.7 nA | 800 nA (stretch 300 nA) | idd |
-| Start-up time, 10 µs and 1 ms ramps | tt / slow / fast | 0 to 94 / 200 to 294 / 0 to 89 µs | 500 µs | startup |
-| Start-up, IP at hand-over against final | 10 µs ramps, tt / slow / fast | 0.74 to 0.77 / 0.18 to 0.20 / 1.56 to 1.69, one pulse; no pulse with the 1 ms ramps | design target 0.6 or more, once | startup |
+| Start-up time, 10 µs and 1 ms ramps | tt / slow / fast | 0 to 93 / 197 to 292 / 0 to 89 µs | 500 µs | startup |
+| Start-up, IP at hand-over against final | 10 µs ramps, tt / slow / fast | 0.74 to 0.78 / 0.18 to 0.21 / 1.57 to 1.70, one pulse; no pulse with the 1 ms ramps | design target 0.6 or more, once | startup |
 | Phase margin | every corner, codes 0 and 15 | 81.9 to 82.8 degrees | 50 degrees | loop |
-| Supply rejection at 1 kHz | every corner, codes 0 and 15 | 54.9 to 57.9 dB | 26 dB | psrr |
+| Supply rejection at 1 kHz | every corner, codes 0 and 15 | 54.4 to 57.2 dB | 26 dB | psrr |
 | Noise, 0.1 to 10 Hz, estimate from .noise | every corner, codes 0 and 15 | 66.6 to 67.8 µVrms | project stretch 100 µVrms | noise |
-| Model against transistors, worst of codes 0, 8, 15 and 0, 27, 70 C | tt / slow / fast | 0.027 / 0.033 / 0.029 mV (model against the extracted circuit) | 2 mV (design target 0.5 mV) | model |
+| Model against transistors, worst of codes 0, 8, 15 and 0, 27, 70 C | tt / slow / fast | 0.027 / 0.033 / 0.028 mV (model against the extracted circuit) | 2 mV (design target 0.5 mV) | model |
 | Loop gain through VREF and MR | tt / slow / fast | 0.272 / 0.276 / 0.268 (model) | design target 0.3 | model |
 | Trim law, I_trim/IP at codes 8 / 15 | tt | 0.410 / 0.769 (model) | 0.38 to 0.42 at code 8 (project row) | model |
 | Slope σ at code 8, 1000 model samples | tt / slow / fast | 2.84 / 2.90 / 3.47 µV/K (model) | design target 3 µV/K at tt | model |
@@ -99,9 +99,9 @@ clean clone; the whole reference is the top cell's bounding box):
 | caelith_bmc | 186.5 × 36.4 µm | 6779 µm² | 393 fF |
 | caelith_stack | 76.4 × 89.5 µm | 6842 µm² | 614 fF |
 | caelith_ea | 97.2 × 80.5 µm | 7830 µm² | 201 fF |
-| caelith_trim | 124.2 × 67.6 µm | 8397 µm² | 476 fF |
+| caelith_trim | 124.2 × 67.6 µm | 8397 µm² | 479 fF |
 | caelith_startup | 52.0 × 48.5 µm | 2521 µm² | 117 fF |
-| caelith, the whole reference | 307.9 × 151.7 µm | 46715 µm² | 1912 fF |
+| caelith, the whole reference | 307.9 × 151.7 µm | 46715 µm² | 1922 fF |
 
 The design target that is still open, with its figures and reason, is listed in signoff/pending,
 which CI prints. The datasheet is doc/datasheet.rst, the design review table
@@ -126,7 +126,7 @@ Run the tests and the sign-off, as CI does:
     .ci/install && make check
 
 `make check` runs pytest, the rule measurements, the antenna check and then `signoff run` on each
-configuration in signoff/. The whole run, with `make typical` before it, took 15 min 34 s on 8 cores (clean clone, commit 0a2c879). While you work on one block, run one testbench at one
+configuration in signoff/. The whole run, with `make typical` before it, took 16 min 36 s on 8 cores (clean clone, commit 1e86434). While you work on one block, run one testbench at one
 corner, for example `signoff sim signoff/caelith.toml loop --corner slow`.
 
 Other targets:
