@@ -681,21 +681,18 @@ def draw_top(blocks):
                 ends.setdefault(net, []).append((point, facing_up))
             x += BLOCK_GAP
         x_right = max(x_right, x - BLOCK_GAP)
-        upper_end = x - BLOCK_GAP
 
     # VREF filter at the right end of the upper tier, its plates dropped onto the channel
+    # The capacitor is drawn with its tabs above it, the top plate's tab at y = 0, then turned over
+    # onto the channel.
     cap = TOP["cap"]
-    x_cap = upper_end
-    x_cap += BLOCK_GAP + MIM_ENCLOSURE
+    x_cap = x + MIM_ENCLOSURE        # one block gap past the upper tier
     drawn = gdstk.Cell("cap")
-    tab_top = 20.0
-    tab_bottom = tab_top + (track_y[cap["top"]] - track_y[cap["bottom"]])
-    plate_top = tab_top - 1.5
-    cap_tabs(drawn, 0.0, plate_top - MIM_ENCLOSURE - cap["l"], cap["w"], cap["l"],
-             cap["w"] - TOP_WIDTH, tab_top, 1.0, tab_bottom)
-    shift_y = track_y[cap["top"]] + tab_top
+    tab_bottom = track_y[cap["top"]] - track_y[cap["bottom"]]
+    cap_tabs(drawn, 0.0, -1.5 - MIM_ENCLOSURE - cap["l"], cap["w"], cap["l"],
+             cap["w"] - TOP_WIDTH, 0.0, 1.0, tab_bottom)
     for polygon in drawn.polygons:
-        top.add(polygon.mirror((0, 0), (1, 0)).translate(x_cap, shift_y))
+        top.add(polygon.mirror((0, 0), (1, 0)).translate(x_cap, track_y[cap["top"]]))
     ends.setdefault(cap["top"], []).append(((x_cap + cap["w"] - TOP_WIDTH, track_y[cap["top"]]), None))
     ends.setdefault(cap["bottom"], []).append(((x_cap + 1.0, track_y[cap["bottom"]]), None))
     x_right = max(x_right, x_cap + cap["w"] + MIM_ENCLOSURE)
