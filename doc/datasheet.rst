@@ -3,7 +3,7 @@ Caelith voltage reference
 
 Caelith is a resistorless, trimmable voltage reference of about 0.43 V for the always-on power
 domain of an SoC on IHP SG13G2. It uses sg13_lv devices only, runs from 1.1 to 1.32 V and draws
-195 to 216 nA at typical. VREF is a sum of NMOS gate-source voltages in a stack fed from a
+195 to 216 nA into VDD at typical, not counting the trim pins' input current. VREF is a sum of NMOS gate-source voltages in a stack fed from a
 beta-multiplier current source whose triode MOS resistor has its gate on VREF, after Ueno's
 subthreshold reference. The stack's PTAT part comes from two self-cascode pairs in weak
 inversion, set by current ratios and UT. A 4-bit code on TRIM3 to TRIM0 steers mirror units into
@@ -48,7 +48,8 @@ Pin            Type           Description
 VDD            supply         1.1 to 1.32 V
 VSS            supply         ground
 VREF           analog output  reference voltage, for gates and capacitors only
-TRIM3..TRIM0   digital input  trim code, TRIM3 the most significant bit, static
+TRIM3..TRIM0   digital input  trim code, TRIM3 the most significant bit, static; a high pin
+                              draws the gate leakage current of its input inverter
 =============  =============  ===========================================================
 
 A high trim pin turns its group of trim units on. Code 8 (1000) is the untrimmed code at which the
@@ -152,8 +153,11 @@ Condition          Value              Source                    Model
 tt, code 0 / 15    195.5 / 215.7 nA   extracted                 not modelled
 =================  =================  ========================  ==========
 
-The current is the mean over the last 100 µs of a settled transient. The limit is 800 nA, and
-the stretch goal of 300 nA is met.
+The current is the mean over the last 0.5 ms of a 3 ms transient after a 10 µs supply ramp. The
+testbench drives TRIM3 to TRIM0 from a separate source, so the figure is the current into VDD
+alone. It leaves out the input current of each high trim pin, the gate leakage of that pin's
+input inverter, which the pin's driver supplies and which rises steeply with supply and
+temperature. The limit is 800 nA, and the stretch goal of 300 nA is met.
 
 Supply rejection
 ----------------

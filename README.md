@@ -65,7 +65,7 @@ circuits/caelith_wires.spice. Corners: tt (1.2 V, 27 C), slow (ss, 1.1 V, 0 C), 
 | Trim regret, 30 mismatch samples | tt | 0 to 7.7 ppm/C | 20 ppm/C | trim |
 | Largest step between codes | tt / slow / fast | 5.7 / 5.2 / 6.6 ppm/C | design target 15 ppm/C | trim |
 | Worst B−A, 0 to 70 C | tt / slow / fast | 0.01 / 0.06 / 0.20 mV | design target 0.5 mV | trim |
-| Supply current | tt, codes 0 / 15 | 195.5 / 215.7 nA | 800 nA (stretch 300 nA) | idd |
+| Supply current | tt, codes 0 / 15, into VDD, trim pins' input current not included | 195.5 / 215.7 nA | 800 nA (stretch 300 nA) | idd |
 | Start-up time, 10 µs and 1 ms ramps | tt / slow / fast | 0 to 93 / 197 to 292 / 0 to 89 µs | 500 µs | startup |
 | Start-up, IP at hand-over against final | 10 µs ramps, tt / slow / fast | 0.74 to 0.78 / 0.18 to 0.21 / 1.57 to 1.70, one pulse; no pulse with the 1 ms ramps | design target 0.6 or more, once | startup |
 | Phase margin | every corner, codes 0 and 15 | 81.9 to 82.8 degrees | 50 degrees | loop |
