@@ -3,12 +3,12 @@ Caelith voltage reference
 
 Caelith is a resistorless, trimmable voltage reference of about 0.43 V for the always-on power
 domain of an SoC on IHP SG13G2. It uses sg13_lv devices only, runs from 1.1 to 1.32 V and draws
-195 to 216 nA into VDD at typical, not counting the trim pins' input current. VREF is a sum of NMOS gate-source voltages in a stack fed from a
-beta-multiplier current source whose triode MOS resistor has its gate on VREF, after Ueno's
-subthreshold reference. The stack's PTAT part comes from two self-cascode pairs in weak
-inversion, set by current ratios and UT. A 4-bit code on TRIM3 to TRIM0 steers mirror units into
-the first pair and sets the PTAT slope. The production tester chooses the code from one reading
-of VREF at 27 C with code 8.
+195 to 216 nA into VDD at typical, not counting the trim pins' input current. VREF is a sum of
+NMOS gate-source voltages in a stack fed from a beta-multiplier current source whose triode MOS
+resistor has its gate on VREF, after Ueno's subthreshold reference. The stack's PTAT part comes
+from two self-cascode pairs in weak inversion, set by current ratios and UT. A 4-bit code on
+TRIM3 to TRIM0 steers mirror units into the first pair and sets the PTAT slope. The production
+tester chooses the code from one reading of VREF at 27 C with code 8.
 
 Sources of the figures
 ----------------------
